@@ -1,0 +1,51 @@
+* np_trim: binary trim of one integrating node from copies of one MIM unit
+.subckt np_trim node trim0 trim1 trim2 trim3 vss
+
+* BASE
+XB00 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB01 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB02 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB03 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB04 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB05 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB06 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB07 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB08 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB09 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB10 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB11 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB12 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB13 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB14 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB15 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB16 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB17 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+
+* WEIGHT 1
+XU0_0 node bot0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XS0 bot0 trim0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* WEIGHT 2
+XU1_0 node bot1 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XU1_1 node bot1 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XS1 bot1 trim1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* WEIGHT 4
+XU2_0 node bot2 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XU2_1 node bot2 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XU2_2 node bot2 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XU2_3 node bot2 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XS2 bot2 trim2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* WEIGHT 8
+XU3_0 node bot3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XU3_1 node bot3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XU3_2 node bot3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XU3_3 node bot3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XU3_4 node bot3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XU3_5 node bot3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XU3_6 node bot3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XU3_7 node bot3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XS3 bot3 trim3 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+.ends np_trim

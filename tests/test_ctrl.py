@@ -1,0 +1,205 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+RTL_SOURCES = [ROOT / "rtl" / "np_ctrl.sv", ROOT / "rtl" / "np_ctrl_cosim.sv"]
+TESTBENCH = CASES / "ctrl_tb.sv"
+SMOKE_DECK = CASES / "ctrl_cosim_smoke.sp"
+ENVIRONMENT = dict(os.environ, OMP_NUM_THREADS="1")
+
+CODE_LINE = re.compile(r"CODE offset (\S+) trim ([01]{5}) sat ([01])")
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH", pytrace=False)
+    return path
+
+
+def run(command, cwd, timeout=300):
+    return subprocess.run(
+        [str(part) for part in command],
+        cwd=cwd,
+        env=ENVIRONMENT,
+        capture_output=True,
+        text=True,
+        timeout=timeout,
+    )
+
+
+def expected_code(offset):
+    sign = 1 if offset > 0 else 0
+    best = 0
+    for magnitude in range(16):
+        applied = magnitude if sign else -magnitude
+        if (offset - applied > 0) == bool(sign):
+            best = magnitude
+    return sign, best
+
+
+def codes(log):
+    found = []
+    for match in CODE_LINE.finditer(log):
+        trim = int(match.group(2), 2)
+        found.append((float(match.group(1)), trim >> 4, trim & 0xF, int(match.group(3))))
+    return found
+
+
+# TESTBENCH
+
+@pytest.fixture(scope="module")
+def testbench(tmp_path_factory):
+    build = tmp_path_factory.mktemp("ctrl_tb")
+    image = build / "ctrl_tb.vvp"
+    result = run(
+        [tool("iverilog"), "-g2012", "-Wall", "-s", "ctrl_tb", "-o", image, TESTBENCH,
+         RTL_SOURCES[0]],
+        cwd=build,
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    return image
+
+
+def simulate(image, scenario, *options):
+    result = run([tool("vvp"), "-n", image, f"+scenario={scenario}", *options], cwd=image.parent)
+    return result.returncode, result.stdout + result.stderr
+
+
+def expect_pass(image, scenario, *options):
+    returncode, log = simulate(image, scenario, *options)
+    assert returncode == 0 and f"PASS {scenario}" in log, log
+    return log
+
+
+def expect_caught(image, scenario, marker, *options):
+    returncode, log = simulate(image, scenario, *options)
+    assert returncode != 0, log
+    assert marker in log, log
+    return log
+
+
+def test_outputs_known_after_reset(testbench):
+    expect_pass(testbench, "reset")
+
+
+@pytest.mark.parametrize("offset", [5.5, -5.5, 0.5, -0.5, 10.5, -13.5])
+def test_calibration(testbench, offset):
+    log = expect_pass(testbench, "calibrate", f"+offset={offset}")
+    found = codes(log)
+    assert found, log
+    for measured, sign, magnitude, sat in found:
+        assert (sign, magnitude) == expected_code(measured)
+        assert sat == 0
+
+
+@pytest.mark.parametrize("offset", [15.5, 20.5, -20.5])
+def test_saturation(testbench, offset):
+    log = expect_pass(testbench, "calibrate", f"+offset={offset}")
+    for measured, sign, magnitude, sat in codes(log):
+        assert (magnitude, sat) == (15, 1)
+        assert sign == (1 if measured > 0 else 0)
+
+
+def test_offset_sweep(testbench):
+    log = expect_pass(testbench, "sweep")
+    found = codes(log)
+    assert len(found) == 42, log
+    for measured, sign, magnitude, sat in found:
+        assert (sign, magnitude) == expected_code(measured)
+        assert sat == (1 if magnitude == 15 else 0)
+
+
+# Votes 1 to 3 of every window are inverted, so a controller that counts one
+# vote from the neighbouring code loses the majority at offset 5.5, where the
+# decisions alternate from one step to the next.
+@pytest.mark.parametrize("offset", [5.5, -5.5, 10.5])
+def test_votes_see_code_under_test(testbench, offset):
+    expect_pass(testbench, "calibrate", f"+offset={offset}", "+stress")
+
+
+def test_stale_vote_is_caught(testbench):
+    expect_caught(testbench, "calibrate", "expected", "+offset=5.5", "+stress", "+late_vote")
+
+
+def test_en_before_eval_waits(testbench):
+    expect_pass(testbench, "late_eval")
+
+
+def test_eval_drop_restarts(testbench):
+    log = expect_pass(testbench, "restart")
+    assert "RESTART" in log
+
+
+def test_read_pairs(testbench):
+    log = expect_pass(testbench, "read")
+    assert "READ 0 mismatches" in log
+
+
+def test_pair_slip_is_caught(testbench):
+    expect_caught(testbench, "read", "read mismatch", "+slip")
+
+
+# SYNTHESIS
+
+def test_rtl_synthesizes_without_latches(tmp_path):
+    script = (
+        "read_slang " + " ".join(str(path) for path in RTL_SOURCES) + " --top np_ctrl_cosim; "
+        "proc; check -assert; select -assert-none t:$dlatch t:$adlatch t:$sr; "
+        "synth -top np_ctrl_cosim; check -assert"
+    )
+    result = run([tool("yosys"), "-q", "-m", "slang", "-p", script], cwd=tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+# COSIMULATION
+
+@pytest.fixture(scope="module")
+def cosim_folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ctrl_cosim")
+    tool("iverilog")
+    result = run(
+        [tool("make"), "-f", "mk/rtl.mk", "rtl", f"RTL_BUILD={folder / 'build' / 'rtl'}"],
+        cwd=ROOT,
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert (folder / "build" / "rtl" / "np_ctrl_cosim.vvp").is_file()
+    shutil.copy(SMOKE_DECK, folder)
+    return folder
+
+
+def test_cosim_smoke(cosim_folder):
+    result = run([tool("ngspice"), "-b", SMOKE_DECK.name], cwd=cosim_folder)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+
+    measured = {}
+    for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", log, re.MULTILINE):
+        measured[name] = float(value)
+    assert "t_ready" in measured, log
+
+    # en is captured at the falling edge at 250.5 ns, so ready follows the
+    # 38th falling edge after it (4050.5 ns) plus the bridge delays.
+    assert 4050.5e-9 < measured["t_ready"] < 4070e-9, log
+
+    high = {name: measured[f"{name}_end"] > 0.9 for name in
+            ["sat", "trim4", "trim3", "trim2", "trim1", "trim0", "trim_p2", "trim_n2",
+             "sel_a2", "sel_b3"]}
+    assert high == {
+        "sat": False,
+        "trim4": True,
+        "trim3": False,
+        "trim2": True,
+        "trim1": True,
+        "trim0": False,
+        "trim_p2": True,
+        "trim_n2": False,
+        "sel_a2": True,
+        "sel_b3": True,
+    }, log
