@@ -313,7 +313,7 @@ def post(name, directory):
     result, problems = figures(scenario, table, vdd)
     for problem in problems:
         print(f"note: {problem}; no figure is printed")
-    print(f"responses = {' '.join(result['responses'])}")
+    print(f"response bits: {' '.join(result['responses'])}")
     if "trim_code" in result:
         print(f"trim_code = {result['trim_code']}")
         print(f"sat = {result['sat']}")

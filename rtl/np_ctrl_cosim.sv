@@ -16,13 +16,22 @@ module np_ctrl_cosim (
   logic [3:0] trim_p;
   logic [3:0] trim_n;
 
+  // The adc_bridge gives x while an input crosses its 2 mV band at vdd/2, and
+  // 1 -> x -> 0 would be two falling edges in one clock edge. A flop sees one
+  // clean edge, so each input keeps its last known level instead.
+  logic [7:0] held = '0;
+
+  for (genvar i = 0; i < 8; i++) begin : g_hold
+    always @(in_bus[i]) if (in_bus[i] === 1'b0 || in_bus[i] === 1'b1) held[i] = in_bus[i];
+  end
+
   np_ctrl ctrl (
-      .clk   (in_bus[7]),
-      .rst_n (in_bus[6]),
-      .en    (in_bus[5]),
-      .eval  (in_bus[4]),
-      .pair  (in_bus[3:1]),
-      .dout  (in_bus[0]),
+      .clk   (held[7]),
+      .rst_n (held[6]),
+      .en    (held[5]),
+      .eval  (held[4]),
+      .pair  (held[3:1]),
+      .dout  (held[0]),
       .ready (ready),
       .sat   (sat),
       .trim  (trim),

@@ -150,9 +150,10 @@ def test_pair_slip_is_caught(testbench):
 
 def test_rtl_synthesizes_without_latches(tmp_path):
     script = (
-        "read_slang " + " ".join(str(path) for path in RTL_SOURCES) + " --top np_ctrl_cosim; "
+        # the product alone: the d_cosim wrapper holds simulation-only input filtering
+        "read_slang " + str(RTL_SOURCES[0]) + " --top np_ctrl; "
         "proc; check -assert; select -assert-none t:$dlatch t:$adlatch t:$sr; "
-        "synth -top np_ctrl_cosim; check -assert"
+        "synth -top np_ctrl; check -assert"
     )
     result = run([tool("yosys"), "-q", "-m", "slang", "-p", script], cwd=tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
