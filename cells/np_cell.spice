@@ -7,6 +7,6 @@ Xpdio bl bl pmid vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=
 
 * NBLOCK
 Xnsw nmid nwl vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ switch, triode drop under 10 mV at 8 uA
-Xndio bl bl nmid vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ L from the divider table, 5.9 uA at tt, 0.56 uA at ss_cold
+Xndio bl bl nmid vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ nBlock share of the mismatch nearest half, difference sigma 22.7 mV
 
 .ends np_cell

@@ -9,7 +9,7 @@ Xbp2 clki clkb vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 p
 Cclki clki vss 3f   $ estimated wire load
 
 * INPUT PAIR AND TAIL
-Xin1 intp inp tail vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6   $ W/L 80 keeps the pair in weak inversion at every corner, sigma 0.84 mV each
+Xin1 intp inp tail vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6   $ pair sigma 1.16 mV, half of the raw offset budget
 Xin2 intn inn tail vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 Xtail tail clki vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ triode resistor that limits the pair current, 10 uA at ss_cold
 

@@ -2,6 +2,7 @@
 .subckt np_trim node trim0 trim1 trim2 trim3 vss
 
 * BASE
+* 30 units hold the weak-inversion step estimate at 1 mV or less at every corner.
 XB00 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 XB01 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 XB02 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
@@ -20,6 +21,18 @@ XB14 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 XB15 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 XB16 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 XB17 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB18 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB19 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB20 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB21 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB22 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB23 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB24 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB25 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB26 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB27 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB28 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+XB29 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 
 * WEIGHT 1
 XU0_0 node bot0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1

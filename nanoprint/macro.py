@@ -277,7 +277,7 @@ def figures(scenario, table, vdd):
         expected = CAL_EDGES + 1 if scenario.name == "macro" else CAL_EDGES
         if edges != expected:
             problems.append(f"{edges} falling edges from the start of calibration to ready, designed {expected}")
-        result["cal_us"] = (t_ready - t_en) * 1e6
+        result["cal_us"] = (t_ready - start) * 1e6
         result["ready_edges"] = edges
         code = [int(_at(time, table[f"v(c_trim{k})"], t_ready + 10e-9) > half) for k in range(5)]
         result["trim_code"] = code[4] * 16 + code[3] * 8 + code[2] * 4 + code[1] * 2 + code[0]

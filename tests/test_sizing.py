@@ -1,0 +1,59 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from nanoprint import sizing
+
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+
+
+def device(cell, name):
+    text = (CELLS / f"{cell}.spice").read_text()
+    found = re.search(rf"^{name}\s.*?\bW=([\d.]+)\s+L=([\d.]+)", text, re.MULTILINE | re.IGNORECASE)
+    assert found, f"{name} is missing from {cell}"
+    return float(found.group(1)), float(found.group(2))
+
+
+@pytest.fixture(scope="module")
+def computed():
+    return sizing.sizes()[0]
+
+
+def test_cell_carries_sizes(computed):
+    assert device("np_cell", "Xpdio") == (computed["pdio_w"], computed["pdio_l"])
+    assert device("np_cell", "Xndio") == (computed["ndio_w"], computed["ndio_l"])
+
+
+def test_pair_carries_sizes(computed):
+    for name in ("Xin1", "Xin2"):
+        assert device("np_comparator", name) == (computed["in_w"], computed["in_l"])
+
+
+def test_trim_base_count(computed):
+    text = (CELLS / "np_trim.spice").read_text()
+    base = re.findall(r"^XB\d+ node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1$", text, re.MULTILINE)
+    assert len(base) == computed["base_units"]
+
+
+def test_row_driver_cell(computed):
+    text = (CELLS / "np_rowdrv.spice").read_text()
+    cells = set(re.findall(r"(sky130_fd_sc_hd__\w+)", text))
+    assert cells == {computed["row_cell"]}
+
+
+def test_kit_mismatch_factor():
+    # the kit's nfet_01v8 draw is 3.356 mV um, times 4.15 at the minimum device and about 1.1 at L = 0.5 um
+    minimum = sizing.mismatch_mv("nfet_01v8", 0.42, 0.15) * math.sqrt(0.42 * 0.15) / 3.356
+    assert minimum == pytest.approx(4.15, abs=0.01)
+    long = sizing.mismatch_mv("nfet_01v8", 5.0, 0.5) * math.sqrt(5.0 * 0.5) / 3.356
+    assert long == pytest.approx(1.16, abs=0.01)
+    assert sizing.mismatch_mv("pfet_01v8", 1.0, 1.0) == pytest.approx(5.856)
+
+
+def test_mim_unit():
+    # 1 x 1 um is 2.65 fF at typical, 3.46 fF at high cap and 2.0 fF at low cap
+    assert sizing.mim_unit_ff("tt") == pytest.approx(2.645, abs=0.01)
+    assert sizing.mim_unit_ff("ss_cold") == pytest.approx(3.46, abs=0.01)
+    assert sizing.mim_unit_ff("ff_hot") == pytest.approx(1.99, abs=0.01)
