@@ -51,6 +51,7 @@ def main():
     print(f"range_mv = {min(top - before, before - bottom):.3f}")
     print(f"decision_ns = {delay:.2f}")
     print(f"decisions = {bench.decisions}")
+    print(f"undecided = {bench.undecided}")
     print(f"before_mv = {abs(before):.3f}")
     print(f"after_mv = {abs(after):.3f}")
     return 0

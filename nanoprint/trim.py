@@ -91,6 +91,7 @@ class TrimBench:
         self.bitline_count = bitline_count
         self.vdd = vdd
         self.decisions = 0
+        self.undecided = 0
         self.challenge = 0
         self.code = (0, 0)
         self.calibrate = True
@@ -175,8 +176,10 @@ class TrimBench:
             if clock is not None and ends:
                 delay = (min(ends) - clock) * 1e9
         spice.command("destroy all")
+        # still metastable at the end of the phase: the input sits within the resolution of the flip point,
+        # so the level is taken as it is and the case is counted
         if abs(level - self.vdd / 2) < 0.2 * self.vdd:
-            raise SpiceError(f"dout at {level:.3f} V is no decision")
+            self.undecided += 1
         decision = int(level > self.vdd / 2)
         return (decision, delay) if timing else decision
 

@@ -1,0 +1,65 @@
+Design failures
+===============
+
+Each note gives what went wrong on the way, its cause and the fix now in the design.
+
+Comparator offset that followed the last decision
+-------------------------------------------------
+
+The first comparator drove its SR latch straight from the StrongARM outputs. The offset measured with ideal
+inputs moved by about 0.5 mV with the previous decision. The latch loaded one output more than the other,
+depending on the state it held. An inverter now sits on each output before a NOR latch, so both outputs see
+the same load whatever dout holds.
+
+Powered-down current of 60 uA
+-----------------------------
+
+The first powerdown run read 60 uA. The operating point had put the SR latch halfway between its states,
+where both branches conduct, and the transient started from there. Every bench that starts with the latch
+idle now sets ``.ic v(dout)=0``, as after any earlier decision, and takes the current from the transient.
+
+Parameter named after an ngspice function
+-----------------------------------------
+
+An exploration deck used a parameter ``ln`` for the nBlock length. ngspice read it as the natural logarithm
+and the deck failed to parse. Parameters now use whole words.
+
+Leakage of the pBlock switches
+------------------------------
+
+With the pBlock switch at L = 0.15 um, 128 off switches leak enough at 85 C to matter for the powered-down
+current, because the short pfet has a low threshold and a soft subthreshold slope. The switch is now
+W = 1 um, L = 0.5 um, where the threshold is near 0.9 V. The switch is in series with the diode, so its
+longer channel costs only a small drop.
+
+Double clock edges in the macro bench
+-------------------------------------
+
+One macro sample raised ready after 38 falling edges instead of 39. A trace of the controller showed two
+falling edges at 3.402 us. The clock had crossed the adc_bridge's 2 mV band at one time point, so Icarus saw
+1, x, 0, and a negedge process fires on both steps. The d_cosim wrapper now keeps each input at its last
+known level while the bridge reports x. The product RTL is unchanged and is synthesized without the wrapper.
+
+Trim search against a different bitline
+---------------------------------------
+
+The first offset bench tied bitlines 2 to 7 to column A. Column A then carried the drain capacitance of
+twelve extra switches, and its response to kickback differed widely from column B's. The offset after trim
+came out near 2.5 mV for one seed. In the macro every bitline carries exactly two switches, one for each mux.
+The bench now gives bitlines 0 and 1 a column each and lets a third column carry the rest.
+
+Trim step above 1 mV with the column's source impedance
+-------------------------------------------------------
+
+With 18 base units the trim step was 0.81 mV against ideal inputs but 1.35 mV at tt when each input came from
+its own column. The residual can reach one step and kickback into two unequal bitlines adds up to 1 mV, so a
+step above 1 mV can break the 2 mV offset limit. The base is now 30 units, sized so the weak-inversion
+estimate of the step stays at 1 mV or below at every corner. The offset bench then reads 1.00 mV at tt for
+seed 1.
+
+Icarus versions
+---------------
+
+The d_cosim run loads the vvp file with the Icarus 13 runtime. A file compiled by the older Icarus 12 in
+/usr/bin does not match it. The build takes iverilog from /usr/local/bin, and CI puts that folder first on
+PATH.

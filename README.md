@@ -1,0 +1,82 @@
+# nanoprint-id
+
+nanoprint-id is a physically unclonable identity macro for a battery power-management chip, in SKY130 at 1.8 V (1.62 to 1.98 V, -20 to 85 C). A challenge turns on one pBlock row and one nBlock row of a 16 x 8 array of diode-connected cells, and each of the eight bitlines settles at its own divider voltage. Two 8:1 transmission-gate muxes bring bitlines k and k+1 to a StrongARM comparator, so the seven adjacent pairs give a 7-bit response. At start-up the controller trims the comparator's offset with a sign bit and four binary weights of MIM units on its integrating nodes, with both muxes on one bitline.
+
+```
+ psel[15:0] ---> np_rowdrv ---> PWL[15:0] --+
+ nsel_n[15:0] -> np_rowdrv ---> NWL[15:0] --+--> np_array (8 x np_column of 16 np_cell)
+ eval ---------> np_rowdrv ---> footers ----+        | BL[7:0]
+                                       +-------------+-------------+
+                                       | np_mux8 A (BL[k])          | np_mux8 B (BL[k+1])
+                                       v                            v
+                  trim_p[3:0] -> np_trim -> np_comparator <- np_trim <- trim_n[3:0]
+                           clk ------------------^   | dout
+                                                     v
+                 np_ctrl (rtl/np_ctrl.sv): trim search, mux steering, ready, sat
+```
+
+np_cell and np_core (comparator, both trim arrays and both muxes) are the leaf blocks. np_analog holds the array, the row drivers and the core. Every block is one SPICE subcircuit under `cells/`, with the reason for each size beside the device; `nanoprint/sizing.py` derives the sizes from the gm/ID and delay tables that `make tables` simulates in ngspice.
+
+## Results
+
+All figures are from the schematic (no layout is drawn yet), from the `make check` run of 2026-12-23 on this machine. Rows marked unmet are on `signoff/pending` with their reason.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| response_tt | 0 bits | 0 bits | tt, 2 seeds | met |
+| response | 0 bits | 2 bits | ss_cold seed 1 | unmet |
+| startup_time | 8 us | 3.85 us | every corner | met |
+| startup_response | 0 bits | 2 bits | ss_cold seed 1 | unmet |
+| stable_response | 10 % | 16 % | ss_cold, -20 C, 1.62 V | unmet |
+| offset_after_trim | 2 mV | 17.9 mV | ss_cold, 40 seeds | unmet |
+| settling | 1 mV | 0.29 mV | ss_cold | met |
+| power | 100 uA | 46.7 uA | tt | met |
+| powerdown (stretch) | 100 nA | 129 nA | ff_hot, 85 C | unmet |
+| response_late (own) | 0 bits | 0 bits | tt, 2 seeds | met |
+| startup_late (own) | 8 us | 3.80 us | tt, 2 seeds | met |
+
+The model rows (uniformity, uniqueness, agreement), the controller's bench, reset test and flow rows are not built yet and stand on the pending list. The offset bench also prints the trim step, which read 0.95 to 1.10 mV at tt, 0.77 to 1.00 mV at ss_cold and 1.05 to 1.10 mV at ff_hot over 40 seeds in the same run.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V, one domain |
+| clk | in | 10 MHz; the comparator evaluates while clk is high |
+| rst_n | in | controller reset, active low |
+| en | in | changes on a rising edge; high starts and holds calibration |
+| eval | in | changes on a falling edge; high while a challenge is applied, low discharges the bitlines |
+| psel[15:0], nsel_n[15:0] | in | pBlock row (active high) and nBlock row (active low), one-hot, change on a falling edge |
+| pair[2:0] | in | changes on a rising edge; pair k for a read, 7 keeps the last selection |
+| dout | out | 1 when BL[k] is above BL[k+1] after the trimmed offset, held while clk is low |
+| ready, sat | out | calibration done; the search ended at full scale |
+| trim[4:0] | out | sign and magnitude of the trim code |
+
+Calibration takes 39 falling edges from the one that captures en, when eval is already high. A read gives one bit a cycle, starting two cycles after eval rises.
+
+## Getting started
+
+Two commands set up a fresh machine and run the work:
+
+```
+make response    # trim code and the 7-bit responses of the die with seed 1, tt, transistor macro bench
+make check       # what CI runs: tables, controller, pytest, signoff run, pending list
+```
+
+Both install the Python packages of `requirements.txt` first. `.ci/run` also installs `make` and `patch` from Debian and then calls `make check`. The d_cosim runs need Icarus 13 from `/usr/local/bin` ahead of `/usr/bin` on PATH.
+
+The project needs `signoff`, the group's sign-off tool, which judges every row of the specification from the benches under `benches/`. Its configuration is `signoff/nanoprint.toml`, which includes the locked limits. Only a run that ends in SIGNOFF PASS is signed off; at present the run ends in SIGNOFF OPEN, with every failing item on `signoff/pending`.
+
+A whole `signoff run` took 1506 s (25 minutes) on the 8 cores of this machine. The longest single runs are those of the macro benches, 4 to 5 minutes each. The offset bench runs 120 times at 27 to 68 s, the stable bench 36 times at under a minute.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one subcircuit a block |
+| benches/ | ngspice decks, the offset and stable command benches; `macro.sp` and `macro_late.sp` are written by `nanoprint/macro.py` |
+| rtl/ | np_ctrl and its d_cosim wrapper |
+| nanoprint/ | sizing, measurement, macro timeline and the trim-search driver |
+| tables/ | gm/ID and delay table generator and reader |
+| tests/ | pytest, its cases and the planted fault |
+| doc/ | design review and design failures |
