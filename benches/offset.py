@@ -24,15 +24,15 @@ def main():
         with Spice(deck_path, folder) as spice:
             bench = TrimBench(spice, vdd, bitline_count=3)
             bench.set_challenge(0)
-            before = bench.flip_point(half_width_mv=8.0)
+            before = bench.flip_point(half_width_mv=12.0, resolution_mv=0.1)
             sign, magnitude = bench.search()
-            after = bench.flip_point(half_width_mv=3.0)
+            after = bench.flip_point(half_width_mv=6.0)
 
-            # the full-scale points only set LSB and range, so 0.2 mV serves
+            # the full-scale points only set LSB and range, so 0.25 mV serves
             bench.set_code(1, FULL_SCALE)
-            top = bench.flip_point(before + 15.0, 8.0, 0.2)
+            top = bench.flip_point(before + 15.0, 4.0, 0.25)
             bench.set_code(0, FULL_SCALE)
-            bottom = bench.flip_point(before - 15.0, 8.0, 0.2)
+            bottom = bench.flip_point(before - 15.0, 4.0, 0.25)
 
             bench.set_code(sign, magnitude)
             bench.set_inputs(calibrate=False, difference_mv=after + 1.0)

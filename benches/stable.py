@@ -32,7 +32,7 @@ def trimmed_offset_mv(bench):
     """Input difference at which a trimmed read changes, taken as the comparator's offset."""
     bench.set_challenge(0)
     sign, magnitude = bench.search()
-    return bench.flip_point(half_width_mv=3.0), sign * 16 + magnitude
+    return bench.flip_point(half_width_mv=6.0), sign * 16 + magnitude
 
 
 def main():

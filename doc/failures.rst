@@ -63,3 +63,13 @@ Icarus versions
 The d_cosim run loads the vvp file with the Icarus 13 runtime. A file compiled by the older Icarus 12 in
 /usr/bin does not match it. The build takes iverilog from /usr/local/bin, and CI puts that folder first on
 PATH.
+
+Offset of a read far above the calibrated one (open)
+----------------------------------------------------
+
+The 40-seed offset run left up to 7.2 mV after trim at tt and 17.9 mV at ss_cold, although the trim step is
+near 1 mV. During calibration both inputs sit on bitline 0, so the input pair's kickback is common to them.
+In a read each input recovers through its own column, whose conductance differs with mismatch, and the
+difference lands at the decision. The 40 um pair puts a large gate capacitance on each bitline. Two seeds at
+tt with a 10 um pair gave 1.6 and 2.6 mV after trim instead of 4.6 and 4.7 mV. The pair size, the input
+isolation and the calibration challenge are the next work, and the rows stay on signoff/pending.

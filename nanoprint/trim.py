@@ -76,8 +76,8 @@ def deck(title, header, netlist, whole_array=True):
         f"Vclk clk_src 0 pulse(0 {{vdd}} 50n 1n 1n 49n {PERIOD_NS:g}n)",
         "Rclk clk_src clk 1k",
         "",
-        "* A 1 ns step keeps a run near 30 s; with reltol=1e-4 the flip point moves about 0.1 mV against 0.1 ns.",
-        ".options reltol=1e-4",
+        "* A 1 ns step keeps a run near 30 s. The flip point moves about 0.15 mV against a 0.1 ns step,",
+        "* and a tighter reltol did not reduce that.",
         ".end",
     ]
     return "\n".join(lines) + "\n"
