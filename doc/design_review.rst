@@ -53,7 +53,8 @@ Findings
        ss_cold a pair near cut-off takes far longer than a clock phase to trip the latch.
      - high
      - The pair (nfet_01v8, W = 40 um, L = 0.5 um) is wider than the nBlock diode and stays in weak to
-       moderate inversion. The step window is 0.6 to 1.0 mV (see case B below).
+       moderate inversion. The step window is 0.6 to 1.0 mV (see case B below), with a range of at least
+       9 mV.
      - The offset bench prints lsb_mv, range_mv and decision_ns at every corner. Rows startup_time,
        startup_response and offset_after_trim.
    * - 6
@@ -121,6 +122,7 @@ Second reading
      - A residual of up to one step of 1.5 mV plus 1 mV of kickback into two bitlines meets both budgets
        but breaks the 2 mV offset limit.
      - medium
-     - The step is held to at most 1.0 mV at every corner. np_trim has a base of 30 units, the smallest
+     - The step must stay at or below 1.0 mV at every corner. np_trim has a base of 30 units, the smallest
        count for which the sizing estimate stays at 1.0 mV or below.
-     - offset bench lsb_mv at every corner; row offset_after_trim.
+     - Own row trim_step on the offset bench's lsb_mv, 40 seeds at every corner. It is on signoff/pending
+       while tt and ff_hot read up to 1.10 mV. Row offset_after_trim.

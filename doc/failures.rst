@@ -73,3 +73,12 @@ In a read each input recovers through its own column, whose conductance differs 
 difference lands at the decision. The 40 um pair puts a large gate capacitance on each bitline. Two seeds at
 tt with a 10 um pair gave 1.6 and 2.6 mV after trim instead of 4.6 and 4.7 mV. The pair size, the input
 isolation and the calibration challenge are the next work, and the rows stay on signoff/pending.
+
+Latch still undecided at the end of the phase (open)
+----------------------------------------------------
+
+In four of 40 seeds at ff_hot the offset bench found neither latch output set at the end of the second
+evaluation, with the input 1 mV past the trimmed offset, while the first evaluation had decided within a few
+ns. The SR latch then holds the first result, so such a read repeats the previous bit. The bench first
+stopped with no figure there. It now counts these reads (undecided) and prints no decision time for them,
+and the cause in the comparator is still to be found.

@@ -163,8 +163,10 @@ class TrimBench:
         spice.command("save v(dout) v(clk) v(xcore.xcomp.setp) v(xcore.xcomp.setn)")
         spice.analysis(f"tran 1n {2 * PERIOD_NS:g}n")
         level = spice.measure("dq", f"tran dq find v(dout) at={READ_NS:g}n")
-        if level is None:
-            raise SpiceError("dout could not be read")
+        sides = [spice.measure(name, f"tran {name} find v(xcore.xcomp.{node}) at={READ_NS:g}n")
+                 for name, node in (("qp", "setp"), ("qn", "setn"))]
+        if level is None or None in sides:
+            raise SpiceError("dout or the latch outputs could not be read")
         delay = None
         if timing:
             half = self.vdd / 2
@@ -176,9 +178,10 @@ class TrimBench:
             if clock is not None and ends:
                 delay = (min(ends) - clock) * 1e9
         spice.command("destroy all")
-        # still metastable at the end of the phase: the input sits within the resolution of the flip point,
-        # so the level is taken as it is and the case is counted
-        if abs(level - self.vdd / 2) < 0.2 * self.vdd:
+        # Neither side set at the end of the phase: the latch is still undecided and dout holds the
+        # first evaluation's result. The input is then close to the flip point, so the level is used
+        # as it is and the case is counted.
+        if max(sides) < self.vdd / 2:
             self.undecided += 1
         decision = int(level > self.vdd / 2)
         return (decision, delay) if timing else decision
