@@ -80,5 +80,7 @@ Latch still undecided at the end of the phase (open)
 In four of 40 seeds at ff_hot the offset bench found neither latch output set at the end of the second
 evaluation, with the input 1 mV past the trimmed offset, while the first evaluation had decided within a few
 ns. The SR latch then holds the first result, so such a read repeats the previous bit. The bench first
-stopped with no figure there. It now counts these reads (undecided) and prints no decision time for them,
-and the cause in the comparator is still to be found.
+stopped with no figure there. It now counts these reads (undecided) and prints no decision time for them.
+In the CI run of 2026-12-23 the 40 ff_hot seeds left 102 reads undecided and the 40 ss_cold seeds 49, up to
+34 in one run, so the step and range printed at ss_cold are not reliable. The cause in the comparator is
+still to be found.

@@ -19,7 +19,7 @@ np_cell and np_core (comparator, both trim arrays and both muxes) are the leaf b
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from the `make check` run of 2026-12-23 on this machine. Rows marked unmet are on `signoff/pending` with their reason.
+All figures are from the schematic (no layout is drawn yet), from the `.ci/run` run of 2026-12-23 on a clean clone on this machine. Rows marked unmet are on `signoff/pending` with their reason.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -28,14 +28,16 @@ All figures are from the schematic (no layout is drawn yet), from the `make chec
 | startup_time | 8 us | 3.85 us | every corner | met |
 | startup_response | 0 bits | 2 bits | ss_cold seed 1 | unmet |
 | stable_response | 10 % | 16 % | ss_cold, -20 C, 1.62 V | unmet |
-| offset_after_trim | 2 mV | 17.9 mV | ss_cold, 40 seeds | unmet |
+| offset_after_trim | 2 mV | 17.8 mV | ss_cold, 40 seeds | unmet |
+| offset_before_trim (reported) | none | 16.8 mV | ss_cold, 40 seeds | reported |
 | settling | 1 mV | 0.29 mV | ss_cold | met |
 | power | 100 uA | 46.7 uA | tt | met |
 | powerdown (stretch) | 100 nA | 129 nA | ff_hot, 85 C | unmet |
+| trim_step (own) | 1.0 mV | 1.20 mV | ff_hot, 40 seeds | unmet |
 | response_late (own) | 0 bits | 0 bits | tt, 2 seeds | met |
 | startup_late (own) | 8 us | 3.80 us | tt, 2 seeds | met |
 
-The model rows (uniformity, uniqueness, agreement), the controller's bench, reset test and flow rows are not built yet and stand on the pending list. The offset bench also prints the trim step, which read 0.95 to 1.10 mV at tt, 0.77 to 1.00 mV at ss_cold and 1.05 to 1.10 mV at ff_hot over 40 seeds in the same run.
+The model rows (uniformity, uniqueness, agreement) and the controller's bench, reset test and flow rows are not built yet and stand on the pending list. After trim the offset of a read reaches 7.3 mV at tt, because the input pair's kickback differs between two bitlines and is not seen when both muxes sit on bitline 0 during calibration (doc/failures.rst). At ss_cold the latch is often still undecided at the end of the phase near the flip point, so the offset bench's step and range readings there (step 0.42 to 1.02 mV, range 3.6 to 14.6 mV) are not reliable. At tt the step reads 0.96 to 1.10 mV and the range 12.9 to 16.4 mV.
 
 ## Ports
 
@@ -52,7 +54,7 @@ The model rows (uniformity, uniqueness, agreement), the controller's bench, rese
 | ready, sat | out | calibration done; the search ended at full scale |
 | trim[4:0] | out | sign and magnitude of the trim code |
 
-Calibration takes 39 falling edges from the one that captures en, when eval is already high. A read gives one bit a cycle, starting two cycles after eval rises.
+With eval already high, ready rises on the 38th falling edge after the one that captures en (3.8 us at 10 MHz). A read gives one bit a cycle, starting two cycles after eval rises.
 
 ## Getting started
 
@@ -67,7 +69,7 @@ Both install the Python packages of `requirements.txt` first. `.ci/run` also ins
 
 The project needs `signoff`, the group's sign-off tool, which judges every row of the specification from the benches under `benches/`. Its configuration is `signoff/nanoprint.toml`, which includes the locked limits. Only a run that ends in SIGNOFF PASS is signed off; at present the run ends in SIGNOFF OPEN, with every failing item on `signoff/pending`.
 
-A whole `signoff run` took 1506 s (25 minutes) on the 8 cores of this machine. The longest single runs are those of the macro benches, 4 to 5 minutes each. The offset bench runs 120 times at 27 to 68 s, the stable bench 36 times at under a minute.
+The whole `.ci/run` took 1150 s (19 minutes) on a clean clone on the 8 cores of this machine. The longest single runs are those of the macro benches, 4 to 5 minutes each. The offset and stable benches run 156 times between them, at 24 to 47 s each.
 
 ## Layout of the repository
 
