@@ -36,7 +36,7 @@ XB29 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 
 * WEIGHT 1
 XU0_0 node bot0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XS0 bot0 trim0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS0 bot0 trim0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum switch, its source stays at 0 V
 
 * WEIGHT 2
 XU1_0 node bot1 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
@@ -59,6 +59,6 @@ XU3_4 node bot3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 XU3_5 node bot3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 XU3_6 node bot3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 XU3_7 node bot3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XS3 bot3 trim3 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XS3 bot3 trim3 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ twice as wide for eight units
 
 .ends np_trim
