@@ -30,8 +30,8 @@ Findings
      - An adc_bridge with a wide unknown band passes a falling clock as 1, x, 0, and the falling-edge
        controller fires twice on one edge.
      - medium
-     - Every adc_bridge has its thresholds at vdd/2, 2 mV apart. The d_cosim wrapper also keeps each input
-       at its last known level while the bridge reports x, because an edge can still land a time point
+     - Every adc_bridge has its thresholds at vdd/2, 2 mV apart. The d_cosim wrapper also keeps clk at its
+       last known level while the bridge reports x, because an edge can still land a time point
        inside the band (doc/failures.rst).
      - The macro bench counts the falling edges from en to ready and prints no figure unless there are 39.
    * - 3
@@ -72,20 +72,23 @@ Findings
      - In a read the inputs sit on two bitlines whose kickback recovers at different rates, which
        calibration on one bitline cannot see.
      - medium
-     - The offset bench feeds each input from its own real np_column, and the trim step is held to 1 mV.
+     - The offset bench feeds each input from its own real np_column, and the trim step must stay at or
+       below 1 mV (case B).
      - offset bench (row offset_after_trim); macro bench at ss_cold (row response).
    * - 9
      - A one-sided search moves the residual by up to one step, and unequal inversion of the two diodes
        makes the mismatch share drift, which misses the 5 % stretch row at a 10 mV difference sigma.
      - medium
-     - The nBlock diode length is the one that gives the nBlock the share nearest half (0.53 to 0.58),
-       with a difference sigma of 22.7 mV.
+     - The nBlock diode length is the one that gives the nBlock the share nearest half (0.53 to 0.58
+       over the corners, with a difference sigma of 22.6 to 22.8 mV, as estimated by nanoprint/sizing.py
+       from the device tables).
      - stable bench, rows stable_response and stable_response_stretch.
    * - 10
      - At ss_cold the two diode thresholds nearly fill the supply, and a pBlock length chosen at tt can
        starve the bitline.
      - medium
-     - The pBlock diode length is chosen at ss_cold first (L = 0.15 um, 0.5 uA in the settle bench).
+     - The pBlock diode length is chosen at ss_cold first (L = 0.15 um, 0.50 to 0.52 uA of bitline current
+       in the settle bench at ss_cold, schematic, CI run of 2026-12-23).
      - settle bench, row settling, which prints bl_current_ua.
    * - 11
      - Powered down at ff_hot, kit-cell leakage alone can pass 100 nA, and the controller's leakage is not
@@ -125,4 +128,4 @@ Second reading
      - The step must stay at or below 1.0 mV at every corner. np_trim has a base of 30 units, the smallest
        count for which the sizing estimate stays at 1.0 mV or below.
      - Own row trim_step on the offset bench's lsb_mv, 40 seeds at every corner. It is on signoff/pending
-       while tt and ff_hot read up to 1.10 mV. Row offset_after_trim.
+       while tt reads up to 1.10 mV and ff_hot up to 1.20 mV (schematic, CI run of 2026-12-23). Row offset_after_trim.

@@ -7,14 +7,15 @@ Comparator offset that followed the last decision
 -------------------------------------------------
 
 The first comparator drove its SR latch straight from the StrongARM outputs. The offset measured with ideal
-inputs moved by about 0.5 mV with the previous decision. The latch loaded one output more than the other,
+inputs moved by about 0.5 mV with the previous decision (schematic, an exploration deck of the comparator
+alone run by hand and not kept). The latch loaded one output more than the other,
 depending on the state it held. An inverter now sits on each output before a NOR latch, so both outputs see
 the same load whatever dout holds.
 
 Powered-down current of 60 uA
 -----------------------------
 
-The first powerdown run read 60 uA. The operating point had put the SR latch halfway between its states,
+The first powerdown bench run at tt read 60 uA (schematic, `signoff sim`). The operating point had put the SR latch halfway between its states,
 where both branches conduct, and the transient started from there. Every bench that starts with the latch
 idle now sets ``.ic v(dout)=0``, as after any earlier decision, and takes the current from the transient.
 
@@ -35,27 +36,32 @@ longer channel costs only a small drop.
 Double clock edges in the macro bench
 -------------------------------------
 
-One macro sample raised ready after 38 falling edges instead of 39. A trace of the controller showed two
+In a `signoff sim` of the macro bench at tt (schematic), seed 2 raised ready after 38 falling edges
+instead of 39. A trace of the controller showed two
 falling edges at 3.402 us. The clock had crossed the adc_bridge's 2 mV band at one time point, so Icarus saw
-1, x, 0, and a negedge process fires on both steps. The d_cosim wrapper now keeps each input at its last
-known level while the bridge reports x. The product RTL is unchanged and is synthesized without the wrapper.
+1, x, 0, and a negedge process fires on both steps. The d_cosim wrapper now keeps clk at its last known
+level while the bridge reports x. The other inputs pass unchanged, so an undecided dout still reaches the
+controller as x. The product RTL is unchanged and is synthesized without the wrapper.
 
 Trim search against a different bitline
 ---------------------------------------
 
 The first offset bench tied bitlines 2 to 7 to column A. Column A then carried the drain capacitance of
 twelve extra switches, and its response to kickback differed widely from column B's. The offset after trim
-came out near 2.5 mV for one seed. In the macro every bitline carries exactly two switches, one for each mux.
+came out near 2.5 mV for one seed (schematic, the offset bench run by hand at tt with 4 um mux switches
+while they were being compared). In the macro every bitline carries exactly two switches, one for each mux.
 The bench now gives bitlines 0 and 1 a column each and lets a third column carry the rest.
 
 Trim step above 1 mV with the column's source impedance
 -------------------------------------------------------
 
-With 18 base units the trim step was 0.81 mV against ideal inputs but 1.35 mV at tt when each input came from
-its own column. The residual can reach one step and kickback into two unequal bitlines adds up to 1 mV, so a
+With 18 base units the trim step was 0.81 mV against ideal inputs (schematic, the exploration deck above)
+but 1.35 mV at tt for seed 1 when each input came from its own column (schematic, the offset bench run by
+hand). The residual can reach one step and kickback into two unequal bitlines adds up to 1 mV, so a
 step above 1 mV can break the 2 mV offset limit. The base is now 30 units, sized so the weak-inversion
-estimate of the step stays at 1 mV or below at every corner. The offset bench then reads 1.00 mV at tt for
-seed 1.
+estimate of the step stays at 1 mV or below at every corner. The offset bench, run the same way, then reads 1.00 mV at tt
+for seed 1. Over 40 seeds in the CI run of 2026-12-23 (schematic) it reads up to 1.10 mV at tt and 1.20 mV at
+ff_hot, so the own row trim_step stays on signoff/pending.
 
 Icarus versions
 ---------------
@@ -67,20 +73,21 @@ PATH.
 Offset of a read far above the calibrated one (open)
 ----------------------------------------------------
 
-The 40-seed offset run left up to 7.2 mV after trim at tt and 17.9 mV at ss_cold, although the trim step is
-near 1 mV. During calibration both inputs sit on bitline 0, so the input pair's kickback is common to them.
+The 40-seed offset run in the CI run of 2026-12-23 (schematic) left up to 7.3 mV after trim at tt and
+17.8 mV at ss_cold, although the trim step is near 1 mV. During calibration both inputs sit on bitline 0, so the input pair's kickback is common to them.
 In a read each input recovers through its own column, whose conductance differs with mismatch, and the
 difference lands at the decision. The 40 um pair puts a large gate capacitance on each bitline. Two seeds at
-tt with a 10 um pair gave 1.6 and 2.6 mV after trim instead of 4.6 and 4.7 mV. The pair size, the input
+tt with a 10 um pair gave 1.6 and 2.6 mV after trim instead of 4.6 and 4.7 mV (schematic, the offset bench
+run by hand on the netlist with the pair narrowed). The pair size, the input
 isolation and the calibration challenge are the next work, and the rows stay on signoff/pending.
 
 Latch still undecided at the end of the phase (open)
 ----------------------------------------------------
 
-In four of 40 seeds at ff_hot the offset bench found neither latch output set at the end of the second
+In four of 40 seeds at ff_hot, in a CI run of 2026-12-23 (schematic), the offset bench found neither latch output set at the end of the second
 evaluation, with the input 1 mV past the trimmed offset, while the first evaluation had decided within a few
 ns. The SR latch then holds the first result, so such a read repeats the previous bit. The bench first
 stopped with no figure there. It now counts these reads (undecided) and prints no decision time for them.
-In the CI run of 2026-12-23 the 40 ff_hot seeds left 102 reads undecided and the 40 ss_cold seeds 49, up to
+In the last CI run of 2026-12-23 (schematic) the 40 ff_hot seeds left 102 reads undecided and the 40 ss_cold seeds 49, up to
 34 in one run, so the step and range printed at ss_cold are not reliable. The cause in the comparator is
 still to be found.

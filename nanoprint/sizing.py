@@ -82,7 +82,8 @@ def bitline_mismatch(corner, n_length, n_width=0.42, p_length=0.15, p_width=0.42
 
 
 def size_cell():
-    # pBlock diode at minimum width: the longest table length that still feeds the ss_cold bitline
+    # pBlock diode at minimum width: the longest table length that still feeds the ss_cold bitline,
+    # checked against the longest nBlock candidate, which draws the least current
     p_length = max(length for length in reader.lengths("pfet_01v8", "ss_cold")
                    if divider("ss_cold", 0.5, p_length=length)[1] >= CELL_CURRENT_MIN_A * CELL_CURRENT_MARGIN)
 

@@ -16,22 +16,21 @@ module np_ctrl_cosim (
   logic [3:0] trim_p;
   logic [3:0] trim_n;
 
-  // The adc_bridge gives x while an input crosses its 2 mV band at vdd/2, and
+  // The adc_bridge gives x while clk crosses its 2 mV band at vdd/2, and
   // 1 -> x -> 0 would be two falling edges in one clock edge. A flop sees one
-  // clean edge, so each input keeps its last known level instead.
-  logic [7:0] held = '0;
+  // clean edge, so clk keeps its last known level instead. The other inputs
+  // pass as they are, so an undecided dout still shows up as x.
+  logic clk_held = 1'b0;
 
-  for (genvar i = 0; i < 8; i++) begin : g_hold
-    always @(in_bus[i]) if (in_bus[i] === 1'b0 || in_bus[i] === 1'b1) held[i] = in_bus[i];
-  end
+  always @(in_bus[7]) if (in_bus[7] === 1'b0 || in_bus[7] === 1'b1) clk_held = in_bus[7];
 
   np_ctrl ctrl (
-      .clk   (held[7]),
-      .rst_n (held[6]),
-      .en    (held[5]),
-      .eval  (held[4]),
-      .pair  (held[3:1]),
-      .dout  (held[0]),
+      .clk   (clk_held),
+      .rst_n (in_bus[6]),
+      .en    (in_bus[5]),
+      .eval  (in_bus[4]),
+      .pair  (in_bus[3:1]),
+      .dout  (in_bus[0]),
       .ready (ready),
       .sat   (sat),
       .trim  (trim),

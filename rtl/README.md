@@ -97,7 +97,7 @@ actrl [clk rst_n en eval pair2 pair1 pair0 dout]
 +  trim_p3 trim_p2 trim_p1 trim_p0 trim_n3 trim_n2 trim_n1 trim_n0] np_ctrl
 ```
 
-Note that the adc_bridge in front of the inputs should have in_low and in_high a few mV apart around vdd/2. A wider band gives an unknown level on the clock edge, and the falling-edge process then runs twice. Even a 2 mV band can catch one time point of an edge, so the wrapper keeps each input at its last known level while the bridge reports x. This filter is part of the simulation harness only; synthesis reads `rtl/np_ctrl.sv` alone.
+Note that the adc_bridge in front of the inputs should have in_low and in_high a few mV apart around vdd/2. A wider band gives an unknown level on the clock edge, and the falling-edge process then runs twice. Even a 2 mV band can catch one time point of an edge, so the wrapper keeps clk at its last known level while the bridge reports x. The other inputs pass unchanged, so an undecided dout still reaches np_ctrl as x. This filter is part of the simulation harness only; synthesis reads `rtl/np_ctrl.sv` alone.
 
 ## Build and test
 
