@@ -19,7 +19,7 @@ np_cell and np_core (comparator, both trim arrays and both muxes) are the leaf b
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from the `.ci/run` run of 2026-12-23 on a clean clone on this machine. Rows marked unmet are on `signoff/pending` with their reason.
+All figures are from the schematic (no layout is drawn yet), from the `.ci/run` run of 2026-12-23 on a clean clone of commit ca33b1d on this machine. Rows marked unmet are on `signoff/pending` with their reason.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -69,7 +69,7 @@ Both install the Python packages of `requirements.txt` first. `.ci/run` also ins
 
 The project needs `signoff`, the group's sign-off tool, which judges every row of the specification from the benches under `benches/`. Its configuration is `signoff/nanoprint.toml`, which includes the locked limits. Only a run that ends in SIGNOFF PASS is signed off; at present the run ends in SIGNOFF OPEN, with every failing item on `signoff/pending`.
 
-The whole `.ci/run` took 1150 s (19 minutes) on a clean clone on the 8 cores of this machine. The longest single runs are those of the macro benches, 4 to 5 minutes each. The offset and stable benches run 156 times between them, at 24 to 47 s each.
+The whole `.ci/run` of that run took 1129 s (19 minutes) on the 8 cores of this machine. The longest single runs are those of the macro benches, 4 to 5 minutes each. The offset and stable benches run 156 times between them, at 24 to 47 s each.
 
 ## Layout of the repository
 
