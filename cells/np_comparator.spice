@@ -6,7 +6,6 @@ Xbn1 clkb clk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd
 Xbp1 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xbn2 clki clkb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ drives tail and four reset gates, about 25 fF
 Xbp2 clki clkb vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=4.02 ps=4.02
-Cclki clki vss 3f   $ estimated wire load
 
 * INPUT PAIR AND TAIL
 Xin1 intp inp tail vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6   $ pair sigma 1.16 mV, half of the raw offset budget

@@ -59,7 +59,7 @@ def deck(title, header, netlist, whole_array=True):
         "",
         "* CORE",
         f"Xcore {core_bitlines} {sel_a} {sel_b}",
-        "+ trim_p0 trim_p1 trim_p2 trim_p3 trim_n0 trim_n1 trim_n2 trim_n3 clk dout vdd vss np_core",
+        "+ trim_p0 trim_p1 trim_p2 trim_p3 trim_n0 trim_n1 trim_n2 trim_n3 vdd clk dout vdd vss np_core",
         "Cdout dout vss 5f   $ controller input and wire",
         "",
         "* CONTROL LINES",
