@@ -8,8 +8,8 @@ Xbn2 clki clkb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 p
 Xbp2 clki clkb vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=4.02 ps=4.02
 
 * INPUT PAIR AND TAIL
-Xin1 intp inp tail vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6   $ pair sigma 1.16 mV, half of the raw offset budget
-Xin2 intn inn tail vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+Xin1 intp inp tail vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ pair sigma 1.1 mV, a third of the front end's offset after its gain
+Xin2 intn inn tail vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xtail tail clki vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ long narrow device limits the pair current
 
 * LATCH

@@ -7,7 +7,7 @@ Xen_p evalb eval vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122
 
 * BIAS
 Xsw rtop evalb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drop under 5 mV at 4 uA
-XRb rtop bias vss sky130_fd_pr__res_high_po_0p35 l=300   $ about 290 kohm, 4 uA at tt
+XRb rtop bias vss sky130_fd_pr__res_high_po_0p35 l=305   $ 284 kohm, 4 uA at tt
 Xdio bias bias vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ moderate inversion, low saturation voltage for the tail
 Xoff bias evalb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ holds the tail off while eval is low
 
@@ -18,7 +18,7 @@ Xin2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.
 
 * LOADS
 * Poly loads track the bias resistor, so the gain I R / (n kT/q) moves little across corners.
-XRl1 vdd outn vss sky130_fd_pr__res_high_po_0p35 l=55   $ about 51 kohm, gain 2.1 at tt
-XRl2 vdd outp vss sky130_fd_pr__res_high_po_0p35 l=55
+XRl1 vdd outn vss sky130_fd_pr__res_high_po_0p35 l=56   $ 53 kohm, gain 2.1 at tt
+XRl2 vdd outp vss sky130_fd_pr__res_high_po_0p35 l=56
 
 .ends np_preamp

@@ -2,7 +2,7 @@
 .subckt np_trim node trim0 trim1 trim2 trim3 vss
 
 * BASE
-* 30 units hold the weak-inversion step estimate at 1 mV or less at every corner.
+* The base and the drawn wiring hold the node above three times the full code, so steps stay even.
 XB00 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 XB01 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 XB02 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
@@ -30,9 +30,6 @@ XB23 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 XB24 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 XB25 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 XB26 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XB27 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XB28 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-XB29 node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
 
 * WEIGHT 1
 XU0_0 node bot0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1

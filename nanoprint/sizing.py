@@ -14,20 +14,38 @@ CELL_CURRENT_MIN_A = 0.3e-6  # at ss_cold
 CELL_CURRENT_MARGIN = 1.5
 DIFFERENCE_SIGMA_MIN_MV = 20.0
 SIGMA_MARGIN = 1.1
-PAIR_SIGMA_MAX_MV = 1.25  # half of the 2.5 mV raw offset budget, the latch takes the rest
-PAIR_WIDTH_STEP_UM = 10.0
-LSB_MAX_MV = 1.0  # with up to 1 mV of kickback the residual stays within 2 mV
+LSB_MAX_MV = 1.0
+LSB_TARGET_MV = 0.85  # the estimate reads about 15 % under the measured step
 LSB_MIN_MV = 0.6
+FULL_CODE_UNITS = 15
+MUX_SHARE = 0.1
+BITLINE_FF = 60.0  # 16 cells, footer, 16 mux junctions and wire
+FRONT_END_INPUT_FF = 100.0
+FE_AREA_UM2 = (15.0, 20.0)
+FE_SIGMA_MAX_MV = 1.75  # with the latch's third the raw offset stays under 2 mV
+FE_PAIR_W_UM = 10.0
+FE_PAIR_L_UM = 2.0
+FE_TAIL_A = 4e-6  # at tt; the bias branch takes as much again, 8 of the 10 uA budget
+FE_MIRROR_W_UM = 4.0
+FE_MIRROR_L_UM = 1.0
+FE_GAIN_TARGET = 2.1
+FE_GAIN_WINDOW = (0.8, 2.5)
+LATCH_TAIL_W_UM = 0.42
+LATCH_TAIL_L_UM = 0.5
 ROW_EDGE_MAX_NS = 2.0
 
 # KIT
 MIM_FF_PER_UM2 = {"tt": 2.0, "ss_cold": 2.23, "ff_hot": 1.78}  # combined models, typical, high and low cap
 MIM_DW_UM = {"tt": 0.15, "ss_cold": 0.245, "ff_hot": 0.055}
 MISMATCH_MV_UM = {"nfet_01v8": 3.356, "pfet_01v8": 5.856, "nfet_01v8_lvt": 5.456}
+POLY_SHEET_OHM = {"tt": 325.0, "ss_cold": 370.0, "ff_hot": 277.0}  # res_high_po body, nominal, high and low res
+POLY_WIDTH_UM = 0.35
+POLY_LENGTH_OFFSET_UM = 0.247
+POLY_HEAD_OHM = 684.0  # contact head of the kit's model at 0.35 um
 
 # ESTIMATES
-# pair drain junction (11.6 um2, 80.6 um), its overlap capacitance, latch and reset devices
-NODE_PARASITIC_FF = 35.0
+# pair drain junction and overlap, latch and reset devices, and the extracted wiring of the drawn core
+NODE_PARASITIC_FF = 35.0 + 30.0
 ROW_LINE_FF = 16 * 1.5 + 8.0  # eight cells of two switch gates each side, and the wire
 
 
@@ -102,29 +120,106 @@ def size_cell():
     return {"pdio_w": 0.42, "pdio_l": p_length, "ndio_w": 0.42, "ndio_l": n_length}, figures
 
 
+# NP_MUX8
+
+def switch_resistance(corner, width_um, bitline_v):
+    """Triode resistance of an nfet_01v8_lvt switch near zero VDS, from its saturation current at the same VGS."""
+    overdrive = CORNERS[corner] - bitline_v - reader.threshold("nfet_01v8_lvt", corner, 0.15)
+    saturation = reader.lookup("nfet_01v8_lvt", corner, 0.15, "id_per_w", at=CORNERS[corner] - bitline_v) * width_um
+    return overdrive / (2 * saturation)
+
+
+def bitline_resistance(corner, n_length, p_length):
+    vdd = CORNERS[corner]
+    bitline, _ = divider(corner, n_length, p_length=p_length)
+    return 1 / (diode_conductance("nfet_01v8", corner, n_length, bitline, 0.42)
+                + diode_conductance("pfet_01v8", corner, p_length, vdd - bitline, 0.42)), bitline
+
+
+def size_mux(n_length, p_length):
+    # the bitline's own resistance at ss_cold nearly fills the time constant, so the switch gets a tenth of it
+    source, bitline = bitline_resistance("ss_cold", n_length, p_length)
+    allowed = source * MUX_SHARE
+    width = 0.42
+    while switch_resistance("ss_cold", width, bitline) > allowed:
+        width += GRID_UM
+    width = math.ceil(width - 1e-9)  # whole microns keep the lvt bin and the layout simple
+    tau = (source + switch_resistance("ss_cold", width, bitline)) * (BITLINE_FF + FRONT_END_INPUT_FF) * 1e-6
+    return {"mux_w": float(width)}, {"switch_ohm": switch_resistance("ss_cold", width, bitline),
+                                     "bitline_ohm": source, "allowed_ohm": allowed, "bitline_v": bitline,
+                                     "tau_ns": tau}
+
+
+# NP_PREAMP
+
+def poly_length_um(ohms, corner="tt"):
+    """Body length of a res_high_po_0p35 for a resistance, head included."""
+    return (ohms - POLY_HEAD_OHM) * POLY_WIDTH_UM / POLY_SHEET_OHM[corner] - POLY_LENGTH_OFFSET_UM
+
+
+def poly_ohms(length_um, corner):
+    return POLY_SHEET_OHM[corner] * (length_um + POLY_LENGTH_OFFSET_UM) / POLY_WIDTH_UM + POLY_HEAD_OHM
+
+
+def front_end_gain(corner, bias_length, load_length):
+    vdd = CORNERS[corner]
+    diode = reader.lookup("nfet_01v8", corner, FE_MIRROR_L_UM, "vgs", at=FE_TAIL_A / FE_MIRROR_W_UM,
+                          by="id_per_w", mode="diode")
+    tail = (vdd - diode) / poly_ohms(bias_length, corner)
+    gm_id = reader.lookup("nfet_01v8_lvt", corner, FE_PAIR_L_UM, "gm_id", at=tail / 2 / FE_PAIR_W_UM,
+                          by="id_per_w")
+    return gm_id * tail / 2 * poly_ohms(load_length, corner), tail
+
+
+def size_preamp():
+    area = FE_PAIR_L_UM * FE_PAIR_W_UM
+    sigma = math.sqrt(2) * mismatch_mv("nfet_01v8_lvt", FE_PAIR_W_UM, FE_PAIR_L_UM)
+    if not FE_AREA_UM2[0] <= area <= FE_AREA_UM2[1] or sigma > FE_SIGMA_MAX_MV:
+        raise ValueError(f"front end pair of {area:g} um2 gives {sigma:.2f} mV")
+
+    # bias resistor for the tail current at tt, loads for the gain at tt
+    diode = reader.lookup("nfet_01v8", "tt", FE_MIRROR_L_UM, "vgs", at=FE_TAIL_A / FE_MIRROR_W_UM,
+                          by="id_per_w", mode="diode")
+    bias_length = round(poly_length_um((CORNERS["tt"] - diode) / FE_TAIL_A))
+    gm_id = reader.lookup("nfet_01v8_lvt", "tt", FE_PAIR_L_UM, "gm_id", at=FE_TAIL_A / 2 / FE_PAIR_W_UM,
+                          by="id_per_w")
+    load_length = round(poly_length_um(FE_GAIN_TARGET / (gm_id * FE_TAIL_A / 2)))
+    gains = {corner: front_end_gain(corner, bias_length, load_length)[0] for corner in CORNERS}
+    if not FE_GAIN_WINDOW[0] <= min(gains.values()) <= max(gains.values()) <= FE_GAIN_WINDOW[1]:
+        raise ValueError(f"front end gain {gains} leaves its window")
+    return {"fe_w": FE_PAIR_W_UM, "fe_l": FE_PAIR_L_UM, "bias_l": float(bias_length),
+            "load_l": float(load_length)}, {"sigma_mv": sigma, "gain": gains}
+
+
 # NP_COMPARATOR
 
-def size_pair(length_um=0.5):
-    width = PAIR_WIDTH_STEP_UM
-    while math.sqrt(2) * mismatch_mv("nfet_01v8", width, length_um) > PAIR_SIGMA_MAX_MV:
-        width += PAIR_WIDTH_STEP_UM
+def size_pair(front_end_sigma_mv, front_end_gain_min, length_um=1.0):
+    """Latch pair whose offset, referred through the front end's smallest gain, is a third of the front end's."""
+    allowed = front_end_sigma_mv * front_end_gain_min / 3
+    width = 1.0
+    while math.sqrt(2) * mismatch_mv("nfet_01v8", width, length_um) > allowed:
+        width += 1.0
     return {"in_w": width, "in_l": length_um}, math.sqrt(2) * mismatch_mv("nfet_01v8", width, length_um)
 
 
 # NP_TRIM
 
-def trim_lsb_mv(corner, base_units, pair_length=0.5):
-    """Step of one unit: its share of the node times ID/gm of the pair, taken at the weak-inversion plateau."""
-    plateau = max(row["gm_id"] for row in reader.curve("nfet_01v8", corner, pair_length) if row["vgs"] > 0.2)
+def trim_lsb_mv(corner, base_units, pair_width, gain, pair_length=1.0):
+    """Step at the front end's input: the unit's share of the node, times I/gm of the latch pair carrying half of
+    the tail's current, over the front end's gain."""
+    tail = reader.lookup("nfet_01v8", corner, LATCH_TAIL_L_UM, "id_per_w", at=CORNERS[corner]) * LATCH_TAIL_W_UM
+    gm_id = reader.lookup("nfet_01v8", corner, pair_length, "gm_id", at=tail / 2 / pair_width, by="id_per_w")
     unit = mim_unit_ff(corner)
-    return unit / (base_units * unit + NODE_PARASITIC_FF) * 1e3 / plateau
+    return unit / (base_units * unit + NODE_PARASITIC_FF) * 1e3 / gm_id / gain
 
 
-def size_trim():
+def size_trim(pair_width, gains):
+    """Smallest base whose estimated step meets its target and whose node is three times the full code."""
     base = 1
-    while max(trim_lsb_mv(corner, base) for corner in CORNERS) > LSB_MAX_MV:
+    while max(trim_lsb_mv(corner, base, pair_width, gains[corner]) for corner in CORNERS) > LSB_TARGET_MV or \
+            min(base + NODE_PARASITIC_FF / mim_unit_ff(corner) for corner in CORNERS) < 3 * FULL_CODE_UNITS:
         base += 1
-    steps = {corner: trim_lsb_mv(corner, base) for corner in CORNERS}
+    steps = {corner: trim_lsb_mv(corner, base, pair_width, gains[corner]) for corner in CORNERS}
     if min(steps.values()) < LSB_MIN_MV:
         raise ValueError("no base count keeps the trim step inside its window at every corner")
     return {"base_units": base}, steps
@@ -143,11 +238,14 @@ def size_row_driver():
 
 def sizes():
     cell, divider_figures = size_cell()
-    pair, pair_sigma = size_pair()
-    trim, steps = size_trim()
+    mux, mux_figures = size_mux(cell["ndio_l"], cell["pdio_l"])
+    preamp, preamp_figures = size_preamp()
+    pair, pair_sigma = size_pair(preamp_figures["sigma_mv"], min(preamp_figures["gain"].values()))
+    trim, steps = size_trim(pair["in_w"], preamp_figures["gain"])
     driver, edge = size_row_driver()
-    return {**cell, **pair, **trim, **driver}, {
-        "divider": divider_figures, "pair_sigma_mv": pair_sigma, "lsb_mv": steps, "row_edge_ns": edge,
+    return {**cell, **mux, **preamp, **pair, **trim, **driver}, {
+        "divider": divider_figures, "mux": mux_figures, "preamp": preamp_figures, "pair_sigma_mv": pair_sigma,
+        "lsb_mv": steps, "row_edge_ns": edge,
         "difference_sigma_mv": {corner: bitline_mismatch(corner, cell["ndio_l"], p_length=cell["pdio_l"])[1]
                                 for corner in CORNERS},
     }
@@ -162,11 +260,24 @@ def main():
     for corner, (bitline, current) in figures["divider"].items():
         print(f"    {corner}: bitline {bitline:.3f} V, {current * 1e6:.2f} uA, "
               f"difference sigma {figures['difference_sigma_mv'][corner]:.1f} mV")
+    mux = figures["mux"]
+    print("np_mux8")
+    print(f"  switch nfet_01v8_lvt W={values['mux_w']:g} L=0.15, {mux['switch_ohm'] / 1e3:.1f} kohm at ss_cold "
+          f"({mux['bitline_v']:.3f} V bitline), {mux['allowed_ohm'] / 1e3:.1f} kohm allowed beside the "
+          f"bitline's {mux['bitline_ohm'] / 1e3:.1f} kohm; time constant {mux['tau_ns']:.1f} ns with "
+          f"{BITLINE_FF + FRONT_END_INPUT_FF:g} fF")
+    preamp = figures["preamp"]
+    print("np_preamp")
+    print(f"  pair nfet_01v8_lvt W={values['fe_w']:g} L={values['fe_l']:g}, sigma {preamp['sigma_mv']:.2f} mV")
+    print(f"  bias res_high_po_0p35 l={values['bias_l']:g}, loads l={values['load_l']:g}")
+    for corner, gain in preamp["gain"].items():
+        print(f"    {corner}: gain {gain:.2f}")
     print("np_comparator")
-    print(f"  input pair nfet_01v8 W={values['in_w']:g} L={values['in_l']}, "
+    print(f"  input pair nfet_01v8 W={values['in_w']:g} L={values['in_l']:g}, "
           f"pair offset sigma {figures['pair_sigma_mv']:.2f} mV")
     print("np_trim")
-    print(f"  base of {values['base_units']} units, smallest count with every step at most {LSB_MAX_MV} mV")
+    print(f"  base of {values['base_units']} units, smallest count with every estimated step at most "
+          f"{LSB_TARGET_MV} mV")
     for corner, step in figures["lsb_mv"].items():
         print(f"    {corner}: estimated step {step:.2f} mV, range {15 * step:.1f} mV")
     print("np_rowdrv")

@@ -31,6 +31,36 @@ def test_pair_carries_sizes(computed):
         assert device("np_comparator", name) == (computed["in_w"], computed["in_l"])
 
 
+def test_mux_switch_carries_size(computed):
+    text = (CELLS / "np_mux8.spice").read_text()
+    widths = re.findall(r"^Xtg_n\d .*sky130_fd_pr__nfet_01v8_lvt W=([\d.]+) L=0.15", text, re.MULTILINE)
+    assert len(widths) == 8
+    assert {float(width) for width in widths} == {computed["mux_w"]}
+
+
+def test_front_end_carries_sizes(computed):
+    for name in ("Xin1", "Xin2"):
+        assert device("np_preamp", name) == (computed["fe_w"], computed["fe_l"])
+    text = (CELLS / "np_preamp.spice").read_text()
+    lengths = dict(re.findall(r"^(XR\w+) .*res_high_po_0p35 l=([\d.]+)", text, re.MULTILINE))
+    assert float(lengths["XRb"]) == computed["bias_l"]
+    assert float(lengths["XRl1"]) == float(lengths["XRl2"]) == computed["load_l"]
+
+
+def test_front_end_gain_window():
+    figures = sizing.size_preamp()[1]
+    assert all(0.8 <= gain <= 2.5 for gain in figures["gain"].values())
+    # 20 um2 of nfet_01v8_lvt: 5.456 mV um over sqrt(20), times sqrt(2) for the pair
+    assert figures["sigma_mv"] == pytest.approx(1.725, abs=0.005)
+
+
+def test_poly_resistance():
+    # 325 ohm a square over 0.35 um at tt, 0.247 um of extra body and a 684 ohm head
+    assert sizing.poly_ohms(56, "tt") == pytest.approx(52.9e3, rel=0.01)
+    assert sizing.poly_length_um(sizing.poly_ohms(100, "tt")) == pytest.approx(100)
+    assert sizing.poly_ohms(56, "ss_cold") > sizing.poly_ohms(56, "tt") > sizing.poly_ohms(56, "ff_hot")
+
+
 def test_trim_base_count(computed):
     text = (CELLS / "np_trim.spice").read_text()
     base = re.findall(r"^XB\d+ node vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1$", text, re.MULTILINE)
