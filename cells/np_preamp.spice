@@ -13,8 +13,14 @@ Xoff bias evalb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 
 
 * PAIR AND TAIL
 Xtail tail bias vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ mirrors the bias 1:1
-Xin1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 20 um2, sigma 1.22 mV; lvt keeps the tail in saturation at a 0.7 V bitline
-Xin2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xin1 dn inp tail vss sky130_fd_pr__nfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 20 um2, sigma 1.22 mV; lvt keeps the tail in saturation at a 0.7 V bitline
+Xin2 dp inn tail vss sky130_fd_pr__nfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* CASCODES
+* The latch swings the outputs by about 1 V at every edge. Without the cascodes the pair's gate-drain
+* capacitance carried that back to the bitlines, 0.5 mV of input difference during the decision at ss_cold.
+Xc1 outn vdd dn vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ gate on vdd, 0.5 V of headroom for the pair at ss_cold
+Xc2 outp vdd dp vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * LOADS
 * Poly loads track the bias resistor, so the gain I R / (n kT/q) moves little across corners.
