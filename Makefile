@@ -1,11 +1,13 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/nanoprint.toml
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SETUP_STAMP := build/setup.stamp
 
-.PHONY: all setup decks sizing test response check clean
+.PHONY: all setup decks layout layout-png sizing test response crossings check clean
 
-all: tables rtl decks
+all: tables rtl decks layout
 
 include mk/tables.mk
 include mk/rtl.mk
@@ -25,6 +27,17 @@ decks: benches/macro.sp benches/macro_late.sp
 benches/macro.sp benches/macro_late.sp &: nanoprint/macro.py
 	$(PYTHON) -m nanoprint.macro decks
 
+# LAYOUT
+# np_core's GDS: Magic's generators draw the devices into build/layout, layout/np_core.py places and wires them.
+# It reads every size from cells/ on each run, so it always runs. The picture in doc/ is committed.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: $(SETUP_STAMP)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/np_core.py
+
+layout-png: layout
+	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/plot.py
+
 sizing: setup tables
 	$(PYTHON) -m nanoprint.sizing
 
@@ -37,9 +50,16 @@ response: setup all
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt
 	@grep -h -E "^(trim_code|sat|response bits)" build/signoff/nanoprint.sim.macro/spec/macro/tt_sample_1/post.log
 
+# CROSSINGS
+# Each block's shortest bench at the crossings of the ranges, once and outside CI; doc/crossings.rst keeps the figures.
+crossings: setup all
+	$(SIGNOFF) run crossings/nanoprint_crossings.toml
+
 # WHAT CI RUNS
+# Every configuration runs whole even when an earlier one fails, and the pending list is printed last.
 check: test
-	$(SIGNOFF) run $(CONFIG); status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean: tables-clean rtl-clean
 	rm -rf build

@@ -10,8 +10,41 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from nanoprint import measure  # noqa: E402
 from nanoprint.spice import Spice, SpiceError  # noqa: E402
-from nanoprint.trim import FULL_SCALE, TrimBench, deck, environment  # noqa: E402
+from nanoprint.trim import FULL_SCALE, TrimBench, deck, environment, latch_prefix  # noqa: E402
+
+STEP_CODES = (1, FULL_SCALE, FULL_SCALE - 1)  # magnitudes of sign 1 beside code 0, for the bottom and top steps
+STEP_RESOLUTION_MV = 0.05
+GUESS_LSB_MV = 0.8
+PAST_MV = 0.1  # input beyond the trimmed flip point for the decision time
+PRIOR_MV = 20.0  # first evaluation of a memory read, far past the flip point
+MEMORY_RESOLUTION_MV = 0.05
+
+
+def step_points(bench, zero_mv):
+    """Flip points of sign 1 at magnitudes 0, 1, 14 and 15, each bisected near the one its neighbours predict."""
+    points = {0: zero_mv}
+    lsb_mv = GUESS_LSB_MV
+    for magnitude in STEP_CODES:
+        nearest = min(points, key=lambda known: abs(known - magnitude))
+        distance = abs(magnitude - nearest)
+        bench.set_code(1, magnitude)
+        points[magnitude] = bench.flip_point(points[nearest] + (magnitude - nearest) * lsb_mv,
+                                             0.3 + 0.1 * distance * lsb_mv, STEP_RESOLUTION_MV)
+        low, high = min(points), max(points)
+        lsb_mv = (points[high] - points[low]) / (high - low)
+    return points
+
+
+def memory_shift_mv(bench, after, bitline):
+    """Flip point after a first decision of 1 minus the one after a first decision of 0."""
+    bench.set_previous(bitline, PRIOR_MV)
+    one = bench.flip_point(after, 0.3, MEMORY_RESOLUTION_MV)
+    bench.set_previous(bitline, -PRIOR_MV)
+    zero = bench.flip_point(one, 0.15, MEMORY_RESOLUTION_MV)
+    bench.set_previous()
+    return one - zero
 
 
 def main():
@@ -19,37 +52,56 @@ def main():
     vdd = float(environment("SIGNOFF_VDD"))
     deck_path = folder / "offset.sp"
     deck_path.write_text(deck("offset: np_core on three columns, trim search and offset bisection",
-                              environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), whole_array=False))
+                              environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                              whole_array=False, with_cell=True))
     try:
         with Spice(deck_path, folder) as spice:
-            bench = TrimBench(spice, vdd, bitline_count=3)
+            bench = TrimBench(spice, vdd, bitline_count=3, latch=latch_prefix(environment("SIGNOFF_NETLIST")))
             bench.set_challenge(0)
-            before = bench.flip_point(half_width_mv=12.0, resolution_mv=0.1)
+            before = bench.flip_point(0.0, 3.0, STEP_RESOLUTION_MV)
             sign, magnitude = bench.search()
-            after = bench.flip_point(half_width_mv=6.0)
+            after = bench.flip_point(0.0, 1.0)
 
-            # the full-scale points only set LSB and range, so 0.25 mV serves
-            bench.set_code(1, FULL_SCALE)
-            top = bench.flip_point(before + 15.0, 4.0, 0.25)
+            # DECISION TIME
+            delays = []
+            for past_mv in (PAST_MV, -PAST_MV):
+                bench.set_inputs(calibrate=False, difference_mv=after + past_mv)
+                delays.append(bench.decide(timing=True)[1])
+
+            # MEMORY
+            # The first evaluation reads the same pair driven hard, or bitline 2 before mux B moves to
+            # bitline 1 at the falling edge, as in a read of the next pair.
+            same_pair = memory_shift_mv(bench, after, 1)
+            pair_change = memory_shift_mv(bench, after, 2)
+
+            # STEPS
+            points = step_points(bench, before)
+            top = points[FULL_SCALE]
+            # the bottom point only sets LSB and range, so 0.25 mV serves
             bench.set_code(0, FULL_SCALE)
-            bottom = bench.flip_point(before - 15.0, 4.0, 0.25)
-
-            bench.set_code(sign, magnitude)
-            bench.set_inputs(calibrate=False, difference_mv=after + 1.0)
-            _, delay = bench.decide(timing=True)
+            bottom = bench.flip_point(before - (top - before), 1.5, 0.25)
     except SpiceError as error:
         print(f"offset bench failed: {error}")
         return 1
+    steps = measure.trim_steps_mv(points)
+
     # RESULTS
     print(f"bitline_difference_mv = {bench.bitline_offset_mv:.3f}")
     print(f"trim_code = {sign * 16 + magnitude}")
+    print(f"sat = {int(magnitude == FULL_SCALE)}")
     print(f"lsb_mv = {(top - bottom) / (2 * FULL_SCALE):.4f}")
+    print(f"lsb_min_mv = {min(steps.values()):.4f}")
+    print(f"lsb_max_mv = {max(steps.values()):.4f}")
+    print("single steps in mV, from magnitude: " + ", ".join(f"{code} {step:.3f}" for code, step in sorted(steps.items())))
     print(f"range_mv = {min(top - before, before - bottom):.3f}")
-    if delay is None:
-        print("note: the latch did not decide within the phase at 1 mV past the trimmed offset, "
+    if None in delays:
+        print(f"note: the latch did not decide within the phase at {PAST_MV:g} mV from the trimmed flip point, "
               "so no decision time is printed")
     else:
-        print(f"decision_ns = {delay:.2f}")
+        print(f"decision_ns = {max(delays):.2f}")
+    print(f"memory_same_pair_mv = {same_pair:.3f}")
+    print(f"memory_pair_change_mv = {pair_change:.3f}")
+    print(f"memory_mv = {abs(measure.worst_abs([same_pair, pair_change])[0]):.3f}")
     print(f"decisions = {bench.decisions}")
     print(f"undecided = {bench.undecided}")
     print(f"before_mv = {abs(before):.3f}")

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Stable-response bench: 200 column-pair bits of one sample at this condition against 1.8 V and 27 C.
+"""Stable-response bench: 200 column-pair bits of one sample at this condition against the same die at typical.
 
-The array's settled bitlines come from one deck and the comparator's trimmed offset from a second, smaller
-one. Each keeps its own mismatch draws while the supply and temperature move, so both conditions are the
-same die of the same process.
+The reference is the same mismatch sample (same seed) at tt, 1.8 V and 27 C, simulated here with the kit's typical
+models. The array's settled bitlines come from one deck and the comparator's trimmed offset from a second, smaller
+one. Each deck keeps its own mismatch draws while the supply and temperature move, which gives the same process
+at 1.8 V and 27 C as a second reference.
 """
 
 import sys
@@ -13,11 +14,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from nanoprint import measure  # noqa: E402
 from nanoprint.spice import Spice, SpiceError  # noqa: E402
-from nanoprint.trim import TrimBench, deck, environment  # noqa: E402
+from nanoprint.trim import TrimBench, deck, environment, latch_prefix, typical_header  # noqa: E402
 
 CHALLENGES = 29
 BITS = 200
 REFERENCE = (1.8, 27.0)
+# same-size nBlock diodes of column 0; their delvto differences are the mismatch draw alone
+SIGNATURE = [f"@m.xarr.xcol0.xcell{row}.xndio.msky130_fd_pr__nfet_01v8[delvto]" for row in range(4)]
+SIGNATURE_TOLERANCE_V = 1e-9
 
 
 def responses(bench):
@@ -28,54 +32,92 @@ def responses(bench):
     return bits
 
 
+def signature(spice):
+    values = [spice.value(name) for name in SIGNATURE]
+    return [value - values[0] for value in values[1:]]
+
+
 def trimmed_offset_mv(bench):
     """Input difference at which a trimmed read changes, taken as the comparator's offset."""
     bench.set_challenge(0)
     sign, magnitude = bench.search()
-    return bench.flip_point(half_width_mv=6.0), sign * 16 + magnitude
+    return bench.flip_point(0.0, 1.0), sign * 16 + magnitude
+
+
+def flat_bits(rows, flip_mv=None):
+    # a read gives 1 where the difference exceeds the flip point, so the offset added is its negative
+    offset = 0.0 if flip_mv is None else -flip_mv * 1e-3
+    return [bit for row in rows for bit in measure.bits(row, offset)][:BITS]
 
 
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
-    temp = float(environment("SIGNOFF_TEMP"))
-    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-    array_deck = folder / "stable_array.sp"
-    array_deck.write_text(deck("stable: settled bitlines of the transistor array", header, netlist))
-    core_deck = folder / "stable_core.sp"
-    core_deck.write_text(deck("stable: trim search of np_core on three columns", header, netlist, whole_array=False))
+    header_path, netlist = Path(environment("SIGNOFF_HEADER")), environment("SIGNOFF_NETLIST")
+    typical_path = folder / "typical.spice"
+    try:
+        typical_path.write_text(typical_header(header_path.read_text()))
+    except ValueError as error:
+        print(f"stable bench failed: {error}")
+        return 1
+
+    decks = {}
+    for name, header in (("", header_path), ("typical_", typical_path)):
+        decks[name + "array"] = folder / f"stable_{name}array.sp"
+        decks[name + "array"].write_text(deck("stable: settled bitlines of the transistor array", header, netlist))
+        decks[name + "core"] = folder / f"stable_{name}core.sp"
+        decks[name + "core"].write_text(deck("stable: trim search of np_core on three columns", header, netlist,
+                                             whole_array=False))
 
     try:
-        with Spice(array_deck, folder, "array.log") as spice:
+        # ARRAY
+        with Spice(decks["array"], folder, "array.log") as spice:
             array = TrimBench(spice, vdd)
             bitlines = responses(array)
+            draws = signature(spice)
             array.set_condition(*REFERENCE)
-            reference_bitlines = responses(array)
-        with Spice(core_deck, folder, "core.log") as spice:
-            core = TrimBench(spice, vdd, bitline_count=3)
+            same_bitlines = responses(array)
+        with Spice(decks["typical_array"], folder, "typical_array.log") as spice:
+            typical_bitlines = responses(TrimBench(spice, REFERENCE[0]))
+            typical_draws = signature(spice)
+
+        # CORE
+        latch = latch_prefix(netlist)
+        with Spice(decks["core"], folder, "core.log") as spice:
+            core = TrimBench(spice, vdd, bitline_count=3, latch=latch)
             flip_mv, code = trimmed_offset_mv(core)
             core.set_condition(*REFERENCE)
-            reference_flip_mv, reference_code = trimmed_offset_mv(core)
+            same_flip_mv, same_code = trimmed_offset_mv(core)
+        with Spice(decks["typical_core"], folder, "typical_core.log") as spice:
+            typical_flip_mv, typical_code = trimmed_offset_mv(TrimBench(spice, REFERENCE[0], bitline_count=3,
+                                                                        latch=latch))
     except SpiceError as error:
         print(f"stable bench failed: {error}")
         return 1
 
+    # The typical run is the same die only if the seed drew the same mismatch under both model sets.
+    if any(abs(a - b) > SIGNATURE_TOLERANCE_V for a, b in zip(draws, typical_draws)):
+        print(f"stable bench failed: the typical models drew other mismatch, delvto differences "
+              f"{draws} V against {typical_draws} V")
+        return 1
+
     # BITS
-    # a read gives 1 where the difference exceeds the flip point, so the offset added is its negative
-    bits = [bit for row in bitlines for bit in measure.bits(row, -flip_mv * 1e-3)][:BITS]
-    reference = [bit for row in reference_bitlines for bit in measure.bits(row, -reference_flip_mv * 1e-3)][:BITS]
-    untrimmed = [bit for row in bitlines for bit in measure.bits(row)][:BITS]
-    untrimmed_reference = [bit for row in reference_bitlines for bit in measure.bits(row)][:BITS]
-    smallest = min(abs(value) for row in reference_bitlines for value in measure.differences(row)[:7])
+    bits = flat_bits(bitlines, flip_mv)
+    typical = flat_bits(typical_bitlines, typical_flip_mv)
+    same = flat_bits(same_bitlines, same_flip_mv)
+    smallest = min(abs(value) for row in typical_bitlines for value in measure.differences(row))
 
     print(f"trim_code = {code}")
-    print(f"reference_trim_code = {reference_code}")
+    print(f"typical_trim_code = {typical_code}")
+    print(f"same_process_trim_code = {same_code}")
     print(f"residual_mv = {flip_mv:.3f}")
-    print(f"reference_residual_mv = {reference_flip_mv:.3f}")
+    print(f"typical_residual_mv = {typical_flip_mv:.3f}")
+    print(f"same_process_residual_mv = {same_flip_mv:.3f}")
     print(f"smallest_difference_mv = {smallest * 1e3:.3f}")
-    print(f"ones_pct = {measure.uniformity_pct(reference):.1f}")
-    print(f"flip_bitlines_pct = {measure.flip_rate_pct(untrimmed_reference, untrimmed):.2f}")
-    print(f"flip_pct = {measure.flip_rate_pct(reference, bits):.2f}")
+    print(f"ones_pct = {measure.uniformity_pct(typical):.1f}")
+    print(f"flip_bitlines_pct = {measure.flip_rate_pct(flat_bits(same_bitlines), flat_bits(bitlines)):.2f}")
+    print(f"flip_same_process_pct = {measure.flip_rate_pct(same, bits):.2f}")
+    print(f"flip_pct = {measure.flip_rate_pct(typical, bits):.2f}")
     return 0
 
 

@@ -129,3 +129,88 @@ Second reading
        count for which the sizing estimate stays at 1.0 mV or below.
      - Own row trim_step on the offset bench's lsb_mv, 40 seeds at every corner. It is on signoff/pending
        while tt reads up to 1.10 mV and ff_hot up to 1.20 mV (schematic, CI run of 2026-12-23). Row offset_after_trim.
+
+Review of the first cut and the front end
+-----------------------------------------
+
+The first transistor cut was then read as netlists and waveforms. One transient of np_core on three columns
+was plotted at tt and ss_cold, with the 40 um latch pair, with a pair ten times smaller, and with a rough front
+end ahead of it. The plan then gained a static front end, lvt mux switches and a settle bench with the clock
+running, and one more reader with no part in it worked cases on the revised plan by hand. Cases 13 to 16 come
+from the waveforms and cases 17 to 21 from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The 40 x 0.5 um latch pair sat on the mux outputs and threw them up by 450 mV at every reset (330 mV
+       at ss_cold). At ss_cold the bitlines never recovered within the phase, so the comparator carried its
+       last decision into the next one and a read differed from the calibration on one bitline by up to
+       17.8 mV.
+     - high
+     - np_preamp, a static front end of gain 1.9 to 2.2, sits between the muxes and the latch. The latch
+       kicks into the front end's outputs, which are the same two nodes in calibration and in a read.
+     - offset bench, own row on memory_mv (shift of the flip point with the previous decision, at most
+       0.1 mV, also with a pair change right after a decision of the other sign); row offset_after_trim;
+       row response at ss_cold.
+   * - 14
+     - The settle bench held the clock low and could not see the clocked comparator disturb the bitlines.
+     - high
+     - The settle bench runs the 10 MHz clock with the comparator reading pair 0, and judges all seven
+       differences and the front end's input difference at every rising edge from 150 ns on against the
+       same sample settled with the clock stopped.
+     - row settling (settle.error_mv); settle.fe_r2_mv is printed beside it.
+   * - 15
+     - The latch tail discharged about 120 fF of trim and base, so a 9 mV input took 27 ns at ss_cold and
+       the latch was left undecided near the flip point.
+     - medium
+     - The latch pair sees the front end's outputs near vdd and decides within a few ns. The undecided
+       reads of the first cut came mostly from the bench's 1 ns time step (doc/failures.rst).
+     - offset bench, own rows on decision_ns (at most 25 ns) and undecided (zero), at every corner.
+   * - 16
+     - The mux passed a 0.73 V bitline at ss_cold through nfet_01v8 switches near cut-off.
+     - medium
+     - nfet_01v8_lvt switches, W = 1 um, sized in nanoprint/sizing.py at the ss_cold bitline level (3.3
+       kohm, a tenth of the bitline's own 42.8 kohm).
+     - sizing output and tests/test_sizing.py; row settling.
+   * - 17
+     - A front end of gain 3 or more with a 4 mV input sigma, and a small latch pair behind it, would put
+       the worst of 40 seeds beyond the trim range.
+     - high
+     - Front end pair of 20 um2 each (sigma 1.73 mV for the pair), latch pair of 20 um2 sized so its
+       offset through the front end's smallest gain is a third of the front end's.
+     - row offset_before_trim; the offset bench prints range_mv and sat; row offset_after_trim.
+   * - 18
+     - A high front end gain shrinks the node needed for a given step below the full code, so the steps
+       fall toward full scale.
+     - medium
+     - The gain stays at 1.9 to 2.2 at every corner (sizing estimate), and the base is the smallest count
+       that holds the node, with the drawn wiring, at three times the 15-unit full code.
+     - offset bench lsb_min_mv and lsb_max_mv at every corner; own row trim_step.
+   * - 19
+     - A front end that needs most of the 150 ns to start draws its channel charge from BL0 and BL1 just
+       before the first decision.
+     - medium
+     - The front end's bias is a poly resistor into a diode, with no start-up loop, and is on within a few
+       ns of eval rising.
+     - settle bench, settle.fe_r2_mv at the first decision; row settling.
+   * - 20
+     - Included limit files add up, so the offset rows could not leave the models configuration, and
+       running the offset bench in both would add about an hour of CPU time.
+     - medium
+     - The offset rows sit in their own locked file, included by signoff/np_core.toml, where the offset
+       bench runs once on the extracted core.
+     - signoff lock; CI time in the README.
+   * - 21
+     - The stable bench compared each corner with the same process at 1.8 V and 27 C, while the
+       specification counts bits that differ from their value at typical.
+     - medium
+     - The reference is the same mismatch sample at tt, 1.8 V and 27 C, simulated inside each run with
+       the kit's typical models. The same-process figure is printed beside it.
+     - stable bench, rows stable_response and stable_response_stretch.

@@ -91,3 +91,37 @@ stopped with no figure there. It now counts these reads (undecided) and prints n
 In the last CI run of 2026-12-23 (schematic) the 40 ff_hot seeds left 102 reads undecided and the 40 ss_cold seeds 49, up to
 34 in one run, so the step and range printed at ss_cold are not reliable. The cause in the comparator is
 still to be found.
+
+Flip point that moved with the time step
+----------------------------------------
+
+The offset bench ran its two-period transients with a 1 ns step and the default reltol. Seed 1 with the front
+end and the trim set to sign 1 gave flip points of 0.24, 2.92 and 1.75 mV at magnitudes 0, 1 and 2 at
+ss_cold, so one step read 2.7 mV and the next -1.2 mV. At ff_hot the same points read 2.67, 2.15 and
+4.57 mV. A run at 0.1 ns and reltol 1e-5 gave 0.72, 1.58 and 2.53 mV at ff_hot (schematic, the offset deck
+run by hand on one netlist at each step). Halving the step did not cure it at ff_hot, where 0.5 ns was still
+0.9 mV off, because the differential signal on the integrating nodes is far below what the default reltol
+resolves. The offset deck now sets reltol to 1e-5 with a 2 ns step, which stays within 0.05 mV of the 0.1 ns
+run at ss_cold and ff_hot. It costs about 1.6 s a decision instead of 0.8 s. The step and range figures of
+the earlier CI runs, and the undecided reads counted there, were taken at the old settings.
+
+Front end that passed the latch's swing back to the bitlines
+------------------------------------------------------------
+
+The first front end had its lvt pair's drains straight on the output nodes. The latch pulls those nodes down
+by about 0.45 V at every evaluation and throws them above vdd at every reset, and the pair's gate-drain
+capacitance carried part of that to the bitlines. At ss_cold the front end's input difference moved by
+0.2 to 0.7 mV during the decision, and the bitlines showed a blip at every rising edge in the macro bench
+(schematic, an offset deck and `signoff sim` of the macro bench at ss_cold, run by hand). Cascodes with their
+gates on vdd now sit on the pair's drains. The same deck then moves the input difference by under 0.01 mV.
+
+First drawn core with long shared tracks
+----------------------------------------
+
+The first layout placed every device in rows and ran each net on long shared metal tracks. It passed DRC and
+LVS, but the integrating nodes carried 61 fF of wiring each, bitline 7 coupled 11 fF to the clock, and the
+couplings of intp, intn, fep and fen to the latch outputs and dout differed by up to 2 fF between the two
+sides. On the extracted netlist the offset before trim read -4 to -15 mV, the trim step fell to 0.4 mV and
+the offset after trim reached 3 to 10 mV (extracted layout, the offset deck run by hand on seeds 1 and 2 at
+the three corners). The core was drawn again as one block mirrored about the comparator's axis, with the
+trim arrays beside the latch and vss shields between the muxes and the comparator.

@@ -286,11 +286,13 @@ def figures(scenario, table, vdd):
     # RESPONSES
     wrong = []
     judged = 0
+    largest = 0.0
     responses = []
     for number, _ in enumerate(scenario.read_challenges):
         settled = scenario.settled_time(number) * 1e-9
         bitlines = [_at(time, table[f"v(xdut.bl{k})"], settled) for k in range(8)]
         diffs = measure.differences(bitlines)
+        largest = max([largest] + [abs(value) for value in diffs])
         decided = [int(_at(time, table["v(dout)"], (scenario.decision_edge(number, pair) + 20.0) * 1e-9) > half)
                    for pair in range(7)]
         responses.append(decided)
@@ -301,6 +303,7 @@ def figures(scenario, table, vdd):
     result["first_wrong_bits"] = wrong[0]
     result["wrong_bits"] = sum(wrong)
     result["judged_pairs"] = judged
+    result["largest_difference_mv"] = largest * 1e3
     result["responses"] = ["".join(str(bit) for bit in response) for response in responses]
     return result, problems
 
@@ -318,6 +321,8 @@ def post(name, directory):
         print(f"trim_code = {result['trim_code']}")
         print(f"sat = {result['sat']}")
     print(f"judged_pairs = {result['judged_pairs']}")
+    # an analog figure beside the counts shows that each sample draws its own mismatch
+    print(f"largest_difference_mv = {result['largest_difference_mv']:.3f}")
     if problems:
         return 1
     print(f"cal_us = {result['cal_us']:.4f}")

@@ -154,6 +154,31 @@ def worst_abs(values):
     return float(array[index]), index
 
 
+# TRIM STEPS
+
+def trim_steps_mv(flip_points_mv):
+    """Single trim steps, keyed by the lower magnitude, from flip points keyed by code magnitude.
+
+    Only neighbouring magnitudes give a step. A step keeps its sign, so a trim that moves the flip point the
+    wrong way reads negative.
+    """
+    points = {}
+    for magnitude, value in dict(flip_points_mv).items():
+        if isinstance(magnitude, bool) or not isinstance(magnitude, (int, np.integer)) or magnitude < 0:
+            raise ValueError(f"trim_steps_mv: magnitude {magnitude!r} is not a code")
+        try:
+            value = float(value)
+        except (TypeError, ValueError):
+            value = float("nan")
+        if not np.isfinite(value):
+            raise ValueError(f"trim_steps_mv: flip point at magnitude {magnitude} is not a number")
+        points[int(magnitude)] = value
+    steps = {magnitude: points[magnitude + 1] - value for magnitude, value in points.items() if magnitude + 1 in points}
+    if not steps:
+        raise ValueError(f"trim_steps_mv: no two neighbouring magnitudes among {sorted(points)}")
+    return steps
+
+
 # WRDATA TABLES
 
 def _is_number(token):

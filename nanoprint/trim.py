@@ -1,6 +1,7 @@
 """np_core on the transistor array: the controller's trim search and offset bisection, as command benches run them."""
 
 import os
+import re
 from pathlib import Path
 
 from nanoprint.macro import challenge_rows
@@ -8,7 +9,13 @@ from nanoprint.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD_NS = 100.0
-READ_NS = 195.0  # dout after the second evaluation, held by the SR latch
+# The circuit starts settled in reset, so the first evaluation needs no lead-in.
+FIRST_RISE_NS = 10.0
+SECOND_RISE_NS = FIRST_RISE_NS + PERIOD_NS
+END_NS = SECOND_RISE_NS + PERIOD_NS / 2  # end of the second evaluation
+READ_NS = END_NS - 5.0  # dout after the second evaluation, held by the SR latch
+STEP_DELAY_NS = 2.0  # host and controller lines move this long after their clock edge
+TRAN_STEP_NS = 2.0
 SEARCH_BOUND_MV = 30.0
 RESOLUTION_MV = 0.05
 FULL_SCALE = 15
@@ -21,18 +28,25 @@ def environment(name):
     return value
 
 
-def deck(title, header, netlist, whole_array=True):
-    """The whole array, or three columns where only bitlines 0 and 1 are read and bitline 2 stands for the rest."""
+def deck(title, header, netlist, whole_array=True, with_cell=False):
+    """The whole array, or three columns where only bitlines 0 and 1 are read and bitline 2 stands for the rest.
+
+    with_cell includes np_cell from cells/, for a configuration whose netlist holds np_core alone.
+    """
     sel_a = " ".join(f"sel_a{k}" for k in range(8))
     sel_b = " ".join(f"sel_b{k}" for k in range(8))
     pwl = " ".join(f"pwl{row}" for row in range(16))
     nwl = " ".join(f"nwl{row}" for row in range(16))
+    cells = ROOT / "cells"
+    library = Path(environment("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     lines = [
         f"* {title}",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT / 'cells' / 'np_array.spice'}" if whole_array else "",
-        f".include {ROOT / 'cells' / 'np_column.spice'}",
+        f".include {cells / 'np_cell.spice'}" if with_cell else "",
+        f".include {cells / 'np_array.spice'}" if whole_array else "",
+        f".include {cells / 'np_column.spice'}",
+        f".include {library}",
         "",
         "* SUPPLY",
         "Vdd vdd 0 {vdd}",
@@ -43,51 +57,99 @@ def deck(title, header, netlist, whole_array=True):
     ]
     if whole_array:
         lines.append(f"Xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 {pwl} {nwl} vss vdd vss np_array")
-        core_bitlines = "bl0 core_bl1 bl2 bl3 bl4 bl5 bl6 bl7"
+        core_bitlines = "bl0 core_bl1 core_bl2 bl3 bl4 bl5 bl6 bl7"
     else:
         # bitline 2 carries the switches of bitlines 2 to 7, and bitlines 0 and 1 exactly their own two
         lines += [f"Xcol{k} bl{k} {pwl} {nwl} vss vdd vss np_column" for k in range(3)]
-        core_bitlines = "bl0 core_bl1 bl2 bl2 bl2 bl2 bl2 bl2"
+        core_bitlines = "bl0 core_bl1 core_bl2 bl2 bl2 bl2 bl2 bl2"
     for row in range(16):
         lines.append(f"Vpwl{row} pwl{row} 0 dc {{vdd}}")
         lines.append(f"Vnwl{row} nwl{row} 0 dc 0")
     lines += [
         "",
         "* INPUT DIFFERENCE",
-        "* The only stimulus: a series source between bitline 1 and the core, 0 V in a plain read.",
-        "Vdiff core_bl1 bl1 dc 0",
+        "* The only stimulus: series sources between bitlines 1 and 2 and the core, 0 V in a plain read.",
+        "* Vdiff may step after the first evaluation, and Vprev sets the input of an earlier pair.",
+        "Vdiff core_bl1 bl1 dc 0 pwl(0 0 1u 0)",
+        "Vprev core_bl2 bl2 dc 0",
         "",
         "* CORE",
         f"Xcore {core_bitlines} {sel_a} {sel_b}",
         "+ trim_p0 trim_p1 trim_p2 trim_p3 trim_n0 trim_n1 trim_n2 trim_n3 vdd clk dout vdd vss np_core",
         "Cdout dout vss 5f   $ controller input and wire",
         "",
-        "* CONTROL LINES",
+        "* MUX SELECTS",
+        "* Mux A stays on bitline 0. Mux B moves within a read, so its selects pass the kit buffers that stand",
+        "* for the controller's output cells.",
     ]
     for k in range(8):
         lines.append(f"Vsel_a{k} sel_a{k} 0 dc 0")
-        lines.append(f"Vsel_b{k} sel_b{k} 0 dc 0")
+    for k in range(8):
+        lines += [f"Vsel_b{k} sel_b{k}_src 0 dc 0 pwl(0 0 1u 0)",
+                  f"Rsel_b{k} sel_b{k}_src sel_b{k}_in 1k",
+                  f"Xbuf_b{k} sel_b{k}_in vss vss vdd vdd sel_b{k} sky130_fd_sc_hd__buf_1"]
+    lines += ["", "* TRIM CODE"]
     for k in range(4):
         lines.append(f"Vtrim_p{k} trim_p{k} 0 dc 0")
         lines.append(f"Vtrim_n{k} trim_n{k} 0 dc 0")
     lines += [
         "",
+        "* ACCURACY",
+        "* With the default reltol the flip point moved by up to 1 mV with the time step at ss_cold and ff_hot,",
+        "* and single trim steps came out with the wrong sign. At 1e-5 it stays within 0.05 mV of a run at",
+        "* 0.1 ns and reltol 1e-5, for a step of 1 to 4 ns. KLU gives the same flip points about 20 % faster.",
+        ".option reltol=1e-5 klu",
+        "",
         "* CLOCK",
-        f"Vclk clk_src 0 pulse(0 {{vdd}} 50n 1n 1n 49n {PERIOD_NS:g}n)",
+        f"Vclk clk_src 0 pulse(0 {{vdd}} {FIRST_RISE_NS:g}n 1n 1n {PERIOD_NS / 2 - 1:g}n {PERIOD_NS:g}n)",
         "Rclk clk_src clk 1k",
         "",
-        "* A 1 ns step keeps a run near 30 s. The flip point moves about 0.15 mV against a 0.1 ns step,",
-        "* and a tighter reltol did not reduce that.",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
+# The kit's tt_mm section in place of the corner's model and passive files. Each pattern must be found as often
+# as given, so a header of another form fails rather than giving a reference at the wrong corner.
+TYPICAL_MODELS = (
+    (r"continuous/parameters_fet_\w+?\.spice", "continuous/parameters_fet_tt.spice", 1),
+    (r"continuous/parameters_res_\w+?\.spice", "continuous/parameters_res_nom.spice", 1),
+    (r"continuous/parameters_cap_\w+?\.spice", "continuous/parameters_cap_nom.spice", 1),
+    (r"corners/\w+\.spice", "corners/tt.spice", 1),
+    (r"corners/\w+/specialized_cells\.spice", "corners/tt/specialized_cells.spice", 1),
+    (r"rescap/res_\w+?__cap_\w+?(__lin)?\.spice", r"rescap/res_typical__cap_typical\1.spice", 2),
+    (r"^\.temp\s+\S+\s*$", ".temp 27", 1),
+    (r"^\.param\s+vdd\s*=\s*\S+\s*$", ".param vdd=1.8", 1),
+)
+
+
+def typical_header(text):
+    """The same header with the kit's typical models at 1.8 V and 27 C; the seed line stays as it is."""
+    if not re.search(r"^\.option\s+seed\s*=\s*\d+", text, re.MULTILINE):
+        raise ValueError("the header sets no mismatch seed")
+    for pattern, replacement, count in TYPICAL_MODELS:
+        text, found = re.subn(pattern, replacement, text, flags=re.MULTILINE)
+        if found != count:
+            raise ValueError(f"the header holds '{pattern}' {found} times, expected {count}")
+    return text
+
+
+def latch_prefix(netlist):
+    """Path of the latch's nodes: the extracted core is flat, so xcomp/setp becomes xcomp_setp."""
+    text = Path(netlist).read_text()
+    if "xcomp_setp" in text:
+        return "xcore.xcomp_"
+    if ".subckt np_comparator" in text.lower():
+        return "xcore.xcomp."
+    raise SpiceError(f"{netlist} holds neither the comparator's subcircuit nor its extracted nodes")
+
+
 class TrimBench:
     """State of the control lines, applied again after every reset of the circuit."""
 
-    def __init__(self, spice, vdd, bitline_count=8):
+    def __init__(self, spice, vdd, bitline_count=8, latch="xcore.xcomp."):
         self.spice = spice
+        self.latch = latch
         self.bitline_count = bitline_count
         self.vdd = vdd
         self.decisions = 0
@@ -96,6 +158,8 @@ class TrimBench:
         self.code = (0, 0)
         self.calibrate = True
         self.difference_mv = 0.0
+        self.previous = None  # (bitline of mux B, input difference in mV) during the first evaluation
+        self.bitline_volts = [0.0] * bitline_count
         self.bitline_offset_mv = 0.0
         self._apply()
 
@@ -103,6 +167,13 @@ class TrimBench:
 
     def _alter(self, source, volts):
         self.spice.command(f"alter {source} dc={volts:.9g}")
+
+    def _step(self, source, first, second):
+        """A source that moves from first to second a few ns after the falling edge that ends the first evaluation."""
+        self._alter(source, first)
+        start = FIRST_RISE_NS + PERIOD_NS / 2 + STEP_DELAY_NS
+        self.spice.command(f"alter @{source}[pwl] = [ 0 {first:.9g} {start:g}n {first:.9g} "
+                           f"{start + 1:g}n {second:.9g} {END_NS:g}n {second:.9g} ]")
 
     def _apply(self):
         p_row, n_row = challenge_rows(self.challenge)
@@ -114,11 +185,22 @@ class TrimBench:
             bit = (magnitude >> k) & 1
             self._alter(f"vtrim_p{k}", self.vdd * bit if sign else 0)
             self._alter(f"vtrim_n{k}", 0 if sign else self.vdd * bit)
+
         # calibration points both muxes at bitline 0, a read puts mux B on bitline 1
+        read_bitline = 0 if self.calibrate else 1
+        first_bitline, first_mv = read_bitline, self.difference_mv
+        if self.previous is not None and not self.calibrate:
+            first_bitline, first_mv = self.previous
         for k in range(8):
-            self._alter(f"vsel_a{k}", self.vdd if k == 0 else 0)
-            self._alter(f"vsel_b{k}", self.vdd if k == (0 if self.calibrate else 1) else 0)
-        self._alter("vdiff", (self.bitline_offset_mv - self.difference_mv) * 1e-3)
+            self._alter(f"vsel_a{k}", self.vdd * (k == 0))
+            self._step(f"vsel_b{k}", self.vdd * (k == first_bitline), self.vdd * (k == read_bitline))
+
+        # bl0 - core_bl1 and bl0 - core_bl2 are the differences asked for
+        after_mv = self.bitline_offset_mv - self.difference_mv
+        before_mv = self.bitline_offset_mv - first_mv if first_bitline == 1 else after_mv
+        self._step("vdiff", before_mv * 1e-3, after_mv * 1e-3)
+        earlier_mv = (self.bitline_volts[0] - self.bitline_volts[2]) * 1e3 - first_mv if first_bitline == 2 else 0.0
+        self._alter("vprev", earlier_mv * 1e-3)
 
     def set_challenge(self, challenge, measure_offset=True):
         self.challenge = challenge
@@ -129,6 +211,7 @@ class TrimBench:
         bitlines = self.bitlines()
         # bl0 minus bl1 of this challenge, so Vdiff can set the core's input difference exactly
         self.bitline_offset_mv = (bitlines[0] - bitlines[1]) * 1e3
+        self.bitline_volts = bitlines
         self._apply()
         return bitlines
 
@@ -139,6 +222,11 @@ class TrimBench:
     def set_inputs(self, calibrate, difference_mv=0.0):
         self.calibrate = calibrate
         self.difference_mv = difference_mv
+        self._apply()
+
+    def set_previous(self, bitline=None, difference_mv=0.0):
+        """Mux B and the input difference of the first evaluation in a read; no bitline gives both periods alike."""
+        self.previous = None if bitline is None else (bitline, difference_mv)
         self._apply()
 
     def set_condition(self, vdd, temp):
@@ -160,10 +248,10 @@ class TrimBench:
     def decide(self, timing=False):
         self.decisions += 1
         spice = self.spice
-        spice.command("save v(dout) v(clk) v(xcore.xcomp.setp) v(xcore.xcomp.setn)")
-        spice.analysis(f"tran 1n {2 * PERIOD_NS:g}n")
+        spice.command(f"save v(dout) v(clk) v({self.latch}setp) v({self.latch}setn)")
+        spice.analysis(f"tran {TRAN_STEP_NS:g}n {END_NS:g}n")
         level = spice.measure("dq", f"tran dq find v(dout) at={READ_NS:g}n")
-        sides = [spice.measure(name, f"tran {name} find v(xcore.xcomp.{node}) at={READ_NS:g}n")
+        sides = [spice.measure(name, f"tran {name} find v({self.latch}{node}) at={READ_NS:g}n")
                  for name, node in (("qp", "setp"), ("qn", "setn"))]
         if level is None or None in sides:
             raise SpiceError("dout or the latch outputs could not be read")
@@ -171,8 +259,8 @@ class TrimBench:
         if timing:
             half = self.vdd / 2
             clock = spice.measure("tclk", f"tran tclk when v(clk)={half:g} rise=2")
-            ends = [spice.measure(name, f"tran {name} when v(xcore.xcomp.{node})={half:g} rise=1 "
-                                        f"from={PERIOD_NS + 50:g}n")
+            ends = [spice.measure(name, f"tran {name} when v({self.latch}{node})={half:g} rise=1 "
+                                        f"from={SECOND_RISE_NS:g}n")
                     for name, node in (("tsetp", "setp"), ("tsetn", "setn"))]
             ends = [end for end in ends if end is not None]
             if clock is not None and ends:
@@ -200,24 +288,33 @@ class TrimBench:
         return sign, magnitude
 
     def flip_point(self, guess_mv=0.0, half_width_mv=SEARCH_BOUND_MV, resolution_mv=RESOLUTION_MV):
-        """Input difference in mV at which dout changes at the present code, by bisection."""
-        low, high = guess_mv - half_width_mv, guess_mv + half_width_mv
-        if not self._brackets(low, high):
-            low, high = -SEARCH_BOUND_MV, SEARCH_BOUND_MV
-            if not self._brackets(low, high):
+        """Input difference in mV at which dout changes at the present code.
+
+        The first read is at the guess and the second half_width_mv away toward the flip. The stride doubles
+        until the decision changes, then bisection closes in to resolution_mv.
+        """
+        if not abs(guess_mv) < SEARCH_BOUND_MV or half_width_mv <= 0 or resolution_mv <= 0:
+            raise SpiceError(f"flip point search from {guess_mv} mV, half width {half_width_mv}, "
+                             f"resolution {resolution_mv} mV")
+        point, decision = guess_mv, self._decide_at(guess_mv)
+        stride = half_width_mv
+        while True:
+            other = point + stride if decision == 0 else point - stride
+            other = max(-SEARCH_BOUND_MV, min(SEARCH_BOUND_MV, other))
+            if self._decide_at(other) != decision:
+                break
+            if abs(other) >= SEARCH_BOUND_MV:
                 raise SpiceError(f"no flip within +-{SEARCH_BOUND_MV:g} mV at code {self.code}")
+            point, stride = other, 2 * stride
+        low, high = sorted((point, other))
         while high - low > resolution_mv:
             middle = (low + high) / 2
-            self.set_inputs(calibrate=False, difference_mv=middle)
-            if self.decide():
+            if self._decide_at(middle):
                 high = middle
             else:
                 low = middle
         return (low + high) / 2
 
-    def _brackets(self, low, high):
-        self.set_inputs(calibrate=False, difference_mv=low)
-        if self.decide() != 0:
-            return False
-        self.set_inputs(calibrate=False, difference_mv=high)
-        return self.decide() == 1
+    def _decide_at(self, difference_mv):
+        self.set_inputs(calibrate=False, difference_mv=difference_mv)
+        return self.decide()

@@ -277,3 +277,35 @@ def test_worst_abs(values, expected):
 def test_worst_abs_rejects_empty():
     with pytest.raises(ValueError, match="non-empty"):
         measure.worst_abs([])
+
+
+# TRIM STEPS
+
+def test_trim_steps_known_value():
+    steps = measure.trim_steps_mv({0: -1.2, 1: -0.4, 14: 9.9, 15: 10.5})
+    assert steps == pytest.approx({0: 0.8, 14: 0.6})
+
+
+def test_trim_steps_order_of_entry():
+    forward = measure.trim_steps_mv({0: 0.0, 1: 0.9, 2: 1.6})
+    backward = measure.trim_steps_mv({2: 1.6, 1: 0.9, 0: 0.0})
+    assert forward == backward == pytest.approx({0: 0.9, 1: 0.7})
+    assert min(forward.values()) == pytest.approx(0.7)
+    assert max(forward.values()) == pytest.approx(0.9)
+
+
+def test_trim_steps_keep_sign():
+    assert measure.trim_steps_mv({3: 2.0, 4: 1.3}) == pytest.approx({3: -0.7})
+
+
+@pytest.mark.parametrize("points", [
+    {},
+    {0: 0.0, 2: 1.5},
+    {0: 0.0, 1: float("nan")},
+    {0: 0.0, 1: None},
+    {0: 0.0, "1": 0.8},
+    {-1: 0.0, 0: 0.8},
+])
+def test_trim_steps_reject_bad_input(points):
+    with pytest.raises(ValueError):
+        measure.trim_steps_mv(points)
