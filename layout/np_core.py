@@ -28,8 +28,6 @@ MCON = (67, 44)
 MET1 = (68, 20)
 VIA1 = (68, 44)
 MET2 = (69, 20)
-MET2_LABEL = (69, 5)
-MET2_PIN = (69, 16)
 VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
@@ -48,16 +46,10 @@ PAD_TALL_UM = 0.32  # via 1 plus 0.085 above and below
 TRACK_UM = 0.32  # metal-1 track, carries a via 1 with 0.085 above and below
 LEVEL_PITCH_UM = 0.50  # track pitch in a channel
 TRACK_GAP_UM = 0.60  # between two tracks on one level
-TRUNK_PITCH_UM = 0.60  # metal-2 trunks, 0.26 wide
 DEVICE_GAP_UM = 0.50  # between the outlines of two devices in a row
 GATE_COLUMN_UM = 0.60  # from the outermost source or drain strip to the gate stub
 TAP_TO_DEVICE_UM = 0.45  # tap strip implant edge to the lowest device layer
 CHANNEL_MARGIN_UM = 0.60  # device top to the first track
-SIDE_MARGIN_UM = 1.0  # row end to the first trunk
-SPINE_CLEAR_UM = 0.80  # between two metal-4 lines of 0.4 um
-SPINE_APART_UM = 2.0  # between two spines, which run in parallel over several rows
-MIRROR_SLACK_UM = 2.0  # how far the spine of a pair's second net may lie from the mirror of the first's
-LANE_PITCH_UM = 0.70  # metal-3 lanes of 0.3 um above a channel's tracks
 
 # PLACEMENT GRID LIMITS: a device beyond them makes the script stop instead of drawing it wrongly
 FINGER_MAX_UM = 5.0
@@ -69,14 +61,14 @@ MIM_COLUMNS = 8  # active units in a row of a trim array
 
 # MIM ARRAY, around the unit that Magic draws (capm at the left, bottom plate contact at the right)
 MIM_GAP_X_UM = 1.24  # between the metal-3 plates of two units, beyond the 1.2 um of capm.2b
-MIM_GAP_Y_UM = 1.60  # the same across rows, with room for the metal-4 line of a row's top plates
+MIM_GAP_Y_UM = 1.24  # the same across rows
 
-# AXIS
+# MIRROR AXIS
 INNER_UM = 1.8  # from the axis to the inner end of a half's rows
-RISER_UM = 1.2  # metal-2 risers beside the axis: tails, front end inputs and outputs
+RISER_UM = 1.2  # metal-2 risers beside the axis
 CROSS_UM = 0.6  # via of a crossing pair beside the axis
-STUB_CLEAR_UM = 0.42  # between metal-2 stubs of two nets that meet in one channel
-AXIS_GAP_UM = 3.0  # free middle of a row on the axis, for risers
+STUB_CLEAR_UM = 0.42  # closest metal-2 stubs of two nets in one channel
+AXIS_GAP_UM = 3.0  # free middle of a row that straddles the axis
 BUS_PITCH_UM = 0.8  # bitlines and their ground shields in metal 3
 
 
@@ -165,11 +157,9 @@ def flatten(subcircuits, cell=TOP, prefix="", mapping=None):
 # DEVICE GENERATION
 
 def mos_shape(device, parts=1):
-    """Copies, fingers and finger width of one of `parts` equal units of a transistor.
-
-    A unit wider than FINGER_MAX_UM takes fingers when L is 0.5 um or more; under that Magic staggers the gate
-    contacts of neighbouring fingers, so the unit is drawn as separate single-finger copies side by side.
-    """
+    """Copies, fingers and finger width of one of `parts` equal units of a transistor."""
+    # Under 0.5 um of length Magic staggers the gate contacts of neighbouring fingers, so a wide unit is drawn
+    # as single-finger copies side by side instead.
     width = device.params["w"] / parts
     length = device.params["l"]
     if length > LENGTH_MAX_UM:
@@ -229,7 +219,7 @@ def generate(requests):
         cell = next(c for c in library.cells if c.name == name)
         if cell.references:
             raise LayoutError(f"{name}: Magic drew subcells, which this script does not expect")
-        cell.filter([BOUNDARY], remove=True)  # Magic's outline marker, which the flattened checks redefine
+        cell.filter([BOUNDARY], remove=True)  # Magic's outline, which the flattened checks redefine
         cells[name] = cell
     return cells
 
@@ -284,8 +274,8 @@ class Canvas:
 
 
 # ROWS
-# A row is its own cell: a tap strip, devices standing on it, and their terminal vias. A terminal is the centre
-# of a via 1 from which a metal-2 stub rises to the channel above: (net, x, y) in the row's coordinates.
+# A row is its own cell with a tap strip, the devices standing on it and their terminal vias. A terminal is the
+# centre of a via 1 from which a metal-2 stub runs to the channel that the row faces.
 
 class Row:
     def __init__(self, name, kind):
@@ -342,7 +332,7 @@ def place_mos(row, cell, device, x_left, y_base, flip):
         # strips alternate between the two diffusion terminals; netgen may exchange source and drain
         role = "s" if index % 2 == 0 else "d"
         x = origin_x + sign * (box[0] + box[2]) / 2
-        if device.nets[role] == row.rail_net:
+        if device.nets[role] == row.rail_net:  # straight down to the rail
             half = (box[2] - box[0]) / 2
             canvas.rect(MET1, x - half, 0.2, x + half, origin_y + box[1] + 0.1)
             continue
@@ -397,6 +387,49 @@ def tap_strip(canvas, kind, x0, x1, y0):
     return y0 + 0.025, top - 0.025
 
 
+def build_row(name, kind, entries, devices, unit_cell, cells):
+    """A row of devices from its outer end, with free columns for risers and gaps where the plan asks."""
+    row = Row(name, kind)
+    base_y = 0.34 + 0.125 + TAP_TO_DEVICE_UM
+    x = 0.0
+    for entry, value in entries:
+        if entry == "risers":
+            for net in value:
+                row.risers[net] = x + 0.13
+                x += 0.55
+            x += 0.35
+            continue
+        if entry == "centre":
+            unit, centre = value
+            (bx0, _), (bx1, _) = cells[unit_cell[unit][0]].bounding_box()
+            if centre - (bx1 - bx0) / 2 < x - 1e-6:
+                raise LayoutError(f"{name}: no room to centre {unit} at {centre:.2f} um")
+            x = snap(centre - (bx1 - bx0) / 2)
+            continue
+        if entry == "space":
+            row.risers["space"] = x + value / 2 - DEVICE_GAP_UM / 2
+            x += value
+            continue
+        drawn, count = unit_cell[entry]
+        device = devices[entry.split("#")[0]]
+        if kind == "r":
+            chain = [device.nets["p"]] + [f"{device.name}/seg{k}" for k in range(1, count)] + [device.nets["n"]]
+            for k in range(count):
+                right, _ = place_res(row, cells[drawn], chain[k:k + 2], x, base_y)
+                x = right + DEVICE_GAP_UM
+        else:
+            for _ in range(count):
+                right, centre = place_mos(row, cells[drawn], device, x, base_y, value)
+                row.units.setdefault(entry, centre)
+                x = right + DEVICE_GAP_UM
+    row.width = x - DEVICE_GAP_UM
+    row.rail = tap_strip(row.canvas, "n" if kind == "p" else "p", -0.5, row.width + 0.5, 0.0)
+    row.canvas.rect(MET1, -0.5, row.rail[0], row.width + 0.5, row.rail[1])
+    if kind == "p":
+        row.canvas.rect(NWELL, -0.9, -0.4, row.width + 0.9, row.top + 0.2)
+    if kind == "r":
+        row.canvas.rect(RPM, -0.3, base_y, row.width + 0.3, row.top)
+    return row
 
 
 # TRIM ARRAY
@@ -417,13 +450,9 @@ def trim_groups(devices, name, ground):
 
 
 def trim_array(unit_cell, groups, node, ground, name):
-    """One trim array in its own cell, with its exits [(net, x, y, layer)] on its lower edge.
-
-    Active units fill rows of MIM_COLUMNS: each switched group within one row, the base after them; places left
-    over hold fillers. A ring of dummies surrounds them. Dummies and fillers have their top plate shorted to the
-    bottom plate's contact strip. Bottom plates of one net join in metal 3 along a row, and the ring's all round,
-    so the base and the fillers reach the ground net through the ring; no metal 3 crosses under a top-plate line.
-    """
+    """One trim array in its own cell, with its exits [(net, x, y, layer)] on its lower edge."""
+    # Each switched group keeps to one row and the base follows. Dummies and fillers short their top plate to
+    # the bottom plate, whose metal 3 joins the ring, so they reach ground through the ring.
     cell = gdstk.Cell(name)
     canvas = Canvas(cell)
     switched = sorted((net for net in groups if net != ground), key=lambda net: (-groups[net], net))
@@ -450,9 +479,8 @@ def trim_array(unit_cell, groups, node, ground, name):
     columns, height = MIM_COLUMNS + 2, len(rows) + 2
     pitch_x = m3[2] - m3[0] + MIM_GAP_X_UM
     pitch_y = m3[3] - m3[1] + MIM_GAP_Y_UM
-    line_dy = strip[1] - 0.46  # the metal-4 line of a row's top plates, under the row
-    if capm[2] + 0.30 + 0.60 + 0.30 > strip[0] + 0.14 or line_dy - 0.45 < strip[3] - pitch_y:
-        raise LayoutError(f"the MIM unit {unit_cell.name} does not fit the array's exit lanes or top-plate lines")
+    if capm[2] + 0.30 + 0.60 + 0.30 > strip[0] + 0.14:
+        raise LayoutError(f"the MIM unit {unit_cell.name} leaves no room for the array's exit lanes")
     grid = {}
     for r in range(height):
         for c in range(columns):
@@ -474,24 +502,22 @@ def trim_array(unit_cell, groups, node, ground, name):
             canvas.rect(MET3, x + m3[2] - 0.01, y + m3[1], x + pitch_x + m3[0] + 0.01, y + m3[3])
         if (c, r + 1) in grid and grid[c, r] == grid[c, r + 1] == "dummy":
             canvas.rect(MET3, x + m3[0], y + m3[3] - 0.01, x + m3[2], y + pitch_y + m3[1] + 0.01)
-    # top plates: a metal-4 line under each row, all joined by a spine between the ring and the first column
+
+    # TOP PLATES, a line up each column from a collector under the first row
     spine_x = (centre(0, 0)[0] + strip[2] + centre(1, 0)[0] + top_pad[0]) / 2
     lower_edge = m3[1] - 2.3
-    lines = []
-    for r in range(1, height - 1):
-        actives = [c for c in range(1, columns - 1) if grid[c, r] != "filler"]
-        if not actives:
-            continue
-        y = centre(0, r)[1]
-        line_y = y + line_dy
-        for c in actives:
-            x = centre(c, r)[0] + top_x
-            canvas.rect(MET4, x - 0.2, line_y - 0.15, x + 0.2, y)
-        canvas.rect(MET4, spine_x - 0.2, line_y - 0.15, centre(actives[-1], r)[0] + top_x + 0.2, line_y + 0.15)
-        lines.append(line_y)
-    canvas.rect(MET4, spine_x - 0.2, lower_edge, spine_x + 0.2, max(lines) + 0.15)
+    collector_y = centre(0, 1)[1] + m3[1] - MIM_GAP_Y_UM / 2
+    tops = []
+    for c in range(1, columns - 1):
+        actives = [r for r in range(1, height - 1) if grid[c, r] != "filler"]
+        x = centre(c, 0)[0] + top_x
+        canvas.rect(MET4, x - 0.15, collector_y - 0.15, x + 0.15, centre(c, max(actives))[1])
+        tops.append(x)
+    canvas.rect(MET4, spine_x - 0.2, collector_y - 0.15, max(tops) + 0.2, collector_y + 0.15)
+    canvas.rect(MET4, spine_x - 0.2, lower_edge, spine_x + 0.2, collector_y + 0.15)
     exits = [(node, spine_x, lower_edge, "m4")]
-    # bottom plates of the switched groups: a via 2 under the plate beside the capm, then metal 2 down
+
+    # SWITCHED BOTTOM PLATES, metal 2 down from a via 2 beside the capm
     lanes = {}
     for r in range(1, height - 1):
         for c in range(1, columns - 1):
@@ -505,7 +531,8 @@ def trim_array(unit_cell, groups, node, ground, name):
             canvas.via2(x, y)
             canvas.rect(MET2, x - 0.185, lower_edge, x + 0.185, y)
             exits.append((net, x, lower_edge, "m2"))
-    # the ground of the ring: a via 2 under the lower left dummy
+
+    # RING GROUND
     x = capm[2] + 0.30
     canvas.via2(x, 0.0)
     canvas.rect(MET2, x - 0.185, lower_edge, x + 0.185, 0.0)
@@ -514,10 +541,10 @@ def trim_array(unit_cell, groups, node, ground, name):
     return cell, exits, (x0, x1)
 
 
-
+# CHANNELS
 
 def ordered_levels(spans, below):
-    """Left-edge packing of track spans that keeps each pair (a, b) of below with a's level under b's."""
+    """Left-edge packing of track spans that keeps a under b for each pair (a, b) in below."""
     under = {net: {a for a, b in below if b == net and a in spans and a != net} for net in spans}
     occupied, result = [], {}
     while len(result) < len(spans):
@@ -537,58 +564,8 @@ def ordered_levels(spans, below):
     return result, len(occupied)
 
 
-# ROW BUILDING
-
-def build_row(name, kind, entries, devices, unit_cell, cells):
-    """A row of devices from its outer end; ("risers", nets) keeps metal-2 columns free, ("space", um) a gap."""
-    row = Row(name, kind)
-    base_y = 0.34 + 0.125 + TAP_TO_DEVICE_UM
-    x = 0.0
-    for entry, value in entries:
-        if entry == "risers":
-            for net in value:
-                row.risers[net] = x + 0.13
-                x += 0.55
-            x += 0.35
-            continue
-        if entry == "centre":
-            unit, centre = value
-            (bx0, _), (bx1, _) = cells[unit_cell[unit][0]].bounding_box()
-            if centre - (bx1 - bx0) / 2 < x - 1e-6:
-                raise LayoutError(f"{name}: no room to centre {unit} at {centre:.2f} um")
-            x = snap(centre - (bx1 - bx0) / 2)
-            continue
-        if entry == "space":
-            row.risers["space"] = x + value / 2 - DEVICE_GAP_UM / 2
-            x += value
-            continue
-        name_, count = unit_cell[entry]
-        device = devices[entry.split("#")[0]]
-        if kind == "r":
-            chain = [device.nets["p"]] + [f"{device.name}/seg{k}" for k in range(1, count)] + [device.nets["n"]]
-            for k in range(count):
-                right, _ = place_res(row, cells[name_], chain[k:k + 2], x, base_y)
-                x = right + DEVICE_GAP_UM
-        else:
-            for _ in range(count):
-                right, centre = place_mos(row, cells[name_], device, x, base_y, value)
-                row.units.setdefault(entry, centre)
-                x = right + DEVICE_GAP_UM
-    row.width = x - DEVICE_GAP_UM
-    row.rail = tap_strip(row.canvas, "n" if kind == "p" else "p", -0.5, row.width + 0.5, 0.0)
-    row.canvas.rect(MET1, -0.5, row.rail[0], row.width + 0.5, row.rail[1])
-    if kind == "p":
-        row.canvas.rect(NWELL, -0.9, -0.4, row.width + 0.9, row.top + 0.2)
-    if kind == "r":
-        row.canvas.rect(RPM, -0.3, base_y, row.width + 0.3, row.top)
-    return row
-
-
-# CHANNELS
-
 def sort_units(order, below):
-    """Levels of the fixed nets from the bottom: each unit is one net or a crossing pair on two adjacent levels,
-    taken in the given order unless a stub that must stay under another one asks for a change."""
+    """Fixed levels from the bottom, one unit per net or crossing pair, in the given order where stubs allow."""
     units = [list(unit) for unit in order]
     for unit in units:
         if len(unit) == 2 and (unit[1], unit[0]) in below:
@@ -606,7 +583,7 @@ def sort_units(order, below):
 
 
 class Channel:
-    """Two rows facing a channel of metal-1 tracks: the lower row as drawn, the upper one upside down."""
+    """Two rows facing a channel of metal-1 tracks, the lower row as drawn and the upper one upside down."""
 
     def __init__(self, canvas, y, lower=None, x_lower=0.0, upper=None, x_upper=0.0, extra=(), order=(),
                  axis_nets=(), above=(), gap=CHANNEL_MARGIN_UM):
@@ -631,11 +608,12 @@ class Channel:
             for net in unit:
                 levels[net] = fixed
                 fixed += 1
+            fixed += not unit
         rest, count = ordered_levels({net: span for net, span in spans.items() if net not in levels}, below)
         levels.update({net: fixed + level for net, level in rest.items()})
         crossed = sorted((a, b) for a, b in below if levels[a] >= levels[b])
         if crossed:
-            raise LayoutError(f"stubs cross in the channel at {y:.2f} um: {crossed}")
+            raise LayoutError(f"stubs of {crossed} cross in the channel at {y:.2f} um")
         count += fixed
         self.spans = spans
         self.y = {net: snap(channel_y + TRACK_UM / 2 + level * LEVEL_PITCH_UM) for net, level in levels.items()}
@@ -672,7 +650,7 @@ class Channel:
 
 
 def crossover(canvas, *levels):
-    """The pair on two adjacent levels changes sides on the axis; the lower left track goes on in metal 1."""
+    """Two nets on adjacent levels change sides on the axis, one in metal 1 and the other in metal 2."""
     y_low, y_high = sorted(levels)
     half = TRACK_UM / 2 - 0.01
     canvas.rect(MET1, -CROSS_UM, y_low - half, half, y_low + half)
@@ -683,12 +661,13 @@ def crossover(canvas, *levels):
     canvas.rect(MET2, -half, y_low - half, CROSS_UM, y_low + half)
 
 
-def stack(canvas, x, y, top=MET4):
-    """Via 1 to via 3 on one spot, metal 1 up to the given layer."""
+# VIAS AND PINS
+
+def stack(canvas, x, y):
+    """Via 1 to via 3 on one spot, metal 1 to metal 4."""
     canvas.via1(x, y)
     canvas.via2(x, y)
-    if top == MET4:
-        canvas.via3(x, y)
+    canvas.via3(x, y)
 
 
 def pin(top, layer, name, x0, y0, x1, y1):
@@ -701,10 +680,11 @@ def pin(top, layer, name, x0, y0, x1, y1):
 
 # MAIN
 
+# left-half unit and its mirror image on the right
 MIRROR_PAIRS = [("comp.in1#0", "comp.in2#1"), ("comp.in2#0", "comp.in1#1"), ("pre.in2#0", "pre.in1#1"),
-                ("pre.in1#0", "pre.in2#1"), ("pre.tail#0", "pre.tail#1"), ("pre.c2", "pre.c1"), ("comp.ln1", "comp.ln2"),
-                ("comp.lp1", "comp.lp2"), ("comp.rp1", "comp.rp2"), ("comp.rp3", "comp.rp4"),
-                ("comp.on1", "comp.on2"), ("comp.op1", "comp.op2"), ("pre.rl2", "pre.rl1")]
+                ("pre.in1#0", "pre.in2#1"), ("pre.tail#0", "pre.tail#1"), ("pre.c2", "pre.c1"),
+                ("comp.ln1", "comp.ln2"), ("comp.lp1", "comp.lp2"), ("comp.rp1", "comp.rp2"),
+                ("comp.rp3", "comp.rp4"), ("comp.on1", "comp.on2"), ("comp.op1", "comp.op2"), ("pre.rl2", "pre.rl1")]
 
 
 def build():
@@ -718,18 +698,19 @@ def build():
             raise LayoutError(f"{device.name}: body on {body}; the rows tie every body to its well's tap")
         if "res_" in device.model and body != ground:
             raise LayoutError(f"{device.name}: resistor body on {body}, the substrate is {ground}")
-    pairs = list(MIRROR_PAIRS)
-    for k in range(8):
-        for part in ("inv_n", "inv_p", "tg_n", "tg_p"):
-            pairs.append((f"muxb.{part}{k}", f"muxa.{part}{k}"))
-    switches = sorted(n[len("trimp."):] for n, d in devices.items() if n.startswith("trimp.") and "fet" in d.model)
-    pairs += [(f"trimp.{s}", f"trimn.{s}") for s in switches]
-    for left, right in pairs:
-        a, b = devices[left.split("#")[0]], devices[right.split("#")[0]]
-        if a.model != b.model or a.params != b.params:
-            raise LayoutError(f"{left} and {right} differ, so the two halves cannot mirror each other")
 
-    # PLAN, the left half from its outer end inwards
+    # MIRROR PAIRS
+    switches = sorted(n.split(".")[1] for n, d in devices.items() if n.startswith("trimp.") and "fet" in d.model)
+    pairs = list(MIRROR_PAIRS) + [(f"trimp.{s}", f"trimn.{s}") for s in switches]
+    pairs += [(f"muxb.{part}{k}", f"muxa.{part}{k}") for k in range(8) for part in ("inv_n", "inv_p", "tg_n", "tg_p")]
+    for left_unit, right_unit in pairs:
+        a, b = devices[left_unit.split("#")[0]], devices[right_unit.split("#")[0]]
+        if a.model != b.model or a.params != b.params:
+            raise LayoutError(f"{left_unit} and {right_unit} differ, so the two halves cannot mirror each other")
+
+    # PLAN, each row of the left half from its outer end inwards
+    # The right half is the left one mirrored, so a net and its partner see the same surroundings. A pair's
+    # two units stand one above the other in the half, which makes a cross quad, and its nets cross on the axis.
     mux_n, mux_p = [], []
     for k in reversed(range(8)):
         mux_n += [("risers", [f"bl{k}", f"sel_b{k}"]), (f"muxb.tg_n{k}", False), ("space", 0.3),
@@ -747,32 +728,25 @@ def build():
         "latch_p": ("p", [("comp.op1", False), ("comp.rp3", False), ("comp.lp1", False), ("comp.rp1", False)]),
         "switch": ("n", [(f"trimp.{s}", False) for s in switches]),
     }
-    sr_n = ["comp.bn1b", "comp.bn2b", "comp.bn1", "comp.tail", "comp.bn2", "comp.qn2", "comp.qn1"]
-    sr_p = ["comp.bp1b", "comp.bp2b", "comp.bp1", "comp.bp2", "comp.qp2", "comp.qp1"]
+    top_n = ["comp.bn1b", "comp.bn2b", "comp.bn1", "comp.tail", "comp.bn2", "comp.qn2", "comp.qn1"]
+    top_p = ["comp.bp1b", "comp.bp2b", "comp.bp1", "comp.bp2", "comp.qp2", "comp.qp1"]
     axis_rows = {
-        "top_n": ("n", [(n, False) for n in sr_n[:4]] + [("space", AXIS_GAP_UM)] + [(n, False) for n in sr_n[4:]]),
-        "top_p": ("p", [(n, False) for n in sr_p[:3]] + [("space", AXIS_GAP_UM)] + [(n, False) for n in sr_p[3:]]),
+        "top_n": ("n", [(n, False) for n in top_n[:4]] + [("space", AXIS_GAP_UM)] + [(n, False) for n in top_n[4:]]),
+        "top_p": ("p", [(n, False) for n in top_p[:3]] + [("space", AXIS_GAP_UM)] + [(n, False) for n in top_p[3:]]),
         "bias_n": ("n", [("pre.off", False), ("pre.dio", False), ("space", AXIS_GAP_UM), ("pre.en_n", False)]),
         "bias_p": ("p", [("pre.sw", False), ("space", AXIS_GAP_UM), ("pre.en_p", False)]),
         "bias_r": ("r", [("pre.rb", False)]),
     }
+    plan = list(half_rows.items()) + list(axis_rows.items())
 
     # DEVICE CELLS
-    splits = {}
-    for _, entries in list(half_rows.values()) + list(axis_rows.values()):
-        for unit, _ in entries:
-            if unit in ("risers", "space"):
-                continue
-            base = unit.split("#")[0]
-            splits[base] = splits.get(base, 0) + (1 if "#" in unit else 0)
-    placed = set(splits)
-    for left, right in pairs:
-        placed.add(right.split("#")[0])
+    placed = {unit.split("#")[0] for _, (_, entries) in plan for unit, _ in entries if unit not in ("risers", "space")}
+    placed |= {right_unit.split("#")[0] for _, right_unit in pairs}
     missing = sorted(n for n, d in devices.items() if "cap_mim" not in d.model and n not in placed)
     if missing:
         raise LayoutError(f"devices with no place in the plan: {missing}")
     requests, unit_cell = {}, {}
-    for kind, entries in list(half_rows.values()) + list(axis_rows.values()):
+    for _, (kind, entries) in plan:
         for unit, _ in entries:
             if unit in ("risers", "space"):
                 continue
@@ -782,35 +756,33 @@ def build():
                 name = cell_name(device.model, l=length)
                 requests[name] = (device.model, {"l": length, "guard": 0})
                 unit_cell[unit] = (name, segments)
-            else:
-                if not device.model.startswith("nfet" if kind == "n" else "pfet"):
-                    raise LayoutError(f"{device.name} ({device.model}) placed in a row of kind {kind}")
-                parts = 2 if "#" in unit else 1
-                copies, fingers, finger, length = mos_shape(device, parts)
-                name = cell_name(device.model, w=finger, l=length, nf=fingers)
-                requests[name] = (device.model, {"w": finger, "l": length, "nf": fingers, "guard": 0,
-                                                 "topc": 1, "botc": 0})
-                unit_cell[unit] = (name, copies)
+                continue
+            if not device.model.startswith("nfet" if kind == "n" else "pfet"):
+                raise LayoutError(f"{device.name} ({device.model}) placed in a row of kind {kind}")
+            copies, fingers, finger, length = mos_shape(device, 2 if "#" in unit else 1)
+            name = cell_name(device.model, w=finger, l=length, nf=fingers)
+            requests[name] = (device.model, {"w": finger, "l": length, "nf": fingers, "guard": 0,
+                                             "topc": 1, "botc": 0})
+            unit_cell[unit] = (name, copies)
     (unit_w, unit_l), node_p, groups_p = trim_groups(devices, "trimp", ground)
-    size_n, node_n, groups_n = trim_groups(devices, "trimn", ground)
+    size_n, _, groups_n = trim_groups(devices, "trimn", ground)
     if size_n != (unit_w, unit_l) or sorted(groups_p.values()) != sorted(groups_n.values()):
         raise LayoutError("the two trim arrays differ")
     mim = cell_name("cap_mim_m3_1", w=unit_w, l=unit_l)
     requests[mim] = ("cap_mim_m3_1", {"w": unit_w, "l": unit_l})
     cells = generate(requests)
-    rows = {}
-    for name, (kind, entries) in list(half_rows.items()) + list(axis_rows.items()):
-        if name == "mux_p":
-            rows["mux_n"] = build_row("mux_n", *half_rows["mux_n"], devices, unit_cell, cells)
-            entries = []
-            for k in reversed(range(8)):
-                for part in ("tg", "inv"):
-                    unit = f"muxb.{part}_p{k}"
-                    entries += [("centre", (unit, rows["mux_n"].units[f"muxb.{part}_n{k}"])), (unit, False)]
-        if name != "mux_n":
-            rows[name] = build_row(name, kind, entries, devices, unit_cell, cells)
-    array, exits, (ax0, ax1) = trim_array(cells[mim], groups_p, node_p, ground, "np_core_trim")
 
+    # ROWS, the mux's p row centred on its n row device by device
+    rows = {name: build_row(name, kind, entries, devices, unit_cell, cells)
+            for name, (kind, entries) in plan if name != "mux_p"}
+    entries = []
+    for unit, flip in mux_p:
+        partner = unit.replace("_p", "_n")
+        entries += [("centre", (unit, rows["mux_n"].units[partner])), (unit, flip)]
+    rows["mux_p"] = build_row("mux_p", "p", entries, devices, unit_cell, cells)
+    array, exits, (array_x0, _) = trim_array(cells[mim], groups_p, node_p, ground, "np_core_trim")
+
+    # COLUMNS OF THE LEFT HALF
     half = gdstk.Cell("np_core_half")
     top = gdstk.Cell(TOP)
     left = Canvas(half)
@@ -819,84 +791,71 @@ def build():
     def inner(row):
         return -INNER_UM - rows[row].width
 
-    core = max(rows[r].width for r in ("pre_lower", "pre_upper", "load", "pair_lower", "pair_upper",
-                                       "latch_n", "latch_p")) + INNER_UM
-    x_intp = -(core + 0.7)
+    core = INNER_UM + max(rows[r].width for r in ("pre_lower", "pre_upper", "load", "pair_lower", "pair_upper",
+                                                  "latch_n", "latch_p"))
+    x_mux = inner("mux_n")
+    x_fep = -INNER_UM - max(rows[r].width for r in ("pre_upper", "load", "pair_lower")) - 0.7
+    x_intp = -core - 0.7
     x_setp = x_intp - 0.6
     x_vss = x_setp - 1.2
-    risers = [inner("mux_n") + x for x in rows["mux_n"].risers.values()]
-    while any(abs(x_vss - x) < 0.8 or abs(x_vss - 1.0 - x) < 0.8 for x in risers):
+    mux_risers = [x_mux + x for x in rows["mux_n"].risers.values()]
+    while any(abs(x_vss - x) < 0.8 or abs(x_vss - 1.0 - x) < 0.8 for x in mux_risers):
         x_vss = snap(x_vss - 0.1)
     x_vdd = x_vss - 1.0
     array_edge = x_vdd - 2.0
     half_rails, axis_rails = [], []
 
     # BITLINES, each between two ground lines in metal 3
-    mux_width = max(rows["mux_n"].width, rows["mux_p"].width) + INNER_UM
-    bus_x = mux_width + 1.0
-    bus_y = {}
-    for k in range(9):
-        y = 1.0 + k * 2 * BUS_PITCH_UM
-        middle.rect(MET3, -bus_x, y - 0.15, bus_x, y + 0.15)
-        if k < 8:
-            bus_y[f"bl{k}"] = y + BUS_PITCH_UM
-            middle.rect(MET3, -bus_x, y + BUS_PITCH_UM - 0.15, bus_x, y + BUS_PITCH_UM + 0.15)
-            pin(top, MET3, f"bl{k}", -bus_x, y + BUS_PITCH_UM - 0.15, -bus_x + 0.6, y + BUS_PITCH_UM + 0.15)
+    bus_x = rows["mux_n"].width + INNER_UM + 1.0
     bus_ground = [1.0 + k * 2 * BUS_PITCH_UM for k in range(9)]
+    bus_y = {f"bl{k}": bus_ground[k] + BUS_PITCH_UM for k in range(8)}
+    for y in bus_ground + list(bus_y.values()):
+        middle.rect(MET3, -bus_x, y - 0.15, bus_x, y + 0.15)
+    for net, y in bus_y.items():
+        pin(top, MET3, net, -bus_x, y - 0.15, -bus_x + 0.6, y + 0.15)
     y = bus_ground[-1] + 1.2
 
     # MUXES
-    x_mux_n = inner("mux_n")
-    x_mux_p = inner("mux_p")
-    x_inb = -RISER_UM
-    extra = [(f"bl{k}", x_mux_n + rows["mux_n"].risers[f"bl{k}"], True) for k in range(8)]
-    extra += [(f"sel_b{k}", x_mux_n + rows["mux_n"].risers[f"sel_b{k}"], True) for k in range(8)]
-    extra.append(("inb", x_inb, True))
-    if abs(x_mux_n - x_mux_p) > 1e-6:
-        rows["mux_p"].width = rows["mux_n"].width
-        x_mux_p = x_mux_n
-    mux = Channel(left, y, rows["mux_n"], x_mux_n, rows["mux_p"], x_mux_p, extra)
+    extra = [(net, x_mux + rows["mux_n"].risers[net], True) for net in rows["mux_n"].risers]
+    mux = Channel(left, y, rows["mux_n"], x_mux, rows["mux_p"], x_mux, extra + [("inb", -RISER_UM, True)])
     half_rails += mux.rails
     for k in range(8):
-        x = x_mux_n + rows["mux_n"].risers[f"bl{k}"]
+        x = x_mux + rows["mux_n"].risers[f"bl{k}"]
         left.stub(x, bus_y[f"bl{k}"], mux.y[f"bl{k}"])
         left.via2(x, bus_y[f"bl{k}"])
-        x = x_mux_n + rows["mux_n"].risers[f"sel_b{k}"]
+        x = x_mux + rows["mux_n"].risers[f"sel_b{k}"]
         left.stub(x, 0.0, mux.y[f"sel_b{k}"])
     y = mux.end + 1.0
 
-    # FRONT END
-    x_lower, x_upper = inner("pre_lower"), inner("pre_upper")
-    x_fep = -RISER_UM
-    pre = Channel(left, y, rows["pre_lower"], x_lower, rows["pre_upper"], x_upper,
-                  [("inb", x_inb, True), ("ina", -CROSS_UM, True), ("inb", -CROSS_UM, True),
+    # FRONT END, pair in a cross quad
+    # inb comes up and fep leaves upwards on one column beside the axis, so inb keeps the lower level.
+    pre = Channel(left, y, rows["pre_lower"], inner("pre_lower"), rows["pre_upper"], inner("pre_upper"),
+                  [("inb", -RISER_UM, True), ("ina", -CROSS_UM, True), ("inb", -CROSS_UM, True),
                    ("pre/dn", -CROSS_UM, True), ("pre/dp", -CROSS_UM, True), ("fep", x_fep, True),
                    ("pre/bias", 0.0, False), ("pre/tail", 0.0, False), (supply, x_vdd, True)],
-                  order=[["pre/bias"], ["pre/tail"], ["ina", "inb"], ["pre/dn", "pre/dp"], ["fep"], [supply]],
-                  above=[("inb", "fep")],
-                  axis_nets=("pre/bias", "pre/tail"))
+                  order=[["pre/tail"], ["pre/bias"], ["ina", "inb"], ["pre/dn", "pre/dp"], ["fep"], [supply]],
+                  above=[("inb", "fep")], axis_nets=("pre/bias", "pre/tail"))
     half_rails += pre.rails
-    left.stub(x_inb, mux.y["inb"], pre.y["inb"])
+    left.stub(-RISER_UM, mux.y["inb"], pre.y["inb"])
     crossover(middle, pre.y["ina"], pre.y["inb"])
     crossover(middle, pre.y["pre/dn"], pre.y["pre/dp"])
     stack(left, x_vdd, pre.y[supply])
     y = pre.end + 1.0
 
     # LOADS
-    x_load = inner("load")
-    load = Channel(left, y, rows["load"], x_load, None, 0.0, [("fep", x_fep, True), (supply, x_vdd, True)])
+    load = Channel(left, y, rows["load"], inner("load"), extra=[("fep", x_fep, True), (supply, x_vdd, True)])
     half_rails += load.rails
     left.stub(x_fep, pre.y["fep"], load.y["fep"])
     stack(left, x_vdd, load.y[supply])
     y = load.end + 1.0
 
-    # COMPARATOR PAIR
-    x_lower, x_upper = inner("pair_lower"), inner("pair_upper")
-    pair = Channel(left, y, rows["pair_lower"], x_lower, rows["pair_upper"], x_upper,
+    # COMPARATOR PAIR, a cross quad
+    # fep comes up and the tail leaves upwards on one column beside the axis, so fep keeps the lower level.
+    pair = Channel(left, y, rows["pair_lower"], inner("pair_lower"), rows["pair_upper"], inner("pair_upper"),
                    [("fep", x_fep, True), ("fen", -CROSS_UM, True), ("fep", -CROSS_UM, True),
                     ("intn", -CROSS_UM, True), ("intp", -CROSS_UM, True), ("intp", x_intp, True),
                     ("comp/tail", -RISER_UM, True)],
-                   order=[["fen", "fep"], ["intn", "intp"], ["comp/tail"]], above=[("fep", "comp/tail")])
+                   order=[["fen", "fep"], [], ["intn", "intp"], [], ["comp/tail"]], above=[("fep", "comp/tail")])
     half_rails += pair.rails
     left.stub(x_fep, load.y["fep"], pair.y["fep"])
     crossover(middle, pair.y["fen"], pair.y["fep"])
@@ -904,63 +863,62 @@ def build():
     y = pair.end + 1.0
 
     # LATCH
-    x_lower, x_upper = inner("latch_n"), inner("latch_p")
-    latch = Channel(left, y, rows["latch_n"], x_lower, rows["latch_p"], x_upper,
+    # clki comes down the axis itself, so its level stays above the crossing of the latch outputs.
+    latch = Channel(left, y, rows["latch_n"], inner("latch_n"), rows["latch_p"], inner("latch_p"),
                     [("intp", x_intp, True), ("comp/setp", x_setp, True), ("comp/outn", -CROSS_UM, True),
                      ("comp/outp", -CROSS_UM, True), ("comp/clki", 0.0, True)],
                     order=[["intp"], ["comp/setp"], ["comp/outn", "comp/outp"], ["comp/clki"]],
-                    above=[("comp/outn", "comp/clki"), ("comp/outp", "comp/clki")],
-                    axis_nets=("comp/clki",))
+                    above=[("comp/outn", "comp/clki"), ("comp/outp", "comp/clki")], axis_nets=("comp/clki",))
     half_rails += latch.rails
     left.stub(x_intp, pair.y["intp"], latch.y["intp"])
     crossover(middle, latch.y["comp/outn"], latch.y["comp/outp"])
     y = latch.end + 1.0
 
-    # TRIM ARRAY, its top-plate spine towards the axis and its exits down to the switches
-    spine = [x for net, x, _, layer in exits if layer == "m4"][0]
+    # TRIM ARRAY, beside the latch with its spine towards the axis
+    spine = next(x for _, x, _, layer in exits if layer == "m4")
     lower_edge = exits[0][2]
-    origin_x = array_edge + ax0
+    origin_x = array_edge + array_x0
     origin_y = pair.y["intp"] + 0.3 - lower_edge
     half.add(gdstk.Reference(array, (snap(origin_x), snap(origin_y)), rotation=math.pi, x_reflection=True))
     spine_x = snap(origin_x - spine)
     left.rect(MET1, spine_x - 0.2, pair.y["intp"] - TRACK_UM / 2, x_intp, pair.y["intp"] + TRACK_UM / 2)
     stack(left, spine_x, pair.y["intp"])
     left.rect(MET4, spine_x - 0.25, pair.y["intp"] - 0.25, spine_x + 0.25, origin_y + lower_edge + 0.3)
-    exit_xs = sorted(origin_x - x for net, x, _, layer in exits if layer == "m2")
-    room = max(zip(exit_xs, exit_xs[1:]), key=lambda pair: pair[1] - pair[0])
+
+    # TRIM SWITCHES, under the array between its exits
+    exit_xs = sorted(origin_x - x for _, x, _, layer in exits if layer == "m2")
+    room = max(zip(exit_xs, exit_xs[1:]), key=lambda gap: gap[1] - gap[0])
     if room[1] - room[0] < rows["switch"].width + 2.0:
         raise LayoutError("no room for the trim switches between the array's exits")
     x_switch = (room[0] + room[1]) / 2 - rows["switch"].width / 2
+    trim_ports = [(devices[f"trimp.{s}"].nets["g"], devices[f"trimn.{s}"].nets["g"]) for s in switches]
     switch_extra = [(net, origin_x - x, True) for net, x, _, layer in exits if layer == "m2"]
-    switch_extra += [(ground, x_vss, True)] + [(f"trim_p{s[1:]}", x_switch - 1.5, False) for s in switches]
+    switch_extra += [(ground, x_vss, True)] + [(net, x_switch - 1.5, False) for net, _ in trim_ports]
     levels = len(groups_p) + len(switches) + 1
     switch_y = pair.y["intp"] - 1.0 - TRACK_UM - levels * LEVEL_PITCH_UM - rows["switch"].top - CHANNEL_MARGIN_UM
-    switch = Channel(left, switch_y, rows["switch"], x_switch, None, 0.0, switch_extra)
-    for net, ry in switch.rails:
-        left.rect(MET1, x_switch, ry - 0.145, x_vss + 0.25, ry + 0.145)
+    switch = Channel(left, switch_y, rows["switch"], x_switch, extra=switch_extra)
     for net, x, y_exit, layer in exits:
         if layer == "m2":
             left.rect(MET2, origin_x - x - 0.185, switch.y[net], origin_x - x + 0.185, origin_y + y_exit + 0.1)
-    stack(left, x_vss, switch.y[ground])
     rail_y = switch.rails[0][1]
+    left.rect(MET1, x_switch, rail_y - 0.145, x_vss + 0.25, rail_y + 0.145)
     stack(left, x_vss, rail_y)
+    stack(left, x_vss, switch.y[ground])
     left.rect(MET2, x_vss - 0.185, rail_y, x_vss + 0.185, switch.y[ground])
     left.rect(MET3, x_vss - 0.25, rail_y, x_vss + 0.25, switch.y[ground])
 
-    # TOP ROWS: output latch, clock buffer and the comparator's tail on the axis
-    y = max(y, origin_y + array.bounding_box()[1][1] + 1.0)
-    x_lower, x_upper = -rows["top_n"].risers["space"], -rows["top_p"].risers["space"]
-    top_extra = [("comp/tail", -RISER_UM, True), ("comp/tail", RISER_UM, True), ("comp/setp", x_setp, True),
-                 ("comp/setn", -x_setp, True), ("comp/clki", 0.0, True)]
-    upper_block = Channel(middle, y, rows["top_n"], x_lower, rows["top_p"], x_upper, top_extra)
-    axis_rails += upper_block.rails
-    for x in (-RISER_UM,):
-        left.stub(x, pair.y["comp/tail"], upper_block.y["comp/tail"])
-    left.stub(x_setp, latch.y["comp/setp"], upper_block.y["comp/setp"])
-    middle.stub(0.0, latch.y["comp/clki"], upper_block.y["comp/clki"])
-    y = upper_block.end + 1.0
+    # OUTPUT LATCH, CLOCK BUFFER AND TAIL on the axis, between the arrays
+    upper = Channel(middle, y, rows["top_n"], -rows["top_n"].risers["space"], rows["top_p"],
+                    -rows["top_p"].risers["space"],
+                    [("comp/tail", -RISER_UM, True), ("comp/tail", RISER_UM, True), ("comp/setp", x_setp, True),
+                     ("comp/setn", -x_setp, True), ("comp/clki", 0.0, True)])
+    axis_rails += upper.rails
+    left.stub(-RISER_UM, pair.y["comp/tail"], upper.y["comp/tail"])
+    left.stub(x_setp, latch.y["comp/setp"], upper.y["comp/setp"])
+    middle.stub(0.0, latch.y["comp/clki"], upper.y["comp/clki"])
+    y = upper.end + 1.0
 
-    # BIAS, resistor on top
+    # BIAS, its resistor on top and clear of the arrays
     x_lower, x_upper = -rows["bias_n"].risers["space"], -rows["bias_p"].risers["space"]
     x_bias = min(x_lower, x_upper) - 1.0
     x_rtop = x_bias - 0.6
@@ -968,8 +926,10 @@ def build():
                    [("pre/bias", 0.0, True), ("pre/bias", x_bias, True), ("pre/rtop", x_rtop, True)])
     axis_rails += bias.rails
     y = bias.end + 0.6
-    resistor = Channel(middle, y, None, 0.0, rows["bias_r"], -rows["bias_r"].width / 2,
-                       [("pre/bias", x_bias, True), ("pre/rtop", x_rtop, True)])
+    if rows["bias_r"].width / 2 > -array_edge:
+        y = max(y, origin_y + array.bounding_box()[1][1] + 1.0)
+    resistor = Channel(middle, y, upper=rows["bias_r"], x_upper=-rows["bias_r"].width / 2,
+                       extra=[("pre/bias", x_bias, True), ("pre/rtop", x_rtop, True)])
     axis_rails += resistor.rails
     middle.stub(x_bias, bias.y["pre/bias"], resistor.y["pre/bias"])
     middle.stub(x_rtop, bias.y["pre/rtop"], resistor.y["pre/rtop"])
@@ -978,7 +938,7 @@ def build():
     middle.rect(MET4, -0.2, pre.y["pre/bias"] - 0.25, 0.2, bias.y["pre/bias"] + 0.25)
     y_top = resistor.end + 1.0
 
-    # SUPPLIES: metal-4 straps each side, every rail tied to its own
+    # SUPPLIES, a metal-4 strap of each supply on each side
     for net, ry in half_rails:
         strap = x_vdd if net == supply else x_vss
         left.rect(MET1, strap - 0.25, ry - 0.145, 0.0, ry + 0.145)
@@ -988,28 +948,30 @@ def build():
         middle.rect(MET1, strap - 0.25, ry - 0.145, -strap + 0.25, ry + 0.145)
         stack(middle, strap, ry)
         stack(middle, -strap, ry)
-    for ground_y in bus_ground:
-        left.via3(x_vss, ground_y)
+    for y in bus_ground:
+        left.via3(x_vss, y)
     for strap in (x_vss, x_vdd):
         left.rect(MET4, strap - 0.3, 0.0, strap + 0.3, y_top)
+    top.add(gdstk.Reference(half, (0, 0)))
+    top.add(gdstk.Reference(half, (0, 0), rotation=math.pi, x_reflection=True))  # the right half
 
     # PORT LABELS
     for k in range(8):
-        x = x_mux_n + rows["mux_n"].risers[f"sel_b{k}"]
+        x = x_mux + rows["mux_n"].risers[f"sel_b{k}"]
         pin(top, MET2, f"sel_b{k}", x - 0.13, 0.0, x + 0.13, 0.5)
         pin(top, MET2, f"sel_a{k}", -x - 0.13, 0.0, -x + 0.13, 0.5)
-    for s in switches:
-        net = f"trim_p{s[1:]}"
+    for net, image in trim_ports:
         x0, ty = switch.spans[net][0], switch.y[net]
         pin(top, MET1, net, x0 - 0.16, ty - 0.16, x0 + 0.3, ty + 0.16)
-        pin(top, MET1, f"trim_n{s[1:]}", -x0 - 0.3, ty - 0.16, -x0 + 0.16, ty + 0.16)
-    for channel, net in ((bias, "eval"), (upper_block, "clk"), (upper_block, "dout")):
+        pin(top, MET1, image, -x0 - 0.3, ty - 0.16, -x0 + 0.16, ty + 0.16)
+    for channel, net in ((bias, "eval"), (upper, "clk"), (upper, "dout")):
         x0, ty = channel.spans[net][0], channel.y[net]
         pin(top, MET1, net, x0 - 0.16, ty - 0.16, x0 + 0.3, ty + 0.16)
     pin(top, MET4, ground, x_vss - 0.3, 0.0, x_vss + 0.3, 1.0)
     pin(top, MET4, supply, x_vdd - 0.3, 0.0, x_vdd + 0.3, 1.0)
-    top.add(gdstk.Reference(half, (0, 0)))
-    top.add(gdstk.Reference(half, (0, 0), rotation=math.pi, x_reflection=True))
+    unlabelled = sorted(set(ports) - {label.text for label in top.labels})
+    if unlabelled:
+        raise LayoutError(f"ports without a label: {unlabelled}")
 
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     for cell in sorted(top.dependencies(True), key=lambda c: c.name):
