@@ -22,7 +22,8 @@ PAST_MV = 0.1  # input beyond the trimmed flip point for the decision time
 # evaluation and only the decision is left. A pair change moves mux B from a bitline 20 mV away.
 PRIOR_MV = 2.0
 PAIR_CHANGE_MV = 20.0
-MEMORY_RESOLUTION_MV = 0.01
+MEMORY_RESOLUTION_MV = 0.02
+PAIR_CHANGE_RESOLUTION_MV = 0.05
 
 
 def step_points(bench, zero_mv):
@@ -40,12 +41,12 @@ def step_points(bench, zero_mv):
     return points
 
 
-def memory_shift_mv(bench, after, bitline, prior_mv):
+def memory_shift_mv(bench, after, bitline, prior_mv, resolution_mv):
     """Flip point after a first decision of 1 minus the one after a first decision of 0."""
     bench.set_previous(bitline, after + prior_mv)
-    one = bench.flip_point(after, 0.3, MEMORY_RESOLUTION_MV)
+    one = bench.flip_point(after, 0.3, resolution_mv)
     bench.set_previous(bitline, after - prior_mv)
-    zero = bench.flip_point(one, 0.15, MEMORY_RESOLUTION_MV)
+    zero = bench.flip_point(one, 0.15, resolution_mv)
     bench.set_previous()
     return one - zero
 
@@ -72,8 +73,8 @@ def main():
                 delays.append(bench.decide(timing=True)[1])
 
             # MEMORY
-            same_pair = memory_shift_mv(bench, after, 1, PRIOR_MV)
-            pair_change = memory_shift_mv(bench, after, 2, PAIR_CHANGE_MV)
+            same_pair = memory_shift_mv(bench, after, 1, PRIOR_MV, MEMORY_RESOLUTION_MV)
+            pair_change = memory_shift_mv(bench, after, 2, PAIR_CHANGE_MV, PAIR_CHANGE_RESOLUTION_MV)
 
             # STEPS
             points = step_points(bench, before)

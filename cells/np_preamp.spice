@@ -6,7 +6,7 @@ Xen_n evalb eval vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122
 Xen_p evalb eval vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * BIAS
-Xsw rtop evalb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drop under 5 mV at 4 uA
+Xsw rtop evalb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ L=0.5 leaks little powered down at 85 C; drop under 30 mV at 4 uA
 XRb rtop bias vss sky130_fd_pr__res_high_po_0p35 l=305   $ 284 kohm, 4 uA at tt
 Xdio bias bias vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ moderate inversion, low saturation voltage for the tail
 Xoff bias evalb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ holds the tail off while eval is low

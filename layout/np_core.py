@@ -57,11 +57,10 @@ FINGERS_MAX = 8
 LENGTH_MAX_UM = 4.0
 RES_SEGMENT_MAX_UM = 20.0
 RES_SEGMENTS_MAX = 40
-MIM_COLUMNS = 8  # active units in a row of a trim array
+MIM_COLUMNS = 8  # active units in a row of a trim array, even since columns pair up around a top-plate line
 
 # MIM ARRAY, around the unit that Magic draws (capm at the left, bottom plate contact at the right)
 MIM_GAP_X_UM = 1.24  # between the metal-3 plates of two units, beyond the 1.2 um of capm.2b
-MIM_GAP_Y_UM = 1.24  # the same across rows
 
 # MIRROR AXIS
 INNER_UM = 1.8  # from the axis to the inner end of a half's rows
@@ -434,8 +433,8 @@ def build_row(name, kind, entries, devices, unit_cell, cells):
 
 # TRIM ARRAY
 
-def trim_groups(devices, name, ground):
-    """MIM units of one trim array: unit (w, l), top-plate net and {bottom-plate net: count}."""
+def trim_units(devices, name, ground):
+    """MIM units of one trim array: unit (w, l), base count and [(bottom-plate net, gate net)] of the switched ones."""
     units = [d for d in devices.values() if d.name.startswith(name + ".") and "cap_mim" in d.model]
     sizes = {(d.params["w"], d.params["l"]) for d in units}
     if len(sizes) != 1:
@@ -443,102 +442,135 @@ def trim_groups(devices, name, ground):
     nodes = {d.nets["top"] for d in units}
     if len(nodes) != 1 or ground in nodes:
         raise LayoutError(f"{name}: MIM top plates on {sorted(nodes)}, one integrating node expected")
-    groups = {}
-    for d in units:
-        groups[d.nets["bot"]] = groups.get(d.nets["bot"], 0) + 1
-    return sizes.pop(), nodes.pop(), groups
+    switches = {d.nets["d"]: d for d in devices.values() if d.name.startswith(name + ".") and "fet" in d.model}
+    switched = []
+    for unit in sorted(units, key=lambda d: d.name):
+        if unit.nets["bot"] == ground:
+            continue
+        switch = switches.get(unit.nets["bot"])
+        if switch is None or switch.nets["s"] != ground:
+            raise LayoutError(f"{unit.name}: its bottom plate needs a switch of its own to {ground}")
+        switched.append((unit.nets["bot"], switch.nets["g"]))
+    if len(switches) != len(switched):
+        raise LayoutError(f"{name}: switches that serve no unit of their own")
+    base = sum(1 for d in units if d.nets["bot"] == ground)
+    return sizes.pop(), base, switched
 
 
-def trim_array(unit_cell, groups, node, ground, name):
-    """One trim array in its own cell, with its exits [(net, x, y, layer)] on its lower edge."""
-    # Each switched group keeps to one row and the base follows. Dummies and fillers short their top plate to
-    # the bottom plate, whose metal 3 joins the ring, so they reach ground through the ring.
+def trim_array(unit_cell, switch_cell, base, switched, ground, name):
+    """One trim array in its own cell: the cell, the x of its top-plate spine, its lower edge, the x of the gate
+    bus of each trim bit and the heights of the ring's rows."""
+    # A switched unit carries its switch under its own bottom plate. Switched units sit on a checkerboard from
+    # the second row up, so every neighbour across a gap is a plate on ground. Below each row of plates runs the
+    # same set of lines, a ground rail and one line per trim bit, so every switched plate sees the same
+    # surroundings.
     cell = gdstk.Cell(name)
     canvas = Canvas(cell)
-    switched = sorted((net for net in groups if net != ground), key=lambda net: (-groups[net], net))
-    if any(groups[net] > MIM_COLUMNS for net in switched):
-        raise LayoutError(f"a trim group of more than {MIM_COLUMNS} units does not fit one row of the array")
-    rows = [[]]
-    for net in switched:
-        if len(rows[-1]) + groups[net] > MIM_COLUMNS:
-            rows.append([])
-        rows[-1] += [net] * groups[net]
-    for _ in range(groups.get(ground, 0)):
-        if len(rows[-1]) == MIM_COLUMNS:
-            rows.append([])
-        rows[-1].append(ground)
-    rows[-1] += ["filler"] * (MIM_COLUMNS - len(rows[-1]))
-    if sum(1 for row in rows if set(row) - {ground, "filler"}) > 2:
-        raise LayoutError("switched trim groups in more than two rows; the array has two exit lanes")
+    gates = sorted({gate for _, gate in switched})
+    slots, inner_rows = [], 1
+    while len(slots) < len(switched):
+        inner_rows += 1
+        slots += [(c, inner_rows) for c in range(1, MIM_COLUMNS + 1) if (c + inner_rows) % 2]
+    grid = dict(zip(slots, switched))
+    while MIM_COLUMNS * inner_rows - len(switched) < base:
+        inner_rows += 1
+    free = [(c, r) for r in range(1, inner_rows + 1) for c in range(1, MIM_COLUMNS + 1) if (c, r) not in grid]
+    for index, place in enumerate(free):
+        grid[place] = ground if index < base else "filler"
+    columns, height = MIM_COLUMNS + 2, inner_rows + 2
+    for c in range(columns):
+        for r in range(height):
+            grid.setdefault((c, r), "dummy")
+
     capm = boxes(unit_cell, CAPM)[0]
     m3 = boxes(unit_cell, MET3)[0]
     m4 = boxes(unit_cell, MET4)
     top_pad = min(m4, key=lambda b: b[0])
     strip = max(m4, key=lambda b: b[0])
-    top_x = (top_pad[0] + top_pad[2]) / 2
-    columns, height = MIM_COLUMNS + 2, len(rows) + 2
+    rail_y = m3[1] - 0.15
+    line_y = [m3[1] - 0.6 - 0.5 * k for k in range(len(gates))]
     pitch_x = m3[2] - m3[0] + MIM_GAP_X_UM
-    pitch_y = m3[3] - m3[1] + MIM_GAP_Y_UM
-    if capm[2] + 0.30 + 0.60 + 0.30 > strip[0] + 0.14:
-        raise LayoutError(f"the MIM unit {unit_cell.name} leaves no room for the array's exit lanes")
-    grid = {}
-    for r in range(height):
-        for c in range(columns):
-            ring = r in (0, height - 1) or c in (0, columns - 1)
-            grid[c, r] = "dummy" if ring else rows[r - 1][c - 1]
+    pitch_y = snap(m3[3] - line_y[-1] + 0.085 + 0.4)
 
     def centre(c, r):
         return c * pitch_x, r * pitch_y
 
-    def bottom(c, r):
-        return ground if grid[c, r] in ("dummy", "filler") else grid[c, r]
+    # switch under the plate, upside down so that its gate faces the lines
+    strips, gate_pads = mos_geometry(switch_cell)
+    origin = (snap(capm[2] + 0.68), 0.0)
+    drain_box, source_box, gate_box = strips[0], strips[-1], gate_pads[0]
+    drain = (origin[0] + (drain_box[0] + drain_box[2]) / 2, origin[1] - (drain_box[1] + drain_box[3]) / 2)
+    gate_x = origin[0] + (gate_box[0] + gate_box[2]) / 2
+    # The gate's via lies across its pad and low on it, which keeps its metal 1 clear of the strips.
+    gate_y = origin[1] - gate_box[3] + 0.085
+    stack_x = drain[0]
 
-    for (c, r), kind in sorted(grid.items()):
+    # PLATES AND SWITCHES
+    # Every other column is drawn mirrored, so two columns turn their top-plate pads towards one gap and share
+    # one top-plate line there, while the gaps in between face bottom-plate strips only.
+    for (c, r), kind in sorted(grid.items(), key=lambda item: item[0]):
         x, y = centre(c, r)
-        cell.add(gdstk.Reference(unit_cell, (x, y)))
+        side = -1 if c % 2 == 0 else 1
+
+        def at(dx):
+            return x + side * dx
+
+        cell.add(gdstk.Reference(unit_cell, (x, y), rotation=math.pi if side < 0 else 0, x_reflection=side < 0))
         if kind in ("dummy", "filler"):
-            canvas.rect(MET4, x + top_pad[2] - 0.05, y - 0.15, x + strip[0] + 0.05, y + 0.15)
-        if (c + 1, r) in grid and bottom(c + 1, r) == bottom(c, r):
+            canvas.rect(MET4, at(top_pad[2] - 0.05), y - 0.15, at(strip[0] + 0.05), y + 0.15)
+        if isinstance(kind, tuple):
+            cell.add(gdstk.Reference(switch_cell, (at(origin[0]), y + origin[1]), rotation=math.pi if side < 0 else 0,
+                                     x_reflection=side > 0))
+            canvas.via1(at(drain[0]), y + drain[1])
+            canvas.via2(at(drain[0]), y + drain[1])
+            leg = origin[0] + source_box[2]
+            canvas.rect(MET1, at(leg - 0.025), y + rail_y, at(leg + 0.215), y + origin[1] - source_box[1])
+            canvas.square(VIA1, at(gate_x), y + gate_y, VIA1_UM)
+            for layer in (MET1, MET2):
+                canvas.rect(layer, at(gate_x) - 0.16, y + gate_y - 0.13, at(gate_x) + 0.16, y + gate_y + 0.13)
+            line = line_y[gates.index(kind[1])]
+            canvas.rect(MET2, at(gate_x) - 0.13, y + line, at(gate_x) + 0.13, y + gate_y)
+            canvas.via1(at(gate_x), y + line)
+        else:
+            canvas.via1(at(stack_x), y + rail_y)
+            canvas.via2(at(stack_x), y + rail_y)
+        ring_row = r in (0, height - 1)
+        if ring_row and c + 1 < columns:
             canvas.rect(MET3, x + m3[2] - 0.01, y + m3[1], x + pitch_x + m3[0] + 0.01, y + m3[3])
-        if (c, r + 1) in grid and grid[c, r] == grid[c, r + 1] == "dummy":
+        if c in (0, columns - 1) and r + 1 < height:
             canvas.rect(MET3, x + m3[0], y + m3[3] - 0.01, x + m3[2], y + pitch_y + m3[1] + 0.01)
 
-    # TOP PLATES, a line up each column from a collector under the first row
-    spine_x = (centre(0, 0)[0] + strip[2] + centre(1, 0)[0] + top_pad[0]) / 2
-    lower_edge = m3[1] - 2.3
-    collector_y = centre(0, 1)[1] + m3[1] - MIM_GAP_Y_UM / 2
-    tops = []
-    for c in range(1, columns - 1):
-        actives = [r for r in range(1, height - 1) if grid[c, r] != "filler"]
-        x = centre(c, 0)[0] + top_x
-        canvas.rect(MET4, x - 0.15, collector_y - 0.15, x + 0.15, centre(c, max(actives))[1])
-        tops.append(x)
-    canvas.rect(MET4, spine_x - 0.2, collector_y - 0.15, max(tops) + 0.2, collector_y + 0.15)
-    canvas.rect(MET4, spine_x - 0.2, lower_edge, spine_x + 0.2, collector_y + 0.15)
-    exits = [(node, spine_x, lower_edge, "m4")]
+    # RAILS ON SUBSTRATE TAPS AND GATE LINES under every row
+    x_left = centre(0, 0)[0] + m3[0] - 0.3
+    x_right = centre(columns - 1, 0)[0] + m3[2]
+    buses = [x_right + 0.8 + 0.6 * k for k in range(len(gates))]
+    for r in range(height):
+        y = centre(0, r)[1]
+        tap_strip(canvas, "p", x_left + 0.2, x_right, y + rail_y - 0.17)
+        canvas.rect(MET1, x_left, y + rail_y - 0.145, x_right + 0.3, y + rail_y + 0.145)
+        for k, bus in enumerate(buses):
+            canvas.rect(MET1, x_left, y + line_y[k] - 0.085, bus + 0.13, y + line_y[k] + 0.085)
+            canvas.via1(bus, y + line_y[k])
+    lower_edge = line_y[-1] - 0.6
+    for k, bus in enumerate(buses):
+        canvas.rect(MET2, bus - 0.13, lower_edge, bus + 0.13, centre(0, height - 1)[1] + line_y[k] + 0.16)
 
-    # SWITCHED BOTTOM PLATES, metal 2 down from a via 2 beside the capm
-    lanes = {}
-    for r in range(1, height - 1):
-        for c in range(1, columns - 1):
-            net = grid[c, r]
-            if net in ("filler", ground) or net in lanes:
-                continue
-            lane = sorted({row for row, _ in lanes.values()} | {r}).index(r)
-            lanes[net] = (r, c)
+    # TOP PLATES, a line up each gap between two pads from a collector under the first row
+    # The first row holds only base units, so the collector adds nothing to a switched plate.
+    lines = [centre(c, 0)[0] + m3[2] + MIM_GAP_X_UM / 2 for c in range(0, columns - 1, 2)]
+    collector_y = centre(0, 1)[1] + strip[1] - 0.45
+    top_y = centre(0, inner_rows)[1] + 0.15
+    for x in lines:
+        canvas.rect(MET4, x - 0.15, collector_y - 0.15, x + 0.15, top_y)
+    canvas.rect(MET4, lines[0] - 0.15, collector_y - 0.15, lines[-1] + 0.15, collector_y + 0.15)
+    canvas.rect(MET4, lines[0] - 0.15, lower_edge, lines[0] + 0.15, collector_y)
+    for (c, r), kind in grid.items():
+        if kind not in ("dummy", "filler"):
             x, y = centre(c, r)
-            x += capm[2] + 0.30 + 0.60 * lane
-            canvas.via2(x, y)
-            canvas.rect(MET2, x - 0.185, lower_edge, x + 0.185, y)
-            exits.append((net, x, lower_edge, "m2"))
-
-    # RING GROUND
-    x = capm[2] + 0.30
-    canvas.via2(x, 0.0)
-    canvas.rect(MET2, x - 0.185, lower_edge, x + 0.185, 0.0)
-    exits.append((ground, x, lower_edge, "m2"))
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    return cell, exits, (x0, x1)
+            side = -1 if c % 2 == 0 else 1
+            line = lines[(c - 1) // 2] if side > 0 else lines[c // 2]
+            canvas.rect(MET4, line - side * 0.15, y - 0.15, x + side * (top_pad[0] + 0.05), y + 0.15)
+    return cell, lines[0], lower_edge, dict(zip(gates, buses)), [centre(0, r)[1] for r in range(height)]
 
 
 # CHANNELS
@@ -726,7 +758,6 @@ def build():
         "pair_upper": ("n", [("comp.in1#0", False)]),
         "latch_n": ("n", [("comp.on1", False), ("comp.ln1", False)]),
         "latch_p": ("p", [("comp.op1", False), ("comp.rp3", False), ("comp.lp1", False), ("comp.rp1", False)]),
-        "switch": ("n", [(f"trimp.{s}", False) for s in switches]),
     }
     top_n = ["comp.bn1b", "comp.bn2b", "comp.bn1", "comp.tail", "comp.bn2", "comp.qn2", "comp.qn1"]
     top_p = ["comp.bp1b", "comp.bp2b", "comp.bp1", "comp.bp2", "comp.qp2", "comp.qp1"]
@@ -742,7 +773,7 @@ def build():
     # DEVICE CELLS
     placed = {unit.split("#")[0] for _, (_, entries) in plan for unit, _ in entries if unit not in ("risers", "space")}
     placed |= {right_unit.split("#")[0] for _, right_unit in pairs}
-    missing = sorted(n for n, d in devices.items() if "cap_mim" not in d.model and n not in placed)
+    missing = sorted(n for n, d in devices.items() if n.split(".")[0] not in ("trimp", "trimn") and n not in placed)
     if missing:
         raise LayoutError(f"devices with no place in the plan: {missing}")
     requests, unit_cell = {}, {}
@@ -764,12 +795,19 @@ def build():
             requests[name] = (device.model, {"w": finger, "l": length, "nf": fingers, "guard": 0,
                                              "topc": 1, "botc": 0})
             unit_cell[unit] = (name, copies)
-    (unit_w, unit_l), node_p, groups_p = trim_groups(devices, "trimp", ground)
-    size_n, _, groups_n = trim_groups(devices, "trimn", ground)
-    if size_n != (unit_w, unit_l) or sorted(groups_p.values()) != sorted(groups_n.values()):
+    (unit_w, unit_l), base_p, switched_p = trim_units(devices, "trimp", ground)
+    size_n, base_n, switched_n = trim_units(devices, "trimn", ground)
+    if size_n != (unit_w, unit_l) or base_n != base_p or len(switched_n) != len(switched_p):
         raise LayoutError("the two trim arrays differ")
     mim = cell_name("cap_mim_m3_1", w=unit_w, l=unit_l)
     requests[mim] = ("cap_mim_m3_1", {"w": unit_w, "l": unit_l})
+    switch_sizes = {(devices[f"trimp.{s}"].model, devices[f"trimp.{s}"].params["w"], devices[f"trimp.{s}"].params["l"])
+                    for s in switches}
+    if len(switch_sizes) != 1:
+        raise LayoutError(f"trim switches of more than one size {sorted(switch_sizes)}")
+    switch_model, switch_w, switch_l = switch_sizes.pop()
+    trim_switch = cell_name(switch_model, w=switch_w, l=switch_l, nf=1)
+    requests[trim_switch] = (switch_model, {"w": switch_w, "l": switch_l, "nf": 1, "guard": 0, "topc": 1, "botc": 0})
     cells = generate(requests)
 
     # ROWS, the mux's p row centred on its n row device by device
@@ -780,7 +818,9 @@ def build():
         partner = unit.replace("_p", "_n")
         entries += [("centre", (unit, rows["mux_n"].units[partner])), (unit, flip)]
     rows["mux_p"] = build_row("mux_p", "p", entries, devices, unit_cell, cells)
-    array, exits, (array_x0, _) = trim_array(cells[mim], groups_p, node_p, ground, "np_core_trim")
+    array, spine, lower_edge, buses, ring_rows = trim_array(cells[mim], cells[trim_switch], base_p, switched_p, ground,
+                                                            "np_core_trim")
+    array_x0 = array.bounding_box()[0][0]
 
     # COLUMNS OF THE LEFT HALF
     half = gdstk.Cell("np_core_half")
@@ -875,37 +915,14 @@ def build():
     y = latch.end + 1.0
 
     # TRIM ARRAY, beside the latch with its spine towards the axis
-    spine = next(x for _, x, _, layer in exits if layer == "m4")
-    lower_edge = exits[0][2]
     origin_x = array_edge + array_x0
     origin_y = pair.y["intp"] + 0.3 - lower_edge
     half.add(gdstk.Reference(array, (snap(origin_x), snap(origin_y)), rotation=math.pi, x_reflection=True))
     spine_x = snap(origin_x - spine)
     left.rect(MET1, spine_x - 0.2, pair.y["intp"] - TRACK_UM / 2, x_intp, pair.y["intp"] + TRACK_UM / 2)
     stack(left, spine_x, pair.y["intp"])
-    left.rect(MET4, spine_x - 0.25, pair.y["intp"] - 0.25, spine_x + 0.25, origin_y + lower_edge + 0.3)
-
-    # TRIM SWITCHES, under the array between its exits
-    exit_xs = sorted(origin_x - x for _, x, _, layer in exits if layer == "m2")
-    room = max(zip(exit_xs, exit_xs[1:]), key=lambda gap: gap[1] - gap[0])
-    if room[1] - room[0] < rows["switch"].width + 2.0:
-        raise LayoutError("no room for the trim switches between the array's exits")
-    x_switch = (room[0] + room[1]) / 2 - rows["switch"].width / 2
-    trim_ports = [(devices[f"trimp.{s}"].nets["g"], devices[f"trimn.{s}"].nets["g"]) for s in switches]
-    switch_extra = [(net, origin_x - x, True) for net, x, _, layer in exits if layer == "m2"]
-    switch_extra += [(ground, x_vss, True)] + [(net, x_switch - 1.5, False) for net, _ in trim_ports]
-    levels = len(groups_p) + len(switches) + 1
-    switch_y = pair.y["intp"] - 1.0 - TRACK_UM - levels * LEVEL_PITCH_UM - rows["switch"].top - CHANNEL_MARGIN_UM
-    switch = Channel(left, switch_y, rows["switch"], x_switch, extra=switch_extra)
-    for net, x, y_exit, layer in exits:
-        if layer == "m2":
-            left.rect(MET2, origin_x - x - 0.185, switch.y[net], origin_x - x + 0.185, origin_y + y_exit + 0.1)
-    rail_y = switch.rails[0][1]
-    left.rect(MET1, x_switch, rail_y - 0.145, x_vss + 0.25, rail_y + 0.145)
-    stack(left, x_vss, rail_y)
-    stack(left, x_vss, switch.y[ground])
-    left.rect(MET2, x_vss - 0.185, rail_y, x_vss + 0.185, switch.y[ground])
-    left.rect(MET3, x_vss - 0.25, rail_y, x_vss + 0.25, switch.y[ground])
+    left.rect(MET4, spine_x - 0.15, pair.y["intp"] - 0.25, spine_x + 0.15, origin_y + lower_edge + 0.3)
+    trim_ports = sorted({(devices[f"trimp.{s}"].nets["g"], devices[f"trimn.{s}"].nets["g"]) for s in switches})
 
     # OUTPUT LATCH, CLOCK BUFFER AND TAIL on the axis, between the arrays
     upper = Channel(middle, y, rows["top_n"], -rows["top_n"].risers["space"], rows["top_p"],
@@ -952,6 +969,15 @@ def build():
         left.via3(x_vss, y)
     for strap in (x_vss, x_vdd):
         left.rect(MET4, strap - 0.3, 0.0, strap + 0.3, y_top)
+
+    # TRIM GROUND, from the ring's inner column in metal 3 to the ground strap
+    stacked = [ry for _, ry in half_rails + axis_rails] + [pair.y["intp"]]
+    ring_y = next((origin_y + ry for ry in ring_rows if all(abs(origin_y + ry - y) > 1.0 for y in stacked)), None)
+    if ring_y is None:
+        raise LayoutError("no row of the trim ring clear of the supply stacks")
+    left.rect(MET3, origin_x, ring_y - 0.25, x_vss, ring_y + 0.25)
+    left.via3(x_vss, ring_y)
+
     top.add(gdstk.Reference(half, (0, 0)))
     top.add(gdstk.Reference(half, (0, 0), rotation=math.pi, x_reflection=True))  # the right half
 
@@ -961,9 +987,9 @@ def build():
         pin(top, MET2, f"sel_b{k}", x - 0.13, 0.0, x + 0.13, 0.5)
         pin(top, MET2, f"sel_a{k}", -x - 0.13, 0.0, -x + 0.13, 0.5)
     for net, image in trim_ports:
-        x0, ty = switch.spans[net][0], switch.y[net]
-        pin(top, MET1, net, x0 - 0.16, ty - 0.16, x0 + 0.3, ty + 0.16)
-        pin(top, MET1, image, -x0 - 0.3, ty - 0.16, -x0 + 0.16, ty + 0.16)
+        x, y = origin_x - buses[net], origin_y + lower_edge
+        pin(top, MET2, net, x - 0.13, y, x + 0.13, y + 0.5)
+        pin(top, MET2, image, -x - 0.13, y, -x + 0.13, y + 0.5)
     for channel, net in ((bias, "eval"), (upper, "clk"), (upper, "dout")):
         x0, ty = channel.spans[net][0], channel.y[net]
         pin(top, MET1, net, x0 - 0.16, ty - 0.16, x0 + 0.3, ty + 0.16)
