@@ -52,9 +52,9 @@ Findings
      - The trim step scales with I/gm of the pair, which changes by about 3 over the corners, and at
        ss_cold a pair near cut-off takes far longer than a clock phase to trip the latch.
      - high
-     - The pair (nfet_01v8, W = 40 um, L = 0.5 um) is wider than the nBlock diode and stays in weak to
-       moderate inversion. The step window is 0.6 to 1.0 mV (see case B below), with a range of at least
-       9 mV.
+     - The latch pair no longer sits at the bitline. It sees the front end's outputs near vdd (case 13),
+       and the front end's nfet_01v8_lvt pair keeps the tail in saturation at a 0.7 V bitline. The step
+       window is 0.6 to 1.0 mV (see case B below), with a range of at least 9 mV.
      - The offset bench prints lsb_mv, range_mv and decision_ns at every corner. Rows startup_time,
        startup_response and offset_after_trim.
    * - 6
@@ -73,7 +73,7 @@ Findings
        calibration on one bitline cannot see.
      - medium
      - The offset bench feeds each input from its own real np_column, and the trim step must stay at or
-       below 1 mV (case B).
+       below 1 mV (case B). The front end of case 13 removes the kickback itself.
      - offset bench (row offset_after_trim); macro bench at ss_cold (row response).
    * - 9
      - A one-sided search moves the residual by up to one step, and unequal inversion of the two diodes
@@ -125,10 +125,11 @@ Second reading
      - A residual of up to one step of 1.5 mV plus 1 mV of kickback into two bitlines meets both budgets
        but breaks the 2 mV offset limit.
      - medium
-     - The step must stay at or below 1.0 mV at every corner. np_trim has a base of 30 units, the smallest
-       count for which the sizing estimate stays at 1.0 mV or below.
-     - Own row trim_step on the offset bench's lsb_mv, 40 seeds at every corner. It is on signoff/pending
-       while tt reads up to 1.10 mV and ff_hot up to 1.20 mV (schematic, CI run of 2026-12-23). Row offset_after_trim.
+     - The step must stay at or below 1.0 mV at every corner. np_trim has a base of 27 units, derived in
+       nanoprint/sizing.py with the drawn core's wiring on the node, and every switched unit has its own
+       switch so the weights stay binary (doc/failures.rst).
+     - Own rows trim_step, trim_step_smallest and trim_step_largest on the offset bench, 40 seeds at every
+       corner, on the extracted core. Row offset_after_trim.
 
 Review of the first cut and the front end
 -----------------------------------------

@@ -70,8 +70,8 @@ The d_cosim run loads the vvp file with the Icarus 13 runtime. A file compiled b
 /usr/bin does not match it. The build takes iverilog from /usr/local/bin, and CI puts that folder first on
 PATH.
 
-Offset of a read far above the calibrated one (open)
-----------------------------------------------------
+Offset of a read far above the calibrated one
+---------------------------------------------
 
 The 40-seed offset run in the CI run of 2026-12-23 (schematic) left up to 7.3 mV after trim at tt and
 17.8 mV at ss_cold, although the trim step is near 1 mV. During calibration both inputs sit on bitline 0, so the input pair's kickback is common to them.
@@ -79,18 +79,24 @@ In a read each input recovers through its own column, whose conductance differs 
 difference lands at the decision. The 40 um pair puts a large gate capacitance on each bitline. Two seeds at
 tt with a 10 um pair gave 1.6 and 2.6 mV after trim instead of 4.6 and 4.7 mV (schematic, the offset bench
 run by hand on the netlist with the pair narrowed). The pair size, the input
-isolation and the calibration challenge are the next work, and the rows stay on signoff/pending.
+isolation and the calibration challenge were the next work. The waveforms then showed the cause: the 40 um
+pair threw its inputs up by 450 mV at every reset, and at ss_cold the bitlines did not recover within the
+phase. A static front end (np_preamp) now sits between the muxes and the latch, so the latch kicks into the
+front end's outputs, the same two nodes in calibration and in a read. On the extracted core the offset after
+trim reads 0.02 to 0.48 mV on seeds 1 and 2 at the three corners (`signoff sim` of the offset bench).
 
-Latch still undecided at the end of the phase (open)
-----------------------------------------------------
+Latch still undecided at the end of the phase
+--------------------------------------------
 
 In four of 40 seeds at ff_hot, in a CI run of 2026-12-23 (schematic), the offset bench found neither latch output set at the end of the second
 evaluation, with the input 1 mV past the trimmed offset, while the first evaluation had decided within a few
 ns. The SR latch then holds the first result, so such a read repeats the previous bit. The bench first
 stopped with no figure there. It now counts these reads (undecided) and prints no decision time for them.
 In the last CI run of 2026-12-23 (schematic) the 40 ff_hot seeds left 102 reads undecided and the 40 ss_cold seeds 49, up to
-34 in one run, so the step and range printed at ss_cold are not reliable. The cause in the comparator is
-still to be found.
+34 in one run, so the step and range printed at ss_cold are not reliable. Most of it was the bench's 1 ns
+time step (see the note on the time step below), and the rest went with the slow latch pair. With the front
+end, the 20 x 1 um latch pair and the deck's reltol of 1e-5, no read was left undecided on seeds 1 and 2 at
+any corner (extracted layout, `signoff sim`).
 
 Flip point that moved with the time step
 ----------------------------------------
@@ -125,3 +131,26 @@ sides. On the extracted netlist the offset before trim read -4 to -15 mV, the tr
 the offset after trim reached 3 to 10 mV (extracted layout, the offset deck run by hand on seeds 1 and 2 at
 the three corners). The core was drawn again as one block mirrored about the comparator's axis, with the
 trim arrays beside the latch and vss shields between the muxes and the comparator.
+
+Trim weights that were not binary in the drawn core
+---------------------------------------------------
+
+With one switch per weight group, the bottom-plate nets of the drawn trim arrays carried 4.7 fF of wiring for
+the single unit of weight 1 and 12.3 fF for the eight units of weight 8, with 2.8 fF between two groups. An
+off unit is its MIM in series with that parasitic, so turning it on adds Cu squared over (Cu + Cb), and with
+Cb per unit between 4.7 and 1.5 fF the weights lost their binary ratio. The transfer at tt stepped by 2.1 mV
+at the 3-to-4 and 7-to-8 carries and by 0.4 to 0.8 mV elsewhere (extracted layout, seed 1, the offset deck
+run by hand over every magnitude of one sign). A residual of up to one carry step could then break the 2 mV
+offset limit. Every switched unit now has its own minimum switch under its plate, so each floating bottom
+plate carries the same 1.23 fF, and the steps of one run stay within 0.60 to 0.97 mV over the three corners
+(extracted layout, `signoff sim` of the offset bench on seeds 1 and 2).
+
+Memory figure that measured the input's settling
+------------------------------------------------
+
+The first memory figure drove the first evaluation 20 mV past the flip point and read the shift of the next
+flip point. At ss_cold it read 0.09 to 0.17 mV whatever the latch's size or the front end's gain
+(schematic, `signoff sim` of the offset bench on three variants of the cells). It was the 20 mV step at the
+front end's input settling with the bitline's 10 ns time constant, not the decision. The previous decision
+is now forced 2 mV past the flip point, which leaves 0.005 to 0.09 mV. The 20 mV pair change is still
+printed as memory_pair_change_mv, and it reads 0.6 to 0.7 mV at ss_cold on the extracted core.
