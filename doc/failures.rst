@@ -154,3 +154,23 @@ flip point. At ss_cold it read 0.09 to 0.17 mV whatever the latch's size or the 
 front end's input settling with the bitline's 10 ns time constant, not the decision. The previous decision
 is now forced 2 mV past the flip point, which leaves 0.005 to 0.09 mV. The 20 mV pair change is still
 printed as memory_pair_change_mv, and it reads 0.6 to 0.7 mV at ss_cold on the extracted core.
+
+Trim step window at the two ends of the corners (open)
+------------------------------------------------------
+
+The own rows hold every single step between 0.6 and 1.0 mV at every corner. Three attempts are recorded.
+
+- The first cut (group switches, 30 base units, latch pair at the bitline) read a mean step of up to 1.10 mV
+  at tt and 1.20 mV at ff_hot over 40 seeds (schematic, CI run of 2026-12-23).
+- With the front end, 27 base units and one switch for each weight group, the drawn core read single
+  steps of 0.37 to 0.82 mV at tt, because the weights were not binary (extracted layout, `signoff sim` on
+  seeds 1 and 2).
+- With one switch for each unit, the drawn core reads 0.66 to 0.82 mV at tt, 0.67 to 0.97 mV at ss_cold and
+  0.60 to 0.73 mV at ff_hot (extracted layout, `signoff sim` on seeds 1 and 2).
+
+The step at ss_cold is about 1.35 times the one at ff_hot. The front end's gain is 1.86 at ss_cold and 2.33
+at ff_hot, because its tail current follows vdd minus a diode drop, and the MIM units change by 1.7 times
+between the cap corners while the drawn wiring on the node does not. Together with a spread of 5 to 8 %
+between seeds this fills the 0.6 to 1.0 mV window, so seeds at both ends fall outside it. A bias that does
+not follow the supply would flatten the gain, but it needs a self-biased reference with its own start-up
+circuit, which is not built. Both rows stay on signoff/pending with their best figures.

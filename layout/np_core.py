@@ -1004,7 +1004,8 @@ def build():
         library.add(cell)
     library.add(top)
     OUT_GDS.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(OUT_GDS), timestamp=datetime.datetime(2026, 1, 1))
+    # a fixed stamp keeps the file identical from run to run
+    library.write_gds(str(OUT_GDS), timestamp=datetime.datetime(1970, 1, 1))
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"np_core: {x1 - x0:.2f} x {y1 - y0:.2f} um, {OUT_GDS.relative_to(ROOT)}")
 

@@ -1,6 +1,6 @@
 # nanoprint-id
 
-nanoprint-id is a physically unclonable identity macro for a battery power-management chip, in SKY130 at 1.8 V (1.62 to 1.98 V, -20 to 85 C). A challenge turns on one pBlock row and one nBlock row of a 16 x 8 array of diode-connected cells, and each of the eight bitlines settles at its own divider voltage. Two 8:1 transmission-gate muxes bring bitlines k and k+1 to a StrongARM comparator, so the seven adjacent pairs give a 7-bit response. At start-up the controller trims the comparator's offset with a sign bit and four binary weights of MIM units on its integrating nodes, with both muxes on one bitline.
+nanoprint-id is a physically unclonable identity macro for a battery power-management chip, in SKY130 at 1.8 V (1.62 to 1.98 V, -20 to 85 C). A challenge turns on one pBlock row and one nBlock row of a 16 x 8 array of diode-connected cells, and each of the eight bitlines settles at its own divider voltage. Two 8:1 transmission-gate muxes bring bitlines k and k+1 to a static front end and a StrongARM latch, so the seven adjacent pairs give a 7-bit response. The front end keeps the latch's kickback off the bitlines, so calibration and a read see the same circuit. At start-up the controller trims the latch's offset with a sign bit and four binary weights of MIM units on its integrating nodes, with both muxes on one bitline.
 
 ```
  psel[15:0] ---> np_rowdrv ---> PWL[15:0] --+
@@ -9,13 +9,20 @@ nanoprint-id is a physically unclonable identity macro for a battery power-manag
                                        +-------------+-------------+
                                        | np_mux8 A (BL[k])          | np_mux8 B (BL[k+1])
                                        v                            v
+ eval -------------------------------> np_preamp (front end, on while eval is high)
+                                       | fep                        | fen
+                                       v                            v
                   trim_p[3:0] -> np_trim -> np_comparator <- np_trim <- trim_n[3:0]
                            clk ------------------^   | dout
                                                      v
                  np_ctrl (rtl/np_ctrl.sv): trim search, mux steering, ready, sat
 ```
 
-np_cell and np_core (comparator, both trim arrays and both muxes) are the leaf blocks. np_analog holds the array, the row drivers and the core. Every block is one SPICE subcircuit under `cells/`, with the reason for each size beside the device; `nanoprint/sizing.py` derives the sizes from the gm/ID and delay tables that `make tables` simulates in ngspice.
+np_cell and np_core (both muxes, the front end, the comparator and both trim arrays) are the leaf blocks. np_analog holds the array, the row drivers and the core. Every block is one SPICE subcircuit under `cells/`, with the reason for each size beside the device. `nanoprint/sizing.py` derives the sizes from the gm/ID and delay tables that `make tables` simulates in ngspice.
+
+np_core is drawn by `layout/np_core.py` (`make layout`): Magic's generators draw each device and the script places and wires them as one block mirrored about the comparator's axis, with common-centroid input pairs and a ring of dummy MIM units around each trim array. It measures 119.4 x 148.5 um. Every row that involves np_core is judged on its extracted netlist.
+
+![np_core layout](doc/np_core_layout.png)
 
 ## Results
 
@@ -80,5 +87,7 @@ The whole `.ci/run` of that run took 1129 s (19 minutes) on the 8 cores of this 
 | rtl/ | np_ctrl and its d_cosim wrapper |
 | nanoprint/ | sizing, measurement, macro timeline and the trim-search driver |
 | tables/ | gm/ID and delay table generator and reader |
-| tests/ | pytest, its cases and the planted fault |
-| doc/ | design review and design failures |
+| layout/ | the layout script of np_core and its picture |
+| crossings/ | the configuration of `make crossings`, kept outside signoff/ |
+| tests/ | pytest, its cases and the planted faults |
+| doc/ | design review, design failures, crossings and the layout picture |
