@@ -26,25 +26,36 @@ np_core is drawn by `layout/np_core.py` (`make layout`): Magic's generators draw
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from the `.ci/run` run of 2026-12-23 on a clean clone of commit ca33b1d on this machine. Rows marked unmet are on `signoff/pending` with their reason.
+The figures come from the `.ci/run` run of 2026-12-24 on a clean clone of commit ec79738 on this machine. In the rows of np_core's configuration the whole core is its extracted layout. In the other rows np_core is extracted and the array, the row drivers and the controller's output cells are schematic. Rows marked unmet are on `signoff/pending` with their reason.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | response_tt | 0 bits | 0 bits | tt, 2 seeds | met |
-| response | 0 bits | 2 bits | ss_cold seed 1 | unmet |
+| response | 0 bits | 0 bits | every corner, 2 seeds | met |
 | startup_time | 8 us | 3.85 us | every corner | met |
-| startup_response | 0 bits | 2 bits | ss_cold seed 1 | unmet |
-| stable_response | 10 % | 16 % | ss_cold, -20 C, 1.62 V | unmet |
-| offset_after_trim | 2 mV | 17.8 mV | ss_cold, 40 seeds | unmet |
-| offset_before_trim (reported) | none | 16.8 mV | ss_cold, 40 seeds | reported |
-| settling | 1 mV | 0.29 mV | ss_cold | met |
-| power | 100 uA | 46.7 uA | tt | met |
+| startup_response | 0 bits | 0 bits | every corner, 2 seeds | met |
+| stable_response | 10 % | 5 % | ss_cold, -20 C, 1.62 V | met |
+| stable_response_stretch | 5 % | 5 % | ss_cold, -20 C, 1.62 V | met |
+| settling | 1 mV | 0.17 mV | ss_cold, 2 seeds | met |
+| power | 100 uA | 58.1 uA | tt | met |
 | powerdown (stretch) | 100 nA | 129 nA | ff_hot, 85 C | unmet |
-| trim_step (own) | 1.0 mV | 1.20 mV | ff_hot, 40 seeds | unmet |
-| response_late (own) | 0 bits | 0 bits | tt, 2 seeds | met |
-| startup_late (own) | 8 us | 3.80 us | tt, 2 seeds | met |
+| offset_after_trim | 2 mV | 0.80 mV | ss_cold, 40 seeds | met |
+| offset_before_trim (reported) | none | 10.3 mV | ss_cold, 40 seeds | reported |
+| trim_step (own) | at most 1.0 mV | 0.90 mV | ss_cold, 40 seeds | met |
+| trim_step_smallest (own) | at least 0.6 mV | 0.55 mV | ff_hot, 40 seeds | unmet |
+| trim_step_largest (own) | at most 1.0 mV | 1.01 mV | ss_cold, 40 seeds | unmet |
+| decision_time (own) | 25 ns | 14.1 ns | ss_cold, 40 seeds | met |
+| undecided_reads (own) | 0 reads | 0 reads | every corner, 40 seeds | met |
+| decision_memory (own) | 0.1 mV | 0.29 mV | ss_cold, 40 seeds | unmet |
+| response_late (own) | 0 bits | 0 bits | every corner, 2 seeds | met |
+| startup_late (own) | 8 us | 3.80 us | every corner, 2 seeds | met |
 
-The model rows (uniformity, uniqueness, agreement) and the controller's bench, reset test and flow rows are not built yet and stand on the pending list. After trim the offset of a read reaches 7.3 mV at tt, because the input pair's kickback differs between two bitlines and is not seen when both muxes sit on bitline 0 during calibration (doc/failures.rst). At ss_cold the latch is often still undecided at the end of the phase near the flip point, so the offset bench's step and range readings there (step 0.42 to 1.02 mV, range 3.6 to 14.6 mV) are not reliable. At tt the step reads 0.96 to 1.10 mV and the range 12.9 to 16.4 mV.
+The model rows (uniformity, uniqueness, agreement) and the controller's bench, reset test and flow rows are not built yet and stand on the pending list. Every transistor row of the specification is met at every corner. Three own rows of the offset bench are not:
+
+- The single trim steps span 0.55 to 1.01 mV over the corners and seeds, against a window of 0.6 to 1.0 mV. The step at ss_cold is about 1.35 times the one at ff_hot, because the front end's gain follows the supply and the MIM units follow the cap corner (doc/failures.rst).
+- At ss_cold a previous decision moves the next flip point by up to 0.29 mV (17 of 40 seeds above 0.1 mV), against 0.009 mV at tt and 0.028 mV at ff_hot. The offset after trim still stays under 0.80 mV.
+
+The crossings of the ranges were run once outside CI and are recorded in doc/crossings.rst. No block stopped working there.
 
 ## Ports
 
@@ -74,9 +85,11 @@ make check       # what CI runs: tables, controller, pytest, signoff run, pendin
 
 Both install the Python packages of `requirements.txt` first. `.ci/run` also installs `make` and `patch` from Debian and then calls `make check`. The d_cosim runs need Icarus 13 from `/usr/local/bin` ahead of `/usr/bin` on PATH.
 
-The project needs `signoff`, the group's sign-off tool, which judges every row of the specification from the benches under `benches/`. Its configuration is `signoff/nanoprint.toml`, which includes the locked limits. Only a run that ends in SIGNOFF PASS is signed off; at present the run ends in SIGNOFF OPEN, with every failing item on `signoff/pending`.
+The project needs `signoff`, the group's sign-off tool, which judges every row of the specification from the benches under `benches/`. Its configurations are `signoff/nanoprint.toml` (the whole macro) and `signoff/np_core.toml` (the drawn core, with the residual offset rows, DRC, LVS and the planted layout fault), each of which includes its locked limits. `make check` runs both. Only a run that ends in SIGNOFF PASS is signed off. At present both runs end in SIGNOFF OPEN, with every failing item on `signoff/pending`.
 
-The whole `.ci/run` of that run took 1129 s (19 minutes) on the 8 cores of this machine. The longest single runs are those of the macro benches, 4 to 5 minutes each. The offset and stable benches run 156 times between them, at 24 to 47 s each.
+`make layout` draws np_core, `make layout-png` renews its picture, and `make crossings` runs the crossings of the ranges (about 25 minutes on 8 cores).
+
+The whole `.ci/run` of that run took 66 minutes on the 8 cores of this machine, while the crossings ran beside it for its first 24 minutes. That is over the 30 minutes that CI aims at. The longest single runs are those of the macro bench, 11 to 12.5 minutes each with the extracted core. The 120 offset runs take 1.7 to 2.8 minutes each, because the deck runs at a reltol of 1e-5 to hold the flip point within 0.05 mV (doc/failures.rst), and they make up about half of the CPU time.
 
 ## Layout of the repository
 
