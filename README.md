@@ -26,7 +26,7 @@ np_core is drawn by `layout/np_core.py` (`make layout`): Magic's generators draw
 
 ## Results
 
-The figures come from the `.ci/run` run of 2026-12-24 on a clean clone of commit ec79738 on this machine. In the rows of np_core's configuration the whole core is its extracted layout. In the other rows np_core is extracted and the array, the row drivers and the controller's output cells are schematic. Rows marked unmet are on `signoff/pending` with their reason.
+The figures come from the `.ci/run` run of 2026-12-24 on a clean clone of commit ec79738 on this machine. A second run on a clean clone of commit 0e187d0, after the pending list was corrected, gave the same figures and ended SIGNOFF OPEN on both configurations. In the rows of np_core's configuration the whole core is its extracted layout. In the other rows np_core is extracted and the array, the row drivers and the controller's output cells are schematic. Rows marked unmet are on `signoff/pending` with their reason.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -89,7 +89,7 @@ The project needs `signoff`, the group's sign-off tool, which judges every row o
 
 `make layout` draws np_core, `make layout-png` renews its picture, and `make crossings` runs the crossings of the ranges (about 25 minutes on 8 cores).
 
-The whole `.ci/run` of that run took 66 minutes on the 8 cores of this machine, while the crossings ran beside it for its first 24 minutes. That is over the 30 minutes that CI aims at. The longest single runs are those of the macro bench, 11 to 12.5 minutes each with the extracted core. The 120 offset runs take 1.7 to 2.8 minutes each, because the deck runs at a reltol of 1e-5 to hold the flip point within 0.05 mV (doc/failures.rst), and they make up about half of the CPU time.
+The second `.ci/run` took 57 minutes on the 8 cores of this machine, with nothing else running (the first took 66 minutes while the crossings ran beside it). That is over the 30 minutes that CI aims at. The longest single runs are those of the macro bench, 11 to 12.5 minutes each with the extracted core. The 120 offset runs take 1.7 to 2.8 minutes each, because the deck runs at a reltol of 1e-5 to hold the flip point within 0.05 mV (doc/failures.rst), and they make up about half of the CPU time.
 
 ## Layout of the repository
 
