@@ -155,11 +155,13 @@ from the waveforms and cases 17 to 21 from that reading.
        last decision into the next one and a read differed from the calibration on one bitline by up to
        17.8 mV.
      - high
-     - np_preamp, a static front end of gain 1.9 to 2.2, sits between the muxes and the latch. The latch
-       kicks into the front end's outputs, which are the same two nodes in calibration and in a read.
-     - offset bench, own row on memory_mv (shift of the flip point with the previous decision, at most
-       0.1 mV, also with a pair change right after a decision of the other sign); row offset_after_trim;
-       row response at ss_cold.
+     - np_preamp, a static front end of gain 1.9 to 2.2 (sizing estimate from the tables), sits between
+       the muxes and the latch. The latch kicks into the front end's outputs, which are the same two nodes
+       in calibration and in a read.
+     - offset bench, own row decision_memory on memory_mv (shift of the flip point with the previous
+       decision, at most 0.1 mV, on signoff/pending while ss_cold misses it); memory_pair_change_mv is
+       printed for a pair change right after a decision of the other sign; row offset_after_trim; row
+       response at ss_cold, where the macro bench reads the seven pairs in sequence.
    * - 14
      - The settle bench held the clock low and could not see the clocked comparator disturb the bitlines.
      - high
