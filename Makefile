@@ -56,9 +56,16 @@ crossings: setup all
 	$(SIGNOFF) run crossings/nanoprint_crossings.toml
 
 # WHAT CI RUNS
-# Every configuration runs whole even when an earlier one fails, and the pending list is printed last.
+# The configurations run side by side, each whole even when another fails, so the cores stay busy to the end.
+# Each one's output is kept in build/check and printed when all are done, then the pending list.
 check: test
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@mkdir -p build/check
+	status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo; echo "== signoff run $$config"; cat build/check/$$(basename $$config .toml).log; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean: tables-clean rtl-clean

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Offset bench: the controller's trim search on np_core, then the input-referred offset before and after it.
 
-Both inputs come from real np_column instances under challenge 0, so each side has the source impedance of its
-own bitline and kickback into two unequal bitlines is part of the figure.
+Both inputs come from np_column instances under challenge 0, so each side has the source impedance of its own
+bitline and kickback into two unequal bitlines is part of the figure. The clock runs on through the whole run and
+each read is the next evaluation, as the controller's are; the lines move 2 ns after each falling edge. The memory
+figures put a forced decision before each read.
 """
 
 import sys
@@ -19,9 +21,11 @@ STEP_RESOLUTION_MV = 0.05
 GUESS_LSB_MV = 0.8
 PAST_MV = 0.1  # input beyond the trimmed flip point for the decision time
 # A previous decision is forced 2 mV past the flip point, so the input settles within 0.02 mV before the next
-# evaluation and only the decision is left. A pair change moves mux B from a bitline 20 mV away.
+# evaluation and only the decision is left. A pair change moves mux B from a bitline 20 mV away; it is printed
+# at the corner where the bitlines recover slowest, and the macro bench reads pair changes at every corner.
 PRIOR_MV = 2.0
 PAIR_CHANGE_MV = 20.0
+PAIR_CHANGE_CORNER = "ss_cold"
 MEMORY_RESOLUTION_MV = 0.02
 PAIR_CHANGE_RESOLUTION_MV = 0.05
 
@@ -74,7 +78,9 @@ def main():
 
             # MEMORY
             same_pair = memory_shift_mv(bench, after, 1, PRIOR_MV, MEMORY_RESOLUTION_MV)
-            pair_change = memory_shift_mv(bench, after, 2, PAIR_CHANGE_MV, PAIR_CHANGE_RESOLUTION_MV)
+            pair_change = None
+            if environment("SIGNOFF_CORNER") == PAIR_CHANGE_CORNER:
+                pair_change = memory_shift_mv(bench, after, 2, PAIR_CHANGE_MV, PAIR_CHANGE_RESOLUTION_MV)
 
             # STEPS
             points = step_points(bench, before)
@@ -102,7 +108,10 @@ def main():
     else:
         print(f"decision_ns = {max(delays):.2f}")
     print(f"memory_same_pair_mv = {same_pair:.3f}")
-    print(f"memory_pair_change_mv = {pair_change:.3f}")
+    if pair_change is None:
+        print(f"note: the pair-change shift is run at {PAIR_CHANGE_CORNER} only")
+    else:
+        print(f"memory_pair_change_mv = {pair_change:.3f}")
     print(f"memory_mv = {abs(same_pair):.3f}")
     print(f"decisions = {bench.decisions}")
     print(f"undecided = {bench.undecided}")

@@ -5,6 +5,9 @@ import subprocess
 from pathlib import Path
 
 SENTINEL = "__nanoprint_done__"
+ITERATIONS = r"iteration limit|too many iterations"
+FAILURES = r"timestep too small|singular matrix|simulation\(s\) aborted|" + ITERATIONS
+PAUSED = "condition met: stop"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -48,11 +51,17 @@ class Spice:
         return output
 
     def analysis(self, line):
-        """Runs tran or op, and fails when ngspice reports a convergence problem."""
+        """Runs tran, resume or op, and fails when ngspice reports a convergence problem.
+
+        A transient that pauses at a stop condition prints the last message its solver left behind, which can be
+        an iteration limit met and passed during the operating point's gmin steps; with the pause, that is no
+        failure.
+        """
         output = self.command(line)
-        if re.search(r"timestep too small|singular matrix|simulation\(s\) aborted|iteration limit",
-                     output, re.IGNORECASE):
-            raise SpiceError(f"'{line}' failed; see {self.log.name}")
+        paused = PAUSED in output
+        for found in re.finditer(FAILURES, output, re.IGNORECASE):
+            if not (paused and re.fullmatch(ITERATIONS, found.group(0), re.IGNORECASE)):
+                raise SpiceError(f"'{line}' failed; see {self.log.name}")
         return output
 
     def measure(self, name, definition):

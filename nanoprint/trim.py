@@ -5,17 +5,19 @@ import re
 from pathlib import Path
 
 from nanoprint.macro import challenge_rows
-from nanoprint.spice import SpiceError
+from nanoprint.spice import PAUSED, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD_NS = 100.0
 # The circuit starts settled in reset, so the first evaluation needs no lead-in.
 FIRST_RISE_NS = 10.0
-SECOND_RISE_NS = FIRST_RISE_NS + PERIOD_NS
-END_NS = SECOND_RISE_NS + PERIOD_NS / 2  # end of the second evaluation
-READ_NS = END_NS - 5.0  # dout after the second evaluation, held by the SR latch
 STEP_DELAY_NS = 2.0  # host and controller lines move this long after their clock edge
+READ_BEFORE_END_NS = 5.0  # dout is read this long before the evaluation ends, held by the SR latch
 TRAN_STEP_NS = 2.0
+# One transient runs the clock on while the reads follow each other, as the controller's are: it pauses after each
+# evaluation, the lines move, and it resumes. A run longer than this many evaluations is refused.
+MOST_EVALUATIONS = 1000
+CORE_CHALLENGE = 0  # the one challenge of the three-column deck
 SEARCH_BOUND_MV = 30.0
 RESOLUTION_MV = 0.05
 FULL_SCALE = 15
@@ -28,9 +30,36 @@ def environment(name):
     return value
 
 
+def reduced_column(challenge=CORE_CHALLENGE):
+    """np_column as cells/ holds it, under one challenge, with its idle rows as one np_cell instance of that many.
+
+    Every idle cell sees the same row lines, so the one instance carries their load and leakage. It draws one
+    mismatch sample for all of them, which moves only their leakage.
+    """
+    rows = set(challenge_rows(challenge))
+    lines, idle = [], []
+    for line in (ROOT / "cells" / "np_column.spice").read_text().splitlines():
+        found = re.match(r"Xcell(\d+)\s", line)
+        if found and int(found.group(1)) not in rows:
+            idle.append(line)
+            continue
+        if line.startswith("* np_column:"):
+            line = f"* np_column_reduced: np_column under challenge {challenge}, its idle rows as one instance"
+        if line.startswith(".subckt np_column "):
+            line = line.replace("np_column", "np_column_reduced", 1)
+        if line.startswith(".ends"):
+            if len(idle) != 16 - len(rows):
+                raise SpiceError(f"np_column holds {len(idle)} idle cells under challenge {challenge}")
+            lines.append(re.sub(r"^Xcell\d+", "Xidle", idle[0]) + f" m={len(idle)}")
+            line = ".ends np_column_reduced"
+        lines.append(line)
+    return "\n".join(lines)
+
+
 def deck(title, header, netlist, whole_array=True, with_cell=False):
     """The whole array, or three columns where only bitlines 0 and 1 are read and bitline 2 stands for the rest.
 
+    The three columns hold challenge CORE_CHALLENGE's rows, with the idle ones lumped (reduced_column).
     with_cell includes np_cell from cells/, for a configuration whose netlist holds np_core alone.
     """
     sel_a = " ".join(f"sel_a{k}" for k in range(8))
@@ -45,7 +74,7 @@ def deck(title, header, netlist, whole_array=True, with_cell=False):
         f".include {netlist}",
         f".include {cells / 'np_cell.spice'}" if with_cell else "",
         f".include {cells / 'np_array.spice'}" if whole_array else "",
-        f".include {cells / 'np_column.spice'}",
+        f".include {cells / 'np_column.spice'}" if whole_array else reduced_column(),
         f".include {library}",
         "",
         "* SUPPLY",
@@ -60,7 +89,7 @@ def deck(title, header, netlist, whole_array=True, with_cell=False):
         core_bitlines = "bl0 core_bl1 core_bl2 bl3 bl4 bl5 bl6 bl7"
     else:
         # bitline 2 carries the switches of bitlines 2 to 7, and bitlines 0 and 1 exactly their own two
-        lines += [f"Xcol{k} bl{k} {pwl} {nwl} vss vdd vss np_column" for k in range(3)]
+        lines += [f"Xcol{k} bl{k} {pwl} {nwl} vss vdd vss np_column_reduced" for k in range(3)]
         core_bitlines = "bl0 core_bl1 core_bl2 bl2 bl2 bl2 bl2 bl2"
     for row in range(16):
         lines.append(f"Vpwl{row} pwl{row} 0 dc {{vdd}}")
@@ -68,9 +97,9 @@ def deck(title, header, netlist, whole_array=True, with_cell=False):
     lines += [
         "",
         "* INPUT DIFFERENCE",
-        "* The only stimulus: series sources between bitlines 1 and 2 and the core, 0 V in a plain read.",
-        "* Vdiff may step after the first evaluation, and Vprev sets the input of an earlier pair.",
-        "Vdiff core_bl1 bl1 dc 0 pwl(0 0 1u 0)",
+        "* The only stimulus: series sources between bitlines 1 and 2 and the core. The bench moves them between",
+        "* evaluations, 2 ns after a falling clock edge; Vprev sets the input of an earlier pair.",
+        "Vdiff core_bl1 bl1 dc 0",
         "Vprev core_bl2 bl2 dc 0",
         "",
         "* CORE",
@@ -78,20 +107,17 @@ def deck(title, header, netlist, whole_array=True, with_cell=False):
         "+ trim_p0 trim_p1 trim_p2 trim_p3 trim_n0 trim_n1 trim_n2 trim_n3 vdd clk dout vdd vss np_core",
         "Cdout dout vss 5f   $ controller input and wire",
         "",
-        "* MUX SELECTS",
-        "* Mux A stays on bitline 0. Mux B moves within a read, so its selects pass the kit buffers that stand",
-        "* for the controller's output cells.",
+        "* MUX SELECTS AND TRIM CODE",
+        "* Mux A stays on bitline 0. Mux B and the trim code move between evaluations, so they pass the kit",
+        "* buffers that stand for the controller's output cells.",
     ]
     for k in range(8):
         lines.append(f"Vsel_a{k} sel_a{k} 0 dc 0")
-    for k in range(8):
-        lines += [f"Vsel_b{k} sel_b{k}_src 0 dc 0 pwl(0 0 1u 0)",
-                  f"Rsel_b{k} sel_b{k}_src sel_b{k}_in 1k",
-                  f"Xbuf_b{k} sel_b{k}_in vss vss vdd vdd sel_b{k} sky130_fd_sc_hd__buf_1"]
-    lines += ["", "* TRIM CODE"]
-    for k in range(4):
-        lines.append(f"Vtrim_p{k} trim_p{k} 0 dc 0")
-        lines.append(f"Vtrim_n{k} trim_n{k} 0 dc 0")
+    moving = [f"sel_b{k}" for k in range(8)] + [f"trim_{side}{k}" for side in "pn" for k in range(4)]
+    for line in moving:
+        lines += [f"V{line} {line}_src 0 dc 0",
+                  f"R{line} {line}_src {line}_in 1k",
+                  f"Xbuf_{line} {line}_in vss vss vdd vdd {line} sky130_fd_sc_hd__buf_1"]
     lines += [
         "",
         "* ACCURACY",
@@ -158,24 +184,22 @@ class TrimBench:
         self.code = (0, 0)
         self.calibrate = True
         self.difference_mv = 0.0
-        self.previous = None  # (bitline of mux B, input difference in mV) during the first evaluation
+        self.previous = None  # (bitline of mux B, input difference in mV) of the evaluation before each read
         self.bitline_volts = [0.0] * bitline_count
         self.bitline_offset_mv = 0.0
+        self.evaluations = 0  # evaluations done in the transient now paused; 0 when none runs
+        self.levels = {}  # what each source was last set to, so only the lines that move are altered
         self._apply()
 
     # CONTROL LINES
 
     def _alter(self, source, volts):
-        self.spice.command(f"alter {source} dc={volts:.9g}")
+        if self.levels.get(source) != volts:
+            self.spice.command(f"alter {source} dc={volts:.9g}")
+            self.levels[source] = volts
 
-    def _step(self, source, first, second):
-        """A source that moves from first to second a few ns after the falling edge that ends the first evaluation."""
-        self._alter(source, first)
-        start = FIRST_RISE_NS + PERIOD_NS / 2 + STEP_DELAY_NS
-        self.spice.command(f"alter @{source}[pwl] = [ 0 {first:.9g} {start:g}n {first:.9g} "
-                           f"{start + 1:g}n {second:.9g} {END_NS:g}n {second:.9g} ]")
-
-    def _apply(self):
+    def _apply(self, earlier=False):
+        """Sets every line for the next evaluation: the read, or with earlier the evaluation before it."""
         p_row, n_row = challenge_rows(self.challenge)
         for row in range(16):
             self._alter(f"vpwl{row}", 0 if row == p_row else self.vdd)
@@ -191,18 +215,21 @@ class TrimBench:
         first_bitline, first_mv = read_bitline, self.difference_mv
         if self.previous is not None and not self.calibrate:
             first_bitline, first_mv = self.previous
+        bitline = first_bitline if earlier else read_bitline
         for k in range(8):
             self._alter(f"vsel_a{k}", self.vdd * (k == 0))
-            self._step(f"vsel_b{k}", self.vdd * (k == first_bitline), self.vdd * (k == read_bitline))
+            self._alter(f"vsel_b{k}", self.vdd * (k == bitline))
 
         # bl0 - core_bl1 and bl0 - core_bl2 are the differences asked for
         after_mv = self.bitline_offset_mv - self.difference_mv
         before_mv = self.bitline_offset_mv - first_mv if first_bitline == 1 else after_mv
-        self._step("vdiff", before_mv * 1e-3, after_mv * 1e-3)
+        self._alter("vdiff", (before_mv if earlier else after_mv) * 1e-3)
         earlier_mv = (self.bitline_volts[0] - self.bitline_volts[2]) * 1e3 - first_mv if first_bitline == 2 else 0.0
         self._alter("vprev", earlier_mv * 1e-3)
 
     def set_challenge(self, challenge, measure_offset=True):
+        if self.bitline_count == 3 and challenge != CORE_CHALLENGE:
+            raise SpiceError(f"the three-column deck holds challenge {CORE_CHALLENGE} only, not {challenge}")
         self.challenge = challenge
         self._apply()
         if not measure_offset:
@@ -231,43 +258,77 @@ class TrimBench:
 
     def set_condition(self, vdd, temp):
         """Same sample at another supply and temperature: the deck is parsed again with its draws kept."""
+        self._stop()
         self.spice.command(f"alterparam vdd={vdd:g}")
         self.spice.command("reset")
         self.spice.command(f"option temp={temp:g}")
         self.vdd = vdd
+        self.levels = {}  # the parse dropped every alter
         self._apply()
 
     # ANALYSES
 
+    def _stop(self):
+        """Ends the paused transient, so the next analysis starts from a settled circuit."""
+        if self.evaluations:
+            self.spice.command("delete all")
+            self.spice.command("destroy all")
+            self.evaluations = 0
+
+    def _evaluate(self):
+        """Runs the clock through one more evaluation and on to 2 ns after its falling edge, where it pauses."""
+        spice = self.spice
+        if self.evaluations >= MOST_EVALUATIONS:
+            raise SpiceError(f"more than {MOST_EVALUATIONS} evaluations in one transient")
+        pause_ns = FIRST_RISE_NS + PERIOD_NS / 2 + STEP_DELAY_NS + PERIOD_NS * self.evaluations
+        spice.command("delete all")
+        spice.command(f"stop when time > {pause_ns:g}n")
+        if self.evaluations:
+            output = spice.analysis("resume")
+        else:
+            spice.command(f"save v(dout) v(clk) v({self.latch}setp) v({self.latch}setn)")
+            output = spice.analysis(f"tran {TRAN_STEP_NS:g}n {PERIOD_NS * (MOST_EVALUATIONS + 1):g}n")
+        if PAUSED not in output:
+            raise SpiceError(f"the transient did not pause after evaluation {self.evaluations + 1}")
+        self.evaluations += 1
+
     def bitlines(self):
+        self._stop()
+        self.spice.command("delete all")
         self.spice.analysis("op")
         values = [self.spice.value(f"v(bl{k})") for k in range(self.bitline_count)]
         self.spice.command("destroy all")
         return values
 
     def decide(self, timing=False):
+        """One read. A run starts with an evaluation as the read's earlier one, and every read with an earlier
+        decision set by set_previous gets that evaluation first."""
         self.decisions += 1
         spice = self.spice
-        spice.command(f"save v(dout) v(clk) v({self.latch}setp) v({self.latch}setn)")
-        spice.analysis(f"tran {TRAN_STEP_NS:g}n {END_NS:g}n")
-        level = spice.measure("dq", f"tran dq find v(dout) at={READ_NS:g}n")
-        sides = [spice.measure(name, f"tran {name} find v({self.latch}{node}) at={READ_NS:g}n")
+        if not self.evaluations or self.previous is not None:
+            self._apply(earlier=True)
+            self._evaluate()
+        self._apply()
+        self._evaluate()
+        rise_ns = FIRST_RISE_NS + PERIOD_NS * (self.evaluations - 1)
+        read_ns = rise_ns + PERIOD_NS / 2 - READ_BEFORE_END_NS
+        level = spice.measure("dq", f"tran dq find v(dout) at={read_ns:g}n")
+        sides = [spice.measure(name, f"tran {name} find v({self.latch}{node}) at={read_ns:g}n")
                  for name, node in (("qp", "setp"), ("qn", "setn"))]
         if level is None or None in sides:
             raise SpiceError("dout or the latch outputs could not be read")
         delay = None
         if timing:
             half = self.vdd / 2
-            clock = spice.measure("tclk", f"tran tclk when v(clk)={half:g} rise=2")
+            clock = spice.measure("tclk", f"tran tclk when v(clk)={half:g} rise=1 from={rise_ns - STEP_DELAY_NS:g}n")
             ends = [spice.measure(name, f"tran {name} when v({self.latch}{node})={half:g} rise=1 "
-                                        f"from={SECOND_RISE_NS:g}n")
+                                        f"from={rise_ns:g}n")
                     for name, node in (("tsetp", "setp"), ("tsetn", "setn"))]
-            ends = [end for end in ends if end is not None]
+            ends = [end for end in ends if end is not None and end < read_ns * 1e-9]
             if clock is not None and ends:
                 delay = (min(ends) - clock) * 1e9
-        spice.command("destroy all")
         # Neither side set at the end of the phase: the latch is still undecided and dout holds the
-        # first evaluation's result. The input is then close to the flip point, so the level is used
+        # earlier evaluation's result. The input is then close to the flip point, so the level is used
         # as it is and the case is counted.
         if max(sides) < self.vdd / 2:
             self.undecided += 1

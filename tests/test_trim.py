@@ -112,7 +112,99 @@ def test_deck_includes_cell_only_when_asked(monkeypatch):
     assert re.search(r"^Xcore .*\n\+ .* trim_n3 vdd clk dout vdd vss np_core$", shared, re.MULTILINE)
 
 
+# THREE-COLUMN DECK
 
+def test_reduced_column_keeps_the_read_rows_and_lumps_the_rest():
+    text = trim.reduced_column(0)
+    p_row, n_row = trim.challenge_rows(0)
+    cells = re.findall(r"^Xcell(\d+) bl pwl(\d+) nwl(\d+) vdd vss np_cell$", text, re.MULTILINE)
+    assert sorted(int(row) for row, _, _ in cells) == sorted({p_row, n_row})
+    idle = re.findall(r"^Xidle bl pwl(\d+) nwl(\d+) vdd vss np_cell m=(\d+)$", text, re.MULTILINE)
+    assert len(idle) == 1 and int(idle[0][2]) == 16 - len({p_row, n_row})
+    assert int(idle[0][0]) not in (p_row, n_row) and int(idle[0][1]) not in (p_row, n_row)
+    assert re.search(r"^\.subckt np_column_reduced bl ", text, re.MULTILINE)
+    assert re.search(r"^\.ends np_column_reduced$", text, re.MULTILINE)
+    # the footer and the wire of np_column stay as they are
+    assert re.search(r"^Xfoot bl foot vss vss sky130_fd_pr__nfet_01v8 ", text, re.MULTILINE)
+    assert re.search(r"^Cwire bl vss ", text, re.MULTILINE)
+
+
+def test_three_column_deck_refuses_another_challenge():
+    with pytest.raises(SpiceError, match="challenge 0 only"):
+        Comparator(0.0).set_challenge(1)
+
+
+# SEQUENCE OF EVALUATIONS
+
+class Paused:
+    """Stands for ngspice: every tran and resume pauses at its stop, and the latch always sets dout."""
+
+    def __init__(self):
+        self.lines = []
+
+    def command(self, line):
+        self.lines.append(line)
+        if line.startswith(("tran", "resume")):
+            return "1 : condition met: stop  when time > 1e-07\ndoAnalyses: pause requested\n"
+        return ""
+
+    def analysis(self, line):
+        return self.command(line)
+
+    def measure(self, name, definition):
+        return 0.0 if name == "qn" else 1.8
+
+    def runs(self):
+        return [line.split()[0] for line in self.lines if line.startswith(("tran", "resume", "reset"))]
+
+
+def test_reads_follow_each_other_in_one_transient():
+    spice = Paused()
+    bench = trim.TrimBench(spice, 1.8, bitline_count=3)
+    assert bench.decide() == 1 and bench.decide() == 1
+    # the first read of a run gets an earlier evaluation, the next read is the next evaluation
+    assert spice.runs() == ["tran", "resume", "resume"]
+    assert bench.evaluations == 3
+
+
+def test_read_after_a_forced_decision_takes_two_evaluations():
+    spice = Paused()
+    bench = trim.TrimBench(spice, 1.8, bitline_count=3)
+    bench.decide()
+    bench.set_inputs(calibrate=False, difference_mv=0.5)
+    bench.set_previous(1, 2.5)
+    bench.decide()
+    assert spice.runs() == ["tran", "resume", "resume", "resume"]
+    # the forced decision's input stands in the evaluation ahead of the read, the read's in the read
+    standing, inputs = None, []
+    for line in spice.lines:
+        if line.startswith("alter vdiff"):
+            standing = line
+        if line == "resume":
+            inputs.append(standing)
+    assert inputs[-2:] == ["alter vdiff dc=-0.0025", "alter vdiff dc=-0.0005"]
+
+
+def test_new_condition_starts_a_new_transient():
+    spice = Paused()
+    bench = trim.TrimBench(spice, 1.8, bitline_count=3)
+    bench.decide()
+    bench.set_condition(1.62, -20.0)
+    bench.decide()
+    assert spice.runs() == ["tran", "resume", "reset", "tran", "resume"]
+
+
+def test_transient_that_does_not_pause_fails():
+    class Ended(Paused):
+        def command(self, line):
+            self.lines.append(line)
+            return ""
+
+    with pytest.raises(SpiceError, match="did not pause"):
+        trim.TrimBench(Ended(), 1.8, bitline_count=3).decide()
+
+
+# OTHER NETLISTS
 
 def test_latch_prefix(tmp_path):
     schematic = tmp_path / "schematic.spice"
