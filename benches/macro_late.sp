@@ -98,7 +98,7 @@ Cdout dout vss 5f   $ controller input and wire
 .control
 set num_threads=1
 save v(clk) v(en) v(eval) v(dout) v(c_ready) v(c_sat) v(c_trim0) v(c_trim1) v(c_trim2) v(c_trim3) v(c_trim4) v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7)
-tran 0.5n 11050n
+tran 2n 11050n
 set wr_vecnames
 wrdata macro.dat v(clk) v(en) v(eval) v(dout) v(c_ready) v(c_sat) v(c_trim0) v(c_trim1) v(c_trim2) v(c_trim3) v(c_trim4) v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7)
 .endc

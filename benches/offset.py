@@ -17,17 +17,24 @@ from nanoprint.spice import Spice, SpiceError  # noqa: E402
 from nanoprint.trim import FULL_SCALE, TrimBench, deck, environment, latch_prefix  # noqa: E402
 
 STEP_CODES = (1, FULL_SCALE, FULL_SCALE - 1)  # magnitudes of sign 1 beside code 0, for the bottom and top steps
-STEP_RESOLUTION_MV = 0.05
+# A single step is the difference of two flip points, so each is read to 0.02 mV: at 0.05 mV the steps of the
+# CI run of 2026-12-24 came out in quanta of 0.047 mV.
+STEP_RESOLUTION_MV = 0.02
 GUESS_LSB_MV = 0.8
 PAST_MV = 0.1  # input beyond the trimmed flip point for the decision time
-# A previous decision is forced 2 mV past the flip point, so the input settles within 0.02 mV before the next
-# evaluation and only the decision is left. A pair change moves mux B from a bitline 20 mV away; it is printed
-# at the corner where the bitlines recover slowest, and the macro bench reads pair changes at every corner.
+# A previous decision is forced 2 mV past the flip point. That input goes back to the read's 25 ns after the
+# rising edge, once the latch has decided (the own row decision_time holds it under 25 ns), so the read finds the
+# decision and not the settling of the step that forced it. A pair change moves mux B from a bitline 20 mV away at
+# the falling edge, as in use; it is printed at the corner where the bitlines recover slowest, and the macro bench
+# reads pair changes at every corner.
 PRIOR_MV = 2.0
+PRIOR_HOLD_NS = 25.0
 PAIR_CHANGE_MV = 20.0
 PAIR_CHANGE_CORNER = "ss_cold"
-MEMORY_RESOLUTION_MV = 0.02
-PAIR_CHANGE_RESOLUTION_MV = 0.05
+# Resolution and first stride of the two flip points of a memory figure: the flip point after a forced 1 from the
+# trimmed flip point, then the one after a forced 0 from there.
+MEMORY_SEARCH = (0.02, 0.08, 0.04)
+PAIR_CHANGE_SEARCH = (0.1, 0.5, 1.0)
 
 
 def step_points(bench, zero_mv):
@@ -45,14 +52,24 @@ def step_points(bench, zero_mv):
     return points
 
 
-def memory_shift_mv(bench, after, bitline, prior_mv, resolution_mv):
-    """Flip point after a first decision of 1 minus the one after a first decision of 0."""
-    bench.set_previous(bitline, after + prior_mv)
-    one = bench.flip_point(after, 0.3, resolution_mv)
-    bench.set_previous(bitline, after - prior_mv)
-    zero = bench.flip_point(one, 0.15, resolution_mv)
+def memory_shift_mv(bench, after, bitline, prior_mv, search, hold_ns=None):
+    """Flip point after a forced decision of 1 minus the one after a forced decision of 0."""
+    resolution_mv, one_stride_mv, zero_stride_mv = search
+    bench.set_previous(bitline, after + prior_mv, hold_ns)
+    one = bench.flip_point(after, one_stride_mv, resolution_mv)
+    bench.set_previous(bitline, after - prior_mv, hold_ns)
+    zero = bench.flip_point(one, zero_stride_mv, resolution_mv)
     bench.set_previous()
     return one - zero
+
+
+def untrimmed_guess(after, sign, magnitude):
+    """Flip point at code 0 as the trimmed one and the code predict it, with the first stride of its search.
+
+    Sign 1 raises the flip point by a step for each unit of magnitude.
+    """
+    shift = (1 if sign else -1) * magnitude * GUESS_LSB_MV
+    return after - shift, 0.3 + 0.1 * magnitude * GUESS_LSB_MV
 
 
 def main():
@@ -66,9 +83,11 @@ def main():
         with Spice(deck_path, folder) as spice:
             bench = TrimBench(spice, vdd, bitline_count=3, latch=latch_prefix(environment("SIGNOFF_NETLIST")))
             bench.set_challenge(0)
-            before = bench.flip_point(0.0, 3.0, STEP_RESOLUTION_MV)
             sign, magnitude = bench.search()
             after = bench.flip_point(0.0, 1.0)
+            bench.set_code(0, 0)
+            before = bench.flip_point(*untrimmed_guess(after, sign, magnitude), STEP_RESOLUTION_MV)
+            bench.set_code(sign, magnitude)
 
             # DECISION TIME
             delays = []
@@ -77,10 +96,10 @@ def main():
                 delays.append(bench.decide(timing=True)[1])
 
             # MEMORY
-            same_pair = memory_shift_mv(bench, after, 1, PRIOR_MV, MEMORY_RESOLUTION_MV)
+            same_pair = memory_shift_mv(bench, after, 1, PRIOR_MV, MEMORY_SEARCH, PRIOR_HOLD_NS)
             pair_change = None
             if environment("SIGNOFF_CORNER") == PAIR_CHANGE_CORNER:
-                pair_change = memory_shift_mv(bench, after, 2, PAIR_CHANGE_MV, PAIR_CHANGE_RESOLUTION_MV)
+                pair_change = memory_shift_mv(bench, after, 2, PAIR_CHANGE_MV, PAIR_CHANGE_SEARCH)
 
             # STEPS
             points = step_points(bench, before)

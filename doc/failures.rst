@@ -155,6 +155,17 @@ front end's input settling with the bitline's 10 ns time constant, not the decis
 is now forced 2 mV past the flip point, which leaves 0.005 to 0.09 mV. The 20 mV pair change is still
 printed as memory_pair_change_mv, and it reads 0.6 to 0.7 mV at ss_cold on the extracted core.
 
+The 2 mV step still settled into the figure at ss_cold: the CI run of 2026-12-24 read up to 0.29 mV there, with
+17 of 40 seeds above the 0.1 mV of the own row decision_memory (extracted core). Waveforms of seed 1 at
+ss_cold (extracted core, the offset deck run by hand with the front end's and the latch's nodes saved) showed
+the bitline difference still 0.05 mV above the read's input at the next rising edge after a forced 1 and
+0.02 mV below it after a forced 0. The step decays with a time constant of 12 to 14 ns there, and the reset
+phase gives it 48 ns. The front end's output and the integrating nodes held no trace of the decision beyond
+0.03 mV. The forcing input now goes back to the read's 25 ns after the rising edge, once the latch has
+decided, so the step has 73 ns more to settle; the same seed then read 0.009 mV, at the bench's 0.02 mV
+resolution (`signoff sim` of the offset bench on seeds 1 and 2 at ss_cold). The pair change still moves at
+the falling edge, as in use, and is printed.
+
 Trim step window at the two ends of the corners (open)
 ------------------------------------------------------
 
@@ -174,3 +185,24 @@ between the cap corners while the drawn wiring on the node does not. Together wi
 between seeds this fills the 0.6 to 1.0 mV window, so seeds at both ends fall outside it. A bias that does
 not follow the supply would flatten the gain, but it needs a self-biased reference with its own start-up
 circuit, which is not built. Both rows stay on signoff/pending with their best figures.
+
+Trim steps that depended on how a read started
+----------------------------------------------
+
+The CI run took 57 to 66 minutes against 30, and the 120 runs of the offset bench took half of its CPU time:
+each read was a transient of its own, two clock periods from a settled reset, about 1.7 s. Two quicker forms of
+a read were tried on seed 1 at tt (extracted core, the offset deck run by hand). A single evaluation from the
+settled reset gave a mean step of 0.63 mV against 0.75 mV. A floating bottom plate of an off trim unit
+follows its integrating node with about two thirds of its swing. In a clock that runs, it stays between
+-0.35 and 0.85 V, clamped by its switch's drain junction near the end of each evaluation. From a settled
+reset it starts at 0 V and clamps during the decision, so the off units weigh more and the step shrinks. A
+read from a clock held high in the operating point started the plates 0.35 V too high, and moved the
+full-scale flip points by 0.08 mV against 0.006 mV between a second and a third period.
+The bench now runs one transient with the clock running: it pauses 2 ns after each falling edge, moves the
+lines, and resumes, so each read is the next evaluation with the plates where the clock left them. On seed 1
+at tt its flip point at code 0 came out the same as the two-period read's to 0.01 mV, and its mean step over
+the whole range 0.754 mV against 0.753 mV (`signoff sim` of the offset bench). The three-column deck
+also lumps each column's idle rows into one np_cell instance of that many, which carries the same load and
+leakage (bitlines within 0.2 uV at 27 and 85 C with mismatch off); only the idle cells' leakage loses its
+own draws. A run of the offset bench then takes about 50 s at tt and 67 s at ss_cold instead of 115 s.
+

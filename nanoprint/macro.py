@@ -13,6 +13,9 @@ RISE_NS = 50.0  # first rising edge; falling edges sit on multiples of the perio
 HOST_DELAY_NS = 5.0  # host sources move this long after their clock edge
 EDGE_NS = 1.0
 SOURCE_OHMS = 1000
+# Largest time step. The figures are bits of differences above 5 mV and the end of calibration; seed 1 at tt gave
+# the same bits, code and calibration time at 0.5 and 2 ns, with 30 % fewer iterations at 2 ns.
+TRAN_STEP_NS = 2.0
 CAL_EDGES = 38
 READ_CYCLES = 10  # discharge, challenge, settle, seven pairs
 PAIR_HOLD = 7
@@ -222,7 +225,7 @@ def deck(scenario):
         "save v(clk) v(en) v(eval) v(dout) v(c_ready) v(c_sat) " +
         " ".join(f"v(c_trim{k})" for k in range(5)) + " " +
         " ".join(f"v(xdut.bl{k})" for k in range(8)),
-        f"tran 0.5n {scenario.stop_ns:g}n",
+        f"tran {TRAN_STEP_NS:g}n {scenario.stop_ns:g}n",
         "set wr_vecnames",
         "wrdata macro.dat v(clk) v(en) v(eval) v(dout) v(c_ready) v(c_sat) " +
         " ".join(f"v(c_trim{k})" for k in range(5)) + " " +

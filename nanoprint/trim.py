@@ -18,6 +18,7 @@ TRAN_STEP_NS = 2.0
 # evaluation, the lines move, and it resumes. A run longer than this many evaluations is refused.
 MOST_EVALUATIONS = 1000
 CORE_CHALLENGE = 0  # the one challenge of the three-column deck
+MOVING_SELECTS = (0, 1, 2)  # the bitlines mux B is ever put on: calibration, a read, an earlier pair
 SEARCH_BOUND_MV = 30.0
 RESOLUTION_MV = 0.05
 FULL_SCALE = 15
@@ -108,16 +109,22 @@ def deck(title, header, netlist, whole_array=True, with_cell=False):
         "Cdout dout vss 5f   $ controller input and wire",
         "",
         "* MUX SELECTS AND TRIM CODE",
-        "* Mux A stays on bitline 0. Mux B and the trim code move between evaluations, so they pass the kit",
-        "* buffers that stand for the controller's output cells.",
+        "* Mux A stays on bitline 0. Mux B moves among bitlines 0 to 2 between evaluations, so those selects pass",
+        "* the kit buffers that stand for the controller's output cells; the others stay low. The trim code",
+        "* moves only while the clock is low, with the integrating nodes held at vdd.",
     ]
     for k in range(8):
         lines.append(f"Vsel_a{k} sel_a{k} 0 dc 0")
-    moving = [f"sel_b{k}" for k in range(8)] + [f"trim_{side}{k}" for side in "pn" for k in range(4)]
-    for line in moving:
-        lines += [f"V{line} {line}_src 0 dc 0",
-                  f"R{line} {line}_src {line}_in 1k",
-                  f"Xbuf_{line} {line}_in vss vss vdd vdd {line} sky130_fd_sc_hd__buf_1"]
+    for k in range(8):
+        if k in MOVING_SELECTS:
+            lines += [f"Vsel_b{k} sel_b{k}_src 0 dc 0",
+                      f"Rsel_b{k} sel_b{k}_src sel_b{k}_in 1k",
+                      f"Xbuf_b{k} sel_b{k}_in vss vss vdd vdd sel_b{k} sky130_fd_sc_hd__buf_1"]
+        else:
+            lines.append(f"Vsel_b{k} sel_b{k} 0 dc 0")
+    for k in range(4):
+        lines.append(f"Vtrim_p{k} trim_p{k} 0 dc 0")
+        lines.append(f"Vtrim_n{k} trim_n{k} 0 dc 0")
     lines += [
         "",
         "* ACCURACY",
@@ -185,9 +192,11 @@ class TrimBench:
         self.calibrate = True
         self.difference_mv = 0.0
         self.previous = None  # (bitline of mux B, input difference in mV) of the evaluation before each read
+        self.previous_hold_ns = None
         self.bitline_volts = [0.0] * bitline_count
         self.bitline_offset_mv = 0.0
-        self.evaluations = 0  # evaluations done in the transient now paused; 0 when none runs
+        self.running = False  # a transient is paused, ready to resume
+        self.evaluations = 0  # evaluations done in it
         self.levels = {}  # what each source was last set to, so only the lines that move are altered
         self._apply()
 
@@ -216,6 +225,8 @@ class TrimBench:
         if self.previous is not None and not self.calibrate:
             first_bitline, first_mv = self.previous
         bitline = first_bitline if earlier else read_bitline
+        if bitline not in MOVING_SELECTS:
+            raise SpiceError(f"mux B on bitline {bitline}, which the deck does not move")
         for k in range(8):
             self._alter(f"vsel_a{k}", self.vdd * (k == 0))
             self._alter(f"vsel_b{k}", self.vdd * (k == bitline))
@@ -251,9 +262,15 @@ class TrimBench:
         self.difference_mv = difference_mv
         self._apply()
 
-    def set_previous(self, bitline=None, difference_mv=0.0):
-        """Mux B and the input difference of the first evaluation in a read; no bitline gives both periods alike."""
+    def set_previous(self, bitline=None, difference_mv=0.0, hold_ns=None):
+        """A forced decision before each read: mux B and the input difference of the evaluation ahead of it.
+
+        With hold_ns the lines go back to the read's that long after that evaluation's rising edge, once the latch
+        has decided, so the read finds the decision and not the settling of the step that forced it. Without it
+        they move at the falling edge, as a pair change does in use. No bitline: no forced decision.
+        """
         self.previous = None if bitline is None else (bitline, difference_mv)
+        self.previous_hold_ns = hold_ns
         self._apply()
 
     def set_condition(self, vdd, temp):
@@ -270,27 +287,39 @@ class TrimBench:
 
     def _stop(self):
         """Ends the paused transient, so the next analysis starts from a settled circuit."""
-        if self.evaluations:
+        if self.running:
             self.spice.command("delete all")
             self.spice.command("destroy all")
+            self.running = False
             self.evaluations = 0
 
-    def _evaluate(self):
-        """Runs the clock through one more evaluation and on to 2 ns after its falling edge, where it pauses."""
-        spice = self.spice
+    def _evaluate(self, hold_ns=None):
+        """Runs the clock through one more evaluation and on to 2 ns after its falling edge, where it pauses.
+
+        With hold_ns it pauses that long after the rising edge too, and the lines are set for the read there.
+        """
         if self.evaluations >= MOST_EVALUATIONS:
             raise SpiceError(f"more than {MOST_EVALUATIONS} evaluations in one transient")
-        pause_ns = FIRST_RISE_NS + PERIOD_NS / 2 + STEP_DELAY_NS + PERIOD_NS * self.evaluations
+        rise_ns = FIRST_RISE_NS + PERIOD_NS * self.evaluations
+        if hold_ns is not None:
+            self._run_to(rise_ns + hold_ns)
+            self._apply()
+        self._run_to(rise_ns + PERIOD_NS / 2 + STEP_DELAY_NS)
+        self.evaluations += 1
+
+    def _run_to(self, pause_ns):
+        """Starts the transient, or resumes it, up to a pause at pause_ns."""
+        spice = self.spice
         spice.command("delete all")
         spice.command(f"stop when time > {pause_ns:g}n")
-        if self.evaluations:
+        if self.running:
             output = spice.analysis("resume")
         else:
             spice.command(f"save v(dout) v(clk) v({self.latch}setp) v({self.latch}setn)")
             output = spice.analysis(f"tran {TRAN_STEP_NS:g}n {PERIOD_NS * (MOST_EVALUATIONS + 1):g}n")
+            self.running = True
         if PAUSED not in output:
-            raise SpiceError(f"the transient did not pause after evaluation {self.evaluations + 1}")
-        self.evaluations += 1
+            raise SpiceError(f"the transient did not pause at {pause_ns:g} ns")
 
     def bitlines(self):
         self._stop()
@@ -305,9 +334,16 @@ class TrimBench:
         decision set by set_previous gets that evaluation first."""
         self.decisions += 1
         spice = self.spice
-        if not self.evaluations or self.previous is not None:
+        forcing = self.previous is not None and not self.calibrate
+        if not self.running or forcing:
             self._apply(earlier=True)
-            self._evaluate()
+            if not forcing:
+                self._evaluate()
+            else:
+                self._evaluate(self.previous_hold_ns)
+                forced = int(self.previous[1] > self.difference_mv)
+                if self._level() != forced:
+                    raise SpiceError(f"the forced decision before a read came out {1 - forced}, not {forced}")
         self._apply()
         self._evaluate()
         rise_ns = FIRST_RISE_NS + PERIOD_NS * (self.evaluations - 1)
@@ -334,6 +370,14 @@ class TrimBench:
             self.undecided += 1
         decision = int(level > self.vdd / 2)
         return (decision, delay) if timing else decision
+
+    def _level(self):
+        """dout at the end of the last evaluation, as 0 or 1."""
+        read_ns = FIRST_RISE_NS + PERIOD_NS * (self.evaluations - 1) + PERIOD_NS / 2 - READ_BEFORE_END_NS
+        level = self.spice.measure("dq", f"tran dq find v(dout) at={read_ns:g}n")
+        if level is None:
+            raise SpiceError("dout could not be read")
+        return int(level > self.vdd / 2)
 
     def search(self):
         """Sign from code 0, then each magnitude bit from the top, kept unless the decision changes sign."""

@@ -185,6 +185,33 @@ def test_read_after_a_forced_decision_takes_two_evaluations():
     assert inputs[-2:] == ["alter vdiff dc=-0.0025", "alter vdiff dc=-0.0005"]
 
 
+def test_forcing_input_held_into_the_evaluation_only():
+    spice = Paused()
+    bench = trim.TrimBench(spice, 1.8, bitline_count=3)
+    bench.set_inputs(calibrate=False, difference_mv=0.5)
+    bench.set_previous(1, 2.5, hold_ns=25.0)
+    bench.decide()
+    # a pause 25 ns after the forced evaluation's rising edge, where the input goes back to the read's
+    stops = [line for line in spice.lines if line.startswith("stop")]
+    assert stops == ["stop when time > 35n", "stop when time > 62n", "stop when time > 162n"]
+    standing, inputs = None, []
+    for line in spice.lines:
+        if line.startswith("alter vdiff"):
+            standing = line
+        if line.startswith(("tran", "resume")):
+            inputs.append(standing)
+    assert inputs == ["alter vdiff dc=-0.0025", "alter vdiff dc=-0.0005", "alter vdiff dc=-0.0005"]
+
+
+def test_forced_decision_that_did_not_come_out_fails():
+    spice = Paused()
+    bench = trim.TrimBench(spice, 1.8, bitline_count=3)
+    bench.set_inputs(calibrate=False, difference_mv=0.5)
+    bench.set_previous(1, -1.5)  # asks for a 0, and the stand-in always gives 1
+    with pytest.raises(SpiceError, match="forced decision"):
+        bench.decide()
+
+
 def test_new_condition_starts_a_new_transient():
     spice = Paused()
     bench = trim.TrimBench(spice, 1.8, bitline_count=3)
