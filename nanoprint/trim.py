@@ -19,6 +19,7 @@ TRAN_STEP_NS = 2.0
 MOST_EVALUATIONS = 1000
 CORE_CHALLENGE = 0  # the one challenge of the three-column deck
 MOVING_SELECTS = (0, 1, 2)  # the bitlines mux B is ever put on: calibration, a read, an earlier pair
+INPUT_SOURCES = ("vdiff", "vprev")
 SEARCH_BOUND_MV = 30.0
 RESOLUTION_MV = 0.05
 FULL_SCALE = 15
@@ -198,6 +199,7 @@ class TrimBench:
         self.running = False  # a transient is paused, ready to resume
         self.evaluations = 0  # evaluations done in it
         self.levels = {}  # what each source was last set to, so only the lines that move are altered
+        self.moved = False  # a line other than the input difference moved since the last evaluation
         self._apply()
 
     # CONTROL LINES
@@ -206,6 +208,8 @@ class TrimBench:
         if self.levels.get(source) != volts:
             self.spice.command(f"alter {source} dc={volts:.9g}")
             self.levels[source] = volts
+            if source not in INPUT_SOURCES:
+                self.moved = True
 
     def _apply(self, earlier=False):
         """Sets every line for the next evaluation: the read, or with earlier the evaluation before it."""
@@ -306,6 +310,7 @@ class TrimBench:
             self._apply()
         self._run_to(rise_ns + PERIOD_NS / 2 + STEP_DELAY_NS)
         self.evaluations += 1
+        self.moved = False
 
     def _run_to(self, pause_ns):
         """Starts the transient, or resumes it, up to a pause at pause_ns."""
@@ -329,13 +334,19 @@ class TrimBench:
         self.spice.command("destroy all")
         return values
 
-    def decide(self, timing=False):
+    def decide(self, timing=False, settle=True):
         """One read. A run starts with an evaluation as the read's earlier one, and every read with an earlier
-        decision set by set_previous gets that evaluation first."""
+        decision set by set_previous gets that evaluation first.
+
+        When the code or mux B moved since the last evaluation, settle puts one evaluation with the read's lines
+        ahead of the read: a select's edge throws the inputs by tens of mV, which take more than a period to
+        settle at ss_cold, and a trim unit just turned off starts its evaluation with its bottom plate at 0 V. The
+        search decides right after each move, as the controller does.
+        """
         self.decisions += 1
         spice = self.spice
         forcing = self.previous is not None and not self.calibrate
-        if not self.running or forcing:
+        if not self.running or forcing or (settle and self.moved):
             self._apply(earlier=True)
             if not forcing:
                 self._evaluate()
@@ -387,7 +398,7 @@ class TrimBench:
         magnitude = 0
         for bit in (8, 4, 2, 1):
             self.set_code(sign, magnitude | bit)
-            if self.decide() == sign:
+            if self.decide(settle=False) == sign:
                 magnitude |= bit
         self.set_code(sign, magnitude)
         return sign, magnitude

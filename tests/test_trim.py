@@ -167,6 +167,28 @@ def test_reads_follow_each_other_in_one_transient():
     assert bench.evaluations == 3
 
 
+def test_read_after_a_code_or_mux_move_gets_a_settling_evaluation():
+    spice = Paused()
+    bench = trim.TrimBench(spice, 1.8, bitline_count=3)
+    bench.decide()
+    bench.set_code(1, 3)
+    bench.decide()
+    bench.decide()
+    bench.set_inputs(calibrate=False, difference_mv=0.5)  # mux B from bitline 0 to bitline 1
+    bench.decide()
+    bench.set_inputs(calibrate=False, difference_mv=0.7)  # the input alone
+    bench.decide()
+    assert bench.evaluations == 2 + 2 + 1 + 2 + 1
+
+
+def test_search_decides_right_after_each_code_move():
+    spice = Paused()
+    bench = trim.TrimBench(spice, 1.8, bitline_count=3)
+    bench.search()
+    # the start of the run, then one evaluation for each magnitude bit, as the controller steps
+    assert bench.evaluations == 2 + 4
+
+
 def test_read_after_a_forced_decision_takes_two_evaluations():
     spice = Paused()
     bench = trim.TrimBench(spice, 1.8, bitline_count=3)
