@@ -95,6 +95,10 @@ Cdout dout vss 5f   $ controller input and wire
 * The output latch starts from a decision, as it does after any earlier use.
 .ic v(dout)=0
 
+* Bypass skips a device's model where its terminal voltages have not moved. Seed 1 at tt gave the same bits,
+* code and calibration time with it, and took a fifth less time.
+.option bypass=1
+
 .control
 set num_threads=1
 save v(clk) v(en) v(eval) v(dout) v(c_ready) v(c_sat) v(c_trim0) v(c_trim1) v(c_trim2) v(c_trim3) v(c_trim4) v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7)

@@ -34,7 +34,7 @@ PAIR_CHANGE_CORNER = "ss_cold"
 # Resolution and first stride of the two flip points of a memory figure: the flip point after a forced 1 from the
 # trimmed flip point, then the one after a forced 0 from there.
 MEMORY_SEARCH = (0.02, 0.08, 0.04)
-PAIR_CHANGE_SEARCH = (0.1, 0.5, 1.0)
+PAIR_CHANGE_SEARCH = (0.2, 0.5, 0.5)
 
 
 def step_points(bench, zero_mv):

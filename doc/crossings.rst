@@ -6,6 +6,10 @@ specification's ranges allow. `make crossings` runs `signoff run` on crossings/n
 which stays outside signoff/ so that CI does not run it. The figures below come from one run of
 2026-12-24 on commit 4670596 (np_core extracted from its layout, the rest schematic), seeds 1
 and 2 where a row uses mismatch. It took 24 minutes on 8 cores while another run shared the machine.
+The offset figures come from the offset bench as it was then: each read was a transient of two clock periods
+from a settled reset, and a forced decision's 2 mV input stood through the reset phase, so the memory figures of
+the slow crossings hold the settling of that step (doc/failures.rst). The crossings were not run again after
+the bench changed to one transient with the clock running.
 
 Corners
 -------

@@ -186,8 +186,8 @@ between seeds this fills the 0.6 to 1.0 mV window, so seeds at both ends fall ou
 not follow the supply would flatten the gain, but it needs a self-biased reference with its own start-up
 circuit, which is not built. Both rows stay on signoff/pending with their best figures.
 
-Trim steps that depended on how a read started
-----------------------------------------------
+Offset bench too slow for CI, and reads that depended on what came before them
+------------------------------------------------------------------------------
 
 The CI run took 57 to 66 minutes against 30, and the 120 runs of the offset bench took half of its CPU time:
 each read was a transient of its own, two clock periods from a settled reset, about 1.7 s. Two quicker forms of
@@ -205,4 +205,12 @@ the whole range 0.754 mV against 0.753 mV (`signoff sim` of the offset bench). T
 also lumps each column's idle rows into one np_cell instance of that many, which carries the same load and
 leakage (bitlines within 0.2 uV at 27 and 85 C with mismatch off); only the idle cells' leakage loses its
 own draws. A run of the offset bench then takes about 50 s at tt and 67 s at ss_cold instead of 115 s.
+
+The waveforms of that bench at ss_cold (seed 1, extracted core, the offset deck run by hand with the inputs,
+the front end's outputs and the integrating nodes saved) showed one more trap. Moving mux B from bitline 0 to
+bitline 1 after the search threw the input difference by 25 mV, and the first read after it was still 0.58 mV
+off at its rising edge; a trim unit just turned off starts its next evaluation with its bottom plate at 0 V, as
+above. A read right after a move of the code or of mux B now gets one evaluation with its own lines first,
+which leaves 0.01 mV. The search still decides right after each code move, as the controller does. On seed 1
+at ss_cold the offset after trim then read 0.61 mV where the first read after the move had given 0.02 mV.
 

@@ -220,6 +220,10 @@ def deck(scenario):
         "* The output latch starts from a decision, as it does after any earlier use.",
         ".ic v(dout)=0",
         "",
+        "* Bypass skips a device's model where its terminal voltages have not moved. Seed 1 at tt gave the same bits,",
+        "* code and calibration time with it, and took a fifth less time.",
+        ".option bypass=1",
+        "",
         ".control",
         "set num_threads=1",
         "save v(clk) v(en) v(eval) v(dout) v(c_ready) v(c_sat) " +
