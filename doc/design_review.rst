@@ -72,7 +72,7 @@ Findings
      - In a read the inputs sit on two bitlines whose kickback recovers at different rates, which
        calibration on one bitline cannot see.
      - medium
-     - The offset bench feeds each input from its own real np_column, and the trim step must stay at or
+     - The offset bench feeds each input from its own np_column, and the trim step must stay at or
        below 1 mV (case B). The front end of case 13 removes the kickback itself.
      - offset bench (row offset_after_trim); macro bench at ss_cold (row response).
    * - 9
@@ -159,9 +159,10 @@ from the waveforms and cases 17 to 21 from that reading.
        the muxes and the latch. The latch kicks into the front end's outputs, which are the same two nodes
        in calibration and in a read.
      - offset bench, own row decision_memory on memory_mv (shift of the flip point with the previous
-       decision, at most 0.1 mV, on signoff/pending while ss_cold misses it); memory_pair_change_mv is
-       printed for a pair change right after a decision of the other sign; row offset_after_trim; row
-       response at ss_cold, where the macro bench reads the seven pairs in sequence.
+       decision on the same pair, at most 0.1 mV, met at every corner over 40 seeds); memory_pair_change_mv
+       is printed at ss_cold for a pair change right after a decision of the other sign; row
+       offset_after_trim; row response at every corner, where the macro bench reads the seven pairs in
+       sequence.
    * - 14
      - The settle bench held the clock low and could not see the clocked comparator disturb the bitlines.
      - high

@@ -186,6 +186,15 @@ between seeds this fills the 0.6 to 1.0 mV window, so seeds at both ends fall ou
 not follow the supply would flatten the gain, but it needs a self-biased reference with its own start-up
 circuit, which is not built. Both rows stay on signoff/pending with their best figures.
 
+The single steps were first read from flip points bisected to 0.05 mV, so they came in quanta of 0.047 mV
+and the spread over seeds held up to 0.05 mV of the bisection (CI run of 2026-12-24 on commit 0e187d0). They
+are now read to 0.02 mV. The clean-clone CI run of 2026-12-24 on commit cbeb4f1 then read 0.588 to 1.008 mV
+over the corners and seeds (extracted core). It also shows a part of the spread that the corners do not
+explain: the first step of a sign is about 1.2 times its last at every corner (0.78 against 0.66 mV on seed
+1 at tt), because each unit turned on adds to the integrating node that the next unit divides. A trim that
+moves units from one side to the other would keep the node's total constant, but it needs another code from
+the controller, which is not built.
+
 Offset bench too slow for CI, and reads that depended on what came before them
 ------------------------------------------------------------------------------
 
@@ -205,6 +214,10 @@ the whole range 0.754 mV against 0.753 mV (`signoff sim` of the offset bench). T
 also lumps each column's idle rows into one np_cell instance of that many, which carries the same load and
 leakage (bitlines within 0.2 uV at 27 and 85 C with mismatch off); only the idle cells' leakage loses its
 own draws. A run of the offset bench then takes about 50 s at tt and 67 s at ss_cold instead of 115 s.
+Later changes took it to about 35 s at tt and 43 s at ss_cold: better first guesses for each flip point,
+ngspice's bypass of unchanged devices (flip points within 0.012 mV), and kit buffers only on the selects that
+move. The macro decks went from a 0.5 ns to a 2 ns largest step and took bypass too; seed 1 at tt gave the
+same bits, code and calibration time in 137 s of CPU instead of 232 s.
 
 The waveforms of that bench at ss_cold (seed 1, extracted core, the offset deck run by hand with the inputs,
 the front end's outputs and the integrating nodes saved) showed one more trap. Moving mux B from bitline 0 to
