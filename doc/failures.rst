@@ -164,7 +164,9 @@ phase gives it 48 ns. The front end's output and the integrating nodes held no t
 0.03 mV. The forcing input now goes back to the read's 25 ns after the rising edge, once the latch has
 decided, so the step has 73 ns more to settle; the same seed then read 0.009 mV, at the bench's 0.02 mV
 resolution (`signoff sim` of the offset bench on seeds 1 and 2 at ss_cold). The pair change still moves at
-the falling edge, as in use, and is printed.
+the falling edge, as in use, and is printed. The clean-clone CI run of 2026-12-24 on commit 6b732e1 read
+at most 0.035 mV over 40 seeds at every corner (extracted core), and up to 1.44 mV for the pair change at
+ss_cold.
 
 Trim step window at the two ends of the corners (open)
 ------------------------------------------------------
@@ -194,6 +196,31 @@ explain: the first step of a sign is about 1.2 times its last at every corner (0
 1 at tt), because each unit turned on adds to the integrating node that the next unit divides. A trim that
 moves units from one side to the other would keep the node's total constant, but it needs another code from
 the controller, which is not built.
+
+The clean-clone CI run of 2026-12-24 on commit 6b732e1, with ngspice's bypass in the deck, read the same two
+ends, 0.588 mV at ff_hot and 1.008 mV at ss_cold.
+
+Stable stretch row missed at ss_cold, 1.62 V, -20 C (open)
+----------------------------------------------------------
+
+The stretch row of the stable bench holds the flip share at 5 % or less. The clean-clone CI runs of
+2026-12-24 on commits cbeb4f1 and 6b732e1 both read 6.5 and 5.5 % on seeds 1 and 2 at ss_cold, 1.62 V and
+-20 C, and 5 % or less on seed 3 and at the other 33 conditions (transistors, np_core extracted); the run on commit ec79738,
+before the trim bench ran the clock through one transient, read 5 % at worst. The bench's own split at that
+condition, on the same run of commit 6b732e1, shows where the flips come from:
+
+- the bitlines alone, against the same process at 1.8 V and 27 C, flip 3.0, 2.5 and 2.5 %;
+- the bits against the same process, with its own trimmed residual, flip 5.0, 2.5 and 3.0 %;
+- against the typical models they flip 6.5, 5.5 and 5.0 %, with the residual 0.06, 0.38 and 0.16 mV away from
+  the typical one.
+
+Most of the share is the array's: differences close to zero (the smallest of the three seeds are 0.06 to
+0.18 mV) change sign with supply, temperature and process, and the comparator's residual moves by a fraction
+of a millivolt on top; seed 2's moved by 0.38 mV, about half a trim step. How many differences lie within
+that fraction of zero was not counted. A finer trim step would narrow that share but is held at 0.6 mV or
+more by the own rows, and wider differences need larger array devices or a way to mark the unstable pairs,
+which the plan does not have. The row stays on signoff/pending with its figure; the locked row
+stable_response (10 %) is met.
 
 Offset bench too slow for CI, and reads that depended on what came before them
 ------------------------------------------------------------------------------

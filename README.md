@@ -26,34 +26,37 @@ np_core is drawn by `layout/np_core.py` (`make layout`): Magic's generators draw
 
 ## Results
 
-The figures come from the `.ci/run` run of 2026-12-24 on a clean clone of commit ec79738 on this machine. A second run on a clean clone of commit 0e187d0, after the pending list was corrected, gave the same figures and ended SIGNOFF OPEN on both configurations. In the rows of np_core's configuration the whole core is its extracted layout. In the other rows np_core is extracted and the array, the row drivers and the controller's output cells are schematic. Rows marked unmet are on `signoff/pending` with their reason.
+The figures come from the `.ci/run` run of 2026-12-24 on a clean clone of commit 6b732e1 on this machine, which ended SIGNOFF OPEN on both configurations. In the rows of np_core's configuration (marked extracted core) the whole core is its extracted layout. In the other rows (marked macro) np_core is extracted and the array, the row drivers and the controller's output cells are schematic. Rows marked unmet are on `signoff/pending` with their reason.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| response_tt | 0 bits | 0 bits | tt, 2 seeds | met |
-| response | 0 bits | 0 bits | every corner, 2 seeds | met |
-| startup_time | 8 us | 3.85 us | every corner | met |
-| startup_response | 0 bits | 0 bits | every corner, 2 seeds | met |
-| stable_response | 10 % | 5 % | ss_cold, -20 C, 1.62 V | met |
-| stable_response_stretch | 5 % | 5 % | ss_cold, -20 C, 1.62 V | met |
-| settling | 1 mV | 0.17 mV | ss_cold, 2 seeds | met |
-| power | 100 uA | 58.1 uA | tt | met |
-| powerdown (stretch) | 100 nA | 129 nA | ff_hot, 85 C | unmet |
-| offset_after_trim | 2 mV | 0.80 mV | ss_cold, 40 seeds | met |
-| offset_before_trim (reported) | none | 10.3 mV | ss_cold, 40 seeds | reported |
-| trim_step (own) | at most 1.0 mV | 0.90 mV | ss_cold, 40 seeds | met |
-| trim_step_smallest (own) | at least 0.6 mV | 0.55 mV | ff_hot, 40 seeds | unmet |
-| trim_step_largest (own) | at most 1.0 mV | 1.01 mV | ss_cold, 40 seeds | unmet |
-| decision_time (own) | 25 ns | 14.1 ns | ss_cold, 40 seeds | met |
-| undecided_reads (own) | 0 reads | 0 reads | every corner, 40 seeds | met |
-| decision_memory (own) | 0.1 mV | 0.29 mV | ss_cold, 40 seeds | unmet |
-| response_late (own) | 0 bits | 0 bits | every corner, 2 seeds | met |
-| startup_late (own) | 8 us | 3.80 us | every corner, 2 seeds | met |
+| Row | Limit | Worst | Where | From | Status |
+|---|---|---|---|---|---|
+| response_tt | 0 bits | 0 bits | tt, 2 seeds | macro | met |
+| response | 0 bits | 0 bits | every corner, 2 seeds | macro | met |
+| startup_time | 8 us | 3.85 us | every corner | macro | met |
+| startup_response | 0 bits | 0 bits | every corner, 2 seeds | macro | met |
+| stable_response | 10 % | 6.5 % | ss_cold, -20 C, 1.62 V | macro | met |
+| stable_response_stretch | 5 % | 6.5 % | ss_cold, -20 C, 1.62 V | macro | unmet |
+| settling | 1 mV | 0.17 mV | ss_cold, 2 seeds | macro | met |
+| power | 100 uA | 58.1 uA | tt | macro | met |
+| powerdown (stretch) | 100 nA | 129 nA | ff_hot, 85 C | macro | unmet |
+| offset_after_trim | 2 mV | 1.30 mV | ff_hot, 40 seeds | extracted core | met |
+| offset_before_trim (reported) | none | 9.82 mV | ss_cold, 40 seeds | extracted core | reported |
+| trim_step (own) | at most 1.0 mV | 0.90 mV | ss_cold, 40 seeds | extracted core | met |
+| trim_step_smallest (own) | at least 0.6 mV | 0.588 mV | ff_hot, 40 seeds | extracted core | unmet |
+| trim_step_largest (own) | at most 1.0 mV | 1.008 mV | ss_cold, 40 seeds | extracted core | unmet |
+| decision_time (own) | 25 ns | 14.4 ns | ss_cold, 40 seeds | extracted core | met |
+| undecided_reads (own) | 0 reads | 0 reads | every corner, 40 seeds | extracted core | met |
+| decision_memory (own) | 0.1 mV | 0.035 mV | ss_cold, 40 seeds | extracted core | met |
+| response_late (own) | 0 bits | 0 bits | every corner, 2 seeds | macro | met |
+| startup_late (own) | 8 us | 3.80 us | every corner, 2 seeds | macro | met |
 
-The model rows (uniformity, uniqueness, agreement) and the controller's bench, reset test and flow rows are not built yet and stand on the pending list. Every transistor row of the specification is met at every corner. Three own rows of the offset bench are not:
+The model rows (uniformity, uniqueness, agreement) and the controller's bench, reset test and flow rows are not built yet and stand on the pending list. Every locked transistor row is met at every corner. Two stretch rows and two own rows of the offset bench are not:
 
-- The single trim steps span 0.55 to 1.01 mV over the corners and seeds, against a window of 0.6 to 1.0 mV. The step at ss_cold is about 1.35 times the one at ff_hot, because the front end's gain follows the supply and the MIM units follow the cap corner (doc/failures.rst).
-- At ss_cold a previous decision moves the next flip point by up to 0.29 mV (17 of 40 seeds above 0.1 mV), against 0.009 mV at tt and 0.028 mV at ff_hot. The offset after trim still stays under 0.80 mV.
+- The single trim steps span 0.588 to 1.008 mV over the corners and seeds, against a window of 0.6 to 1.0 mV. The step at ss_cold is about 1.25 times the one at ff_hot, because the front end's gain follows the supply and the MIM units follow the cap corner, and the first step of a sign is about 1.2 times its last (doc/failures.rst).
+- The stable stretch row reads 6.5 and 5.5 % on two of three seeds at ss_cold, 1.62 V, -20 C, where the bitlines alone flip 3.0 and 2.5 % (doc/failures.rst).
+- The powered-down current reaches 129 nA at ff_hot and 85 C, drawn by the array and the row drivers.
+
+A pair change right after a decision of the other sign moves the next flip point by up to 1.44 mV at ss_cold (printed by the offset bench as memory_pair_change_mv, not a row), because the bitline's step from the mux switch decays with a time constant of 12 to 14 ns there. The macro bench, which reads the seven pairs in sequence, still gives every bit right at every corner.
 
 The crossings of the ranges were run once outside CI and are recorded in doc/crossings.rst. No block stopped working there.
 
@@ -89,7 +92,7 @@ The project needs `signoff`, the group's sign-off tool, which judges every row o
 
 `make layout` draws np_core, `make layout-png` renews its picture, and `make crossings` runs the crossings of the ranges (about 25 minutes on 8 cores).
 
-The second `.ci/run` took 57 minutes on the 8 cores of this machine, with nothing else running (the first took 66 minutes while the crossings ran beside it). That is over the 30 minutes that CI aims at. The longest single runs are those of the macro bench, 11 to 12.5 minutes each with the extracted core. The 120 offset runs take 1.7 to 2.8 minutes each, because the deck runs at a reltol of 1e-5 to hold the flip point within 0.05 mV (doc/failures.rst), and they make up about half of the CPU time.
+`.ci/run` took 23 minutes 22 seconds on the 8 cores of this machine, with nothing else running (178 minutes of CPU), on a clean clone of commit 6b732e1. `make check` runs the two configurations side by side. The longest single runs are those of the macro bench, 6.5 to 7.9 minutes each with the extracted core while the other runs share the cores. The 120 offset runs take 39 to 139 s each and the 36 stable runs 89 to 114 s.
 
 ## Layout of the repository
 
