@@ -362,12 +362,12 @@ class TrimBench:
         self._apply()
         self._evaluate()
         rise_ns = FIRST_RISE_NS + PERIOD_NS * (self.evaluations - 1)
-        read_ns = rise_ns + PERIOD_NS / 2 - READ_BEFORE_END_NS
-        level = spice.measure("dq", f"tran dq find v(dout) at={read_ns:g}n")
+        read_ns = self._read_ns()
+        decision = self._level()
         sides = [spice.measure(name, f"tran {name} find v({self.latch}{node}) at={read_ns:g}n")
                  for name, node in (("qp", "setp"), ("qn", "setn"))]
-        if level is None or None in sides:
-            raise SpiceError("dout or the latch outputs could not be read")
+        if None in sides:
+            raise SpiceError("the latch outputs could not be read")
         delay = None
         if timing:
             half = self.vdd / 2
@@ -383,13 +383,15 @@ class TrimBench:
         # as it is and the case is counted.
         if max(sides) < self.vdd / 2:
             self.undecided += 1
-        decision = int(level > self.vdd / 2)
         return (decision, delay) if timing else decision
+
+    def _read_ns(self):
+        """When dout is read: shortly before the end of the last evaluation."""
+        return FIRST_RISE_NS + PERIOD_NS * (self.evaluations - 1) + PERIOD_NS / 2 - READ_BEFORE_END_NS
 
     def _level(self):
         """dout at the end of the last evaluation, as 0 or 1."""
-        read_ns = FIRST_RISE_NS + PERIOD_NS * (self.evaluations - 1) + PERIOD_NS / 2 - READ_BEFORE_END_NS
-        level = self.spice.measure("dq", f"tran dq find v(dout) at={read_ns:g}n")
+        level = self.spice.measure("dq", f"tran dq find v(dout) at={self._read_ns():g}n")
         if level is None:
             raise SpiceError("dout could not be read")
         return int(level > self.vdd / 2)
