@@ -26,7 +26,7 @@ np_core is drawn by `layout/np_core.py` (`make layout`): Magic's generators draw
 
 ## Results
 
-The figures come from the `.ci/run` run of 2026-12-24 on a clean clone of commit 6b732e1 on this machine, which ended SIGNOFF OPEN on both configurations. In the rows of np_core's configuration (marked extracted core) the whole core is its extracted layout. In the other rows (marked macro) np_core is extracted and the array, the row drivers and the controller's output cells are schematic. Rows marked unmet are on `signoff/pending` with their reason.
+The figures come from the `.ci/run` run of 2026-12-24 on a clean clone of commit 6b732e1 on this machine, which ended SIGNOFF OPEN on both configurations. A second run on a clean clone of commit 6faa786, whose only change to the benches reads the latch's output in one place, gave the same figures to the last digit and also ended SIGNOFF OPEN on both. In the rows of np_core's configuration (marked extracted core) the whole core is its extracted layout. In the other rows (marked macro) np_core is extracted and the array, the row drivers and the controller's output cells are schematic. Rows marked unmet are on `signoff/pending` with their reason.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
@@ -92,7 +92,7 @@ The project needs `signoff`, the group's sign-off tool, which judges every row o
 
 `make layout` draws np_core, `make layout-png` renews its picture, and `make crossings` runs the crossings of the ranges (about 25 minutes on 8 cores).
 
-`.ci/run` took 23 minutes 22 seconds on the 8 cores of this machine, with nothing else running (178 minutes of CPU), on a clean clone of commit 6b732e1. `make check` runs the two configurations side by side. The longest single runs are those of the macro bench, 6.5 to 7.9 minutes each with the extracted core while the other runs share the cores. The 120 offset runs take 39 to 139 s each and the 36 stable runs 89 to 114 s.
+`.ci/run` took 23 minutes 22 seconds on the 8 cores of this machine, with nothing else running (178 minutes of CPU), on a clean clone of commit 6b732e1, and 19 minutes 49 seconds (150 minutes of CPU) on a clean clone of commit 6faa786. `make check` runs the two configurations side by side. The longest single runs are those of the macro bench, 6.5 to 7.9 minutes each with the extracted core in the first of these runs and 5.2 to 6.7 minutes in the second, while the other runs share the cores. In the first, the 120 offset runs took 39 to 139 s each and the 36 stable runs 89 to 114 s.
 
 ## Layout of the repository
 
