@@ -157,6 +157,16 @@ class Paused:
     def runs(self):
         return [line.split()[0] for line in self.lines if line.startswith(("tran", "resume", "reset"))]
 
+    def inputs(self, starts=("tran", "resume")):
+        """The input difference that stands as each transient starts or resumes."""
+        standing, found = None, []
+        for line in self.lines:
+            if line.startswith("alter vdiff"):
+                standing = line
+            if line.startswith(starts):
+                found.append(standing)
+        return found
+
 
 def test_reads_follow_each_other_in_one_transient():
     spice = Paused()
@@ -198,13 +208,7 @@ def test_read_after_a_forced_decision_takes_two_evaluations():
     bench.decide()
     assert spice.runs() == ["tran", "resume", "resume", "resume"]
     # the forced decision's input stands in the evaluation ahead of the read, the read's in the read
-    standing, inputs = None, []
-    for line in spice.lines:
-        if line.startswith("alter vdiff"):
-            standing = line
-        if line == "resume":
-            inputs.append(standing)
-    assert inputs[-2:] == ["alter vdiff dc=-0.0025", "alter vdiff dc=-0.0005"]
+    assert spice.inputs(("resume",))[-2:] == ["alter vdiff dc=-0.0025", "alter vdiff dc=-0.0005"]
 
 
 def test_forcing_input_held_into_the_evaluation_only():
@@ -216,13 +220,7 @@ def test_forcing_input_held_into_the_evaluation_only():
     # a pause 25 ns after the forced evaluation's rising edge, where the input goes back to the read's
     stops = [line for line in spice.lines if line.startswith("stop")]
     assert stops == ["stop when time > 35n", "stop when time > 62n", "stop when time > 162n"]
-    standing, inputs = None, []
-    for line in spice.lines:
-        if line.startswith("alter vdiff"):
-            standing = line
-        if line.startswith(("tran", "resume")):
-            inputs.append(standing)
-    assert inputs == ["alter vdiff dc=-0.0025", "alter vdiff dc=-0.0005", "alter vdiff dc=-0.0005"]
+    assert spice.inputs() == ["alter vdiff dc=-0.0025", "alter vdiff dc=-0.0005", "alter vdiff dc=-0.0005"]
 
 
 def test_forced_decision_that_did_not_come_out_fails():
