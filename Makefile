@@ -7,7 +7,7 @@ SETUP_STAMP := build/setup.stamp
 
 .PHONY: all setup decks layout layout-png sizing test response crossings check clean
 
-all: tables rtl decks layout
+all: tables rtl model decks layout
 
 include mk/tables.mk
 include mk/rtl.mk

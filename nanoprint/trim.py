@@ -58,11 +58,12 @@ def reduced_column(challenge=CORE_CHALLENGE):
     return "\n".join(lines)
 
 
-def deck(title, header, netlist, whole_array=True, with_cell=False):
+def deck(title, header, netlist, whole_array=True, with_cell=False, forced=False):
     """The whole array, or three columns where only bitlines 0 and 1 are read and bitline 2 stands for the rest.
 
     The three columns hold challenge CORE_CHALLENGE's rows, with the idle ones lumped (reduced_column).
-    with_cell includes np_cell from cells/, for a configuration whose netlist holds np_core alone.
+    with_cell includes np_cell from cells/, for a configuration whose netlist holds np_core alone. forced puts a
+    source behind an open resistor on each bitline of the whole array, for reading single devices.
     """
     sel_a = " ".join(f"sel_a{k}" for k in range(8))
     sel_b = " ".join(f"sel_b{k}" for k in range(8))
@@ -93,6 +94,12 @@ def deck(title, header, netlist, whole_array=True, with_cell=False):
         # bitline 2 carries the switches of bitlines 2 to 7, and bitlines 0 and 1 exactly their own two
         lines += [f"Xcol{k} bl{k} {pwl} {nwl} vss vdd vss np_column_reduced" for k in range(3)]
         core_bitlines = "bl0 core_bl1 core_bl2 bl2 bl2 bl2 bl2 bl2"
+    if forced and not whole_array:
+        raise SpiceError("the three-column deck has no forcing sources")
+    if forced:
+        lines.append("* 1 pA at most through each open resistor, against microamperes in the blocks")
+        for k in range(8):
+            lines += [f"Rforce{k} bl{k} force{k} 1e12", f"Vforce{k} force{k} 0 dc 0"]
     for row in range(16):
         lines.append(f"Vpwl{row} pwl{row} 0 dc {{vdd}}")
         lines.append(f"Vnwl{row} nwl{row} 0 dc 0")

@@ -1,0 +1,167 @@
+#!/usr/bin/env python3
+"""Statistics bench: uniformity and uniqueness of 64 np_model instances over every challenge.
+
+The block curves come from one np_cell swept with the mismatch off, at 1.8 V and 27 C and at the stable bench's
+four conditions of supply and temperature. The trim table comes from np_core on three columns. Each instance draws
+its own device shifts with a fixed seed from the kit's mismatch formulas. Each also draws its comparator offset from
+the input pair's formula, so its trimmed code and residual are its own.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+from nanoprint import fit, measure, sizing  # noqa: E402
+from nanoprint.macro import challenge_rows  # noqa: E402
+from nanoprint.spice import Spice, SpiceError  # noqa: E402
+from nanoprint.trim import TrimBench, deck, environment, latch_prefix  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+INSTANCES = 64
+FIRST_SEED = 1
+REFERENCE = (1.8, 27.0)
+CONDITIONS = [(1.62, -20.0), (1.62, 85.0), (1.98, -20.0), (1.98, 85.0)]
+STABLE_CHALLENGES = 29
+STABLE_BITS = 200
+SMALL_DIFFERENCE_V = 0.005
+DIODES = {"p": ("Xpdio", "pfet_01v8"), "n": ("Xndio", "nfet_01v8")}
+
+
+def diode_sigmas_v():
+    """Threshold sigma of each block's diode, from its size in cells/np_cell.spice and the kit's formula.
+
+    The switches' own draws move the bitline far less and are left out, and the kit draws no current factor.
+    """
+    text = (ROOT / "cells" / "np_cell.spice").read_text()
+    sigmas = {}
+    for kind, (name, device) in DIODES.items():
+        found = re.search(rf"^{name}\s.*sky130_fd_pr__{device}\s+W=(\S+)\s+L=(\S+)", text, re.MULTILINE)
+        if found is None:
+            raise fit.FitError(f"np_cell holds no {device} named {name}")
+        sigmas[kind] = sizing.mismatch_mv(device, float(found.group(1)), float(found.group(2))) * 1e-3
+    return sigmas
+
+
+def comparator_sigma_mv():
+    """Offset sigma of the front end's input pair, the largest share of the comparator's."""
+    return np.sqrt(2) * sizing.mismatch_mv("nfet_01v8_lvt", sizing.FE_PAIR_W_UM, sizing.FE_PAIR_L_UM)
+
+
+def write_instance(folder, instance, sigmas, table, offset_sigma_mv):
+    """Shift and comparator files of one instance, drawn from its own seed."""
+    generator = np.random.default_rng(FIRST_SEED + instance)
+    shifts = {}
+    for kind in fit.KINDS:
+        draws = generator.normal(0.0, sigmas[kind], size=(fit.COLUMNS, fit.ROWS))
+        for column in range(fit.COLUMNS):
+            for row in range(fit.ROWS):
+                shifts[kind, column, row] = (float(draws[column, row]), 0.0)
+    shift_path = folder / f"instance{instance}_shifts.txt"
+    fit.write_shifts(shift_path, shifts)
+    comparator_path = folder / f"instance{instance}_comparator.txt"
+    fit.write_comparator(comparator_path, table, float(generator.normal(0.0, offset_sigma_mv)))
+    return shift_path, comparator_path
+
+
+def condition_label(vdd, temp):
+    return f"{vdd:g}v_{temp:g}c".replace(".", "p").replace("-", "m")
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    header_path, netlist = Path(environment("SIGNOFF_HEADER")), environment("SIGNOFF_NETLIST")
+    try:
+        # BLOCK CURVES
+        nominal_path = folder / "nominal.spice"
+        nominal_path.write_text(fit.nominal_header(header_path.read_text()))
+        cell_path = folder / "fit_cell.sp"
+        cell_path.write_text(fit.cell_deck(nominal_path, netlist))
+        condition_paths = {}
+        with Spice(cell_path, folder, "fit_cell.log") as spice:
+            for condition in [REFERENCE] + CONDITIONS:
+                label = condition_label(*condition)
+                curves = fit.fit_condition(spice, folder, *condition, label)
+                condition_paths[condition] = folder / f"condition_{label}.txt"
+                fit.write_condition(condition_paths[condition], curves)
+
+        # TRIM TABLE
+        core_path = folder / "stats_core.sp"
+        core_path.write_text(deck("stats: np_core on three columns, flip point at every code", header_path, netlist,
+                                  whole_array=False))
+        with Spice(core_path, folder, "core.log") as spice:
+            table = fit.trim_table(TrimBench(spice, vdd, bitline_count=3, latch=latch_prefix(netlist)))
+
+        # INSTANCES
+        sigmas = diode_sigmas_v()
+        every = [(p_row, n_row) for p_row in range(fit.ROWS) for n_row in range(fit.ROWS)]
+        stable = [challenge_rows(challenge) for challenge in range(STABLE_CHALLENGES)]
+        jobs = []
+        for instance in range(INSTANCES):
+            shift_path, comparator_path = write_instance(folder, instance, sigmas, table, comparator_sigma_mv())
+            jobs += [f"label {instance}", f"load {condition_paths[REFERENCE]}", f"load {shift_path}",
+                     f"load {comparator_path}", "calibrate"]
+            jobs += ["response {} {}".format(*rows) for rows in every]
+            for condition in CONDITIONS:
+                jobs += [f"load {condition_paths[condition]}", "calibrate"]
+                jobs += ["response {} {}".format(*rows) for rows in stable]
+        lines = fit.run_model(folder, jobs)
+    except (SpiceError, fit.FitError) as error:
+        print(f"stats bench failed: {error}")
+        return 1
+
+    # RESPONSES
+    per_instance = len(every) + len(CONDITIONS) * len(stable) + 1 + 1 + len(CONDITIONS)
+    if len(lines) != INSTANCES * per_instance:
+        print(f"stats bench failed: the model wrote {len(lines)} lines, expected {INSTANCES * per_instance}")
+        return 1
+    responses, differences, codes = [], [], []
+    flips = {condition: [] for condition in CONDITIONS}
+    try:
+        for instance in range(INSTANCES):
+            block = lines[instance * per_instance:(instance + 1) * per_instance]
+            if block[0] != f"label {instance}" or not block[1].startswith("code "):
+                raise fit.FitError(f"instance {instance} starts with '{block[0]}', '{block[1]}'")
+            codes.append(block[1])
+            reads = [fit.parse_bitlines(line) for line in block[2:2 + len(every)]]
+            responses.append([bit for _, _, _, bits in reads for bit in bits])
+            differences += [value for _, _, bitlines, _ in reads for value in measure.differences(bitlines)]
+            by_rows = {(p_row, n_row): bits for p_row, n_row, _, bits in reads}
+            reference = [bit for rows in stable for bit in by_rows[rows]][:STABLE_BITS]
+            start = 2 + len(every)
+            for condition in CONDITIONS:
+                chunk = block[start + 1:start + 1 + len(stable)]
+                bits = [bit for line in chunk for bit in fit.parse_bitlines(line)[3]][:STABLE_BITS]
+                flips[condition].append(measure.flip_rate_pct(reference, bits))
+                start += 1 + len(stable)
+    except (fit.FitError, ValueError) as error:
+        print(f"stats bench failed: {error}")
+        return 1
+
+    # RESULTS
+    differences_mv = np.abs(np.array(differences)) * 1e3
+    np.savetxt(folder / "differences_mv.txt", np.array(differences) * 1e3, fmt="%.4f",
+               header="adjacent bitline differences of every instance and challenge, mV (model)")
+    uniformity = [measure.uniformity_pct(response) for response in responses]
+    print(f"diode_sigma_p_mv = {sigmas['p'] * 1e3:.2f}")
+    print(f"diode_sigma_n_mv = {sigmas['n'] * 1e3:.2f}")
+    print(f"difference_sigma_mv = {np.std(np.array(differences)) * 1e3:.2f}")
+    print(f"under_5mv_pct = {100.0 * np.mean(differences_mv < SMALL_DIFFERENCE_V * 1e3):.2f}")
+    print(f"trim_step_mv = {(table[1, 15] - table[0, 15]) / 30:.4f}")
+    print(f"saturated_codes = {sum(code.endswith(' 15') for code in codes)}")
+    for condition in CONDITIONS:
+        values = flips[condition]
+        print(f"flip_{condition_label(*condition)}_pct = {np.mean(values):.2f}")
+        print(f"flip_{condition_label(*condition)}_worst_pct = {np.max(values):.2f}")
+    print(f"uniformity_worst_pct = {max(uniformity, key=lambda value: abs(value - 50.0)):.2f}")
+    print(f"uniformity_pct = {np.mean(uniformity):.2f}")
+    print(f"uniqueness_pct = {measure.uniqueness_pct(responses):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
