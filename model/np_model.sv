@@ -46,29 +46,17 @@ module np_model (
   real trim_n_mv[16];
 
   // STATE OF A READ
-  int p_row, n_row;  // the challenge
-  int code_sign, code_magnitude;
-  int last_pair;
+  int p_row = -1, n_row = -1;  // the challenge
+  int code_sign = 0, code_magnitude = 0;
+  int last_pair = -1;
   real bitline_volts[COLUMNS];
   bit solved;
   bit loaded_condition, loaded_block[2], loaded_comparator;
   bit loaded_shift[2][COLUMNS][ROWS];
   bit loaded_trim[2][16];
 
-  initial begin
-    loaded_condition = 0;
-    loaded_comparator = 0;
-    foreach (loaded_block[kind]) loaded_block[kind] = 0;
-    foreach (loaded_shift[kind, column, row]) loaded_shift[kind][column][row] = 0;
-    foreach (loaded_trim[side, magnitude]) loaded_trim[side][magnitude] = 0;
-    p_row = -1;
-    n_row = -1;
-    code_sign = 0;
-    code_magnitude = 0;
-    last_pair = -1;
-    solved = 0;
-    dout = 1'b0;
-  end
+  // A parent may load parameters at time 0, so the state starts in its declarations, not in an initial block.
+  initial dout = 1'b0;
 
   // PARAMETERS
   // One parameter a line: "condition vdd temp", "block p|n vt slope is r", "shift p|n column row dvt dbeta",

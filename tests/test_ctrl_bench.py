@@ -1,0 +1,113 @@
+import importlib.util
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "ctrl.py"
+FAULT = ROOT / "tests" / "faults" / "sar_keeps_bits.patch"
+COPIED = ["rtl", "model", "benches", "tests/cases"]
+
+
+def run_bench(root, folder):
+    folder.mkdir(exist_ok=True)
+    return subprocess.run(
+        [sys.executable, str(root / "benches" / "ctrl.py")],
+        cwd=root,
+        env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+        capture_output=True,
+        text=True,
+        timeout=300,
+    )
+
+
+def figure(name, text):
+    found = re.findall(rf"^{name} = (\d+)$", text, re.MULTILINE)
+    assert len(found) == 1, text
+    return int(found[0])
+
+
+def copy_tree(target):
+    for part in COPIED:
+        shutil.copytree(ROOT / part, target / part)
+    return target
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("ctrl_bench", BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# BENCH RUNS
+
+def test_bench_passes(tmp_path):
+    result = run_bench(ROOT, tmp_path / "run")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figure("failures", result.stdout) == 0, result.stdout
+    assert figure("unknown_outputs", result.stdout) == 0, result.stdout
+    assert "case pair_slip_detected: pass" in result.stdout
+
+
+def test_search_fault_is_caught(tmp_path):
+    copy = copy_tree(tmp_path / "tree")
+    with FAULT.open() as patch:
+        applied = subprocess.run(["patch", "-p1"], cwd=copy, stdin=patch, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    result = run_bench(copy, tmp_path / "run")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figure("failures", result.stdout) > 0, result.stdout
+
+
+def test_garbled_figure_exits_nonzero(tmp_path):
+    copy = copy_tree(tmp_path / "tree")
+    (copy / "benches" / "reset_tb.sv").write_text(
+        "module reset_tb;\n  initial begin\n    $display(\"unknown_outputs = none\");\n    $finish;\n  end\n"
+        "endmodule\n")
+    result = run_bench(copy, tmp_path / "run")
+    assert result.returncode != 0, result.stdout
+    assert not re.search(r"^unknown_outputs = ", result.stdout, re.MULTILINE), result.stdout
+
+
+# PARSING
+
+@pytest.mark.parametrize("log", [
+    "",
+    "case offset_zero: pass\n",
+    "case offset_zero: pass\nfailures = \n",
+    "case offset_zero: pass\nfailures = 1.5\n",
+    "case offset_zero: pass\nfailures = 0\nfailures = 0\n",
+    "failures = 0\n",
+    "case offset_zero: FAIL (trim 01111, expected 00000)\nfailures = 0\n",
+    "case offset_zero: maybe\nfailures = 0\n",
+])
+def test_bad_controller_log_is_refused(log):
+    bench = load_bench()
+    with pytest.raises(bench.BenchError):
+        bench.parse_ctrl(log)
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "unknown_outputs = x\n",
+    "unknown_outputs = 1\n",
+    "unknown with the clock stopped: sat\nunknown_outputs = 0\n",
+])
+def test_bad_reset_log_is_refused(log):
+    bench = load_bench()
+    with pytest.raises(bench.BenchError):
+        bench.parse_reset(log)
+
+
+def test_good_logs_are_read():
+    bench = load_bench()
+    failures, cases = bench.parse_ctrl("case offset_zero: FAIL (trim 01111)\ncase read_ascending: pass\nfailures = 2\n")
+    assert (failures, len(cases)) == (2, 2)
+    unknown, names = bench.parse_reset("unknown with the clock stopped: sat\nunknown_outputs = 1\n")
+    assert (unknown, names) == (1, ["unknown with the clock stopped: sat"])
