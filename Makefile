@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SETUP_STAMP := build/setup.stamp
 
-.PHONY: all setup decks layout layout-png sizing test response crossings check clean
+.PHONY: all setup decks layout layout-png sizing test response crossings datasheet check clean
 
 all: tables rtl model decks layout
 
@@ -54,6 +54,12 @@ response: setup all
 # Each block's shortest bench at the crossings of the ranges, once and outside CI; doc/crossings.rst keeps the figures.
 crossings: setup all
 	$(SIGNOFF) run crossings/nanoprint_crossings.toml
+
+# DATASHEET
+# The plots in doc/ come from the signoff run in build/signoff, and RUN names that run on each of them.
+datasheet: setup layout-png
+	@test -n "$(RUN)" || { echo "RUN must name the run in build/signoff, e.g. RUN='CI run of 2026-12-24 on commit 1234abc'"; exit 1; }
+	$(PYTHON) doc/datasheet_plots.py --run build/signoff --label "$(RUN)"
 
 # WHAT CI RUNS
 # The configurations run side by side, each whole even when another fails, so the cores stay busy to the end.
