@@ -24,8 +24,9 @@ Findings
      - high
      - en and pair change on the rising edge, row lines and eval on the falling edge. Bench sources move
        5 ns after their edge.
-     - macro bench, row response_tt (met at tt). tests/test_ctrl.py has a one-cycle slip case. The
-       controller bench around the model is still missing (pending row logic_bench).
+     - macro bench, row response_tt (met at tt). The controller bench around the model (row logic_bench)
+       reads pairs 0 to 6 in both orders with adjacent differences of 50 to 70 mV that alternate in sign,
+       and its case pair_slip passes only when a host one cycle late gives wrong bits.
    * - 2
      - An adc_bridge with a wide unknown band passes a falling clock as 1, x, 0, and the falling-edge
        controller fires twice on one edge.
@@ -40,8 +41,9 @@ Findings
      - medium
      - np_ctrl waits for three falling edges of eval high with en high, starts again when eval falls, and
        raises sat when the code ends at full scale.
-     - macro_late bench, rows response_late and startup_late (met at tt). tests/test_ctrl.py cases for
-       waiting, restart and sat.
+     - macro_late bench, rows response_late and startup_late. The controller bench around the model (row
+       logic_bench) has cases for en before eval, eval falling during the search, a late challenge, and
+       offsets beyond full scale of both signs that must end with sat high.
    * - 4
      - MIM plates of 1, 2, 4 and 8 um2 are not binary with the kit's width offset, so full scale falls to
        12 to 14 steps and moves with the cap corner.
@@ -67,7 +69,9 @@ Findings
      - Mismatch sized with the bare nfet_01v8 draw understates the kit's draw by 1.16 to 4.15.
      - medium
      - nanoprint/sizing.py applies the kit's geometry factor.
-     - tests/test_sizing.py checks the factor against the kit's figures. Row offset_before_trim.
+     - tests/test_sizing.py checks the factor against the kit's figures. Row offset_before_trim. The
+       statistics bench draws each model instance's diode shifts with the same formula, from the sizes in
+       np_cell (rows uniformity and uniqueness).
    * - 8
      - In a read the inputs sit on two bitlines whose kickback recovers at different rates, which
        calibration on one bitline cannot see.
@@ -95,8 +99,8 @@ Findings
        simulated.
      - low
      - One inverter a row line, and the controller's output cells stay in the benches, outside np_analog.
-     - powerdown stretch row, on signoff/pending with its best figure while unmet. The controller's
-       leakage needs the flow (pending rows flow_routed and the slack rows).
+     - powerdown stretch row, on signoff/pending with its best figure while unmet. The flow bench prints
+       the controller's leakage from its power report, and the datasheet adds it as an estimate.
    * - 12
      - The offset runs dominate CI time.
      - low

@@ -254,3 +254,21 @@ above. A read right after a move of the code or of mux B now gets one evaluation
 which leaves 0.01 mV. The search still decides right after each code move, as the controller does. On seed 1
 at ss_cold the offset after trim then read 0.61 mV where the first read after the move had given 0.02 mV.
 
+
+Device shifts that the model could not read in weak inversion
+-------------------------------------------------------------
+
+The first model moved each block's curve by a threshold shift and scaled only the diode's specific current by
+its current-factor shift, so the switch's drop stayed that of the nominal block. At ss_cold the bitlines sit
+in weak inversion, where the diode's exponential makes a threshold shift and a current factor the same thing,
+and the pBlock's switch carries 20 to 50 mV of the block's voltage. A device's two reads, 40 mV either side of
+the nominal bitline, then differed in slope from the nominal curve through its own switch, and no current
+factor could follow them (the agree bench at ss_cold, `signoff sim`, failed on its first device). The current
+factor now scales the whole block's current, switch included, which is what a stronger or weaker block does.
+The same runs gave an agreement of 0.13 mV at ss_cold and 0.027 mV at ff_hot.
+
+The first fit of the block curves started from the window's mean slope. At ff_hot the pBlock's switch sets
+most of the block's slope, the start came out at a slope factor of 12, and the fit was refused. It now starts
+from a slope factor held between 1 and 3 and from four specific currents across the window, and keeps the best
+fit. Its largest error is 0.05 to 0.8 mV over the window at the three corners, and the device reads on top of it
+pass exactly through each device's two points.
