@@ -56,9 +56,12 @@ crossings: setup all
 	$(SIGNOFF) run crossings/nanoprint_crossings.toml
 
 # DATASHEET
-# The plots in doc/ come from the signoff run in build/signoff, and RUN names that run on each of them.
-datasheet: setup layout-png
+# The plots in doc/ come from the signoff run in build/signoff, and RUN names that run on each of them. The fit
+# and noise benches judge no row, so signoff run leaves them out; they run here at every corner.
+datasheet: setup all layout-png
 	@test -n "$(RUN)" || { echo "RUN must name the run in build/signoff, e.g. RUN='CI run of 2026-12-24 on commit 1234abc'"; exit 1; }
+	$(SIGNOFF) sim $(CONFIG) fit
+	$(SIGNOFF) sim $(CONFIG) noise
 	$(PYTHON) doc/datasheet_plots.py --run build/signoff --label "$(RUN)"
 
 # WHAT CI RUNS

@@ -16,7 +16,7 @@ import numpy as np  # noqa: E402
 from nanoprint import fit, measure  # noqa: E402
 from nanoprint.macro import challenge_rows  # noqa: E402
 from nanoprint.spice import Spice, SpiceError  # noqa: E402
-from nanoprint.trim import TrimBench, deck, environment, latch_prefix  # noqa: E402
+from nanoprint.trim import TrimBench, deck, environment  # noqa: E402
 
 CHALLENGES = 29
 BITS = 200
@@ -28,13 +28,7 @@ def main():
     temp = float(environment("SIGNOFF_TEMP"))
     header_path, netlist = Path(environment("SIGNOFF_HEADER")), environment("SIGNOFF_NETLIST")
     try:
-        # BLOCK CURVES
-        nominal_path = folder / "nominal.spice"
-        nominal_path.write_text(fit.nominal_header(header_path.read_text()))
-        cell_path = folder / "fit_cell.sp"
-        cell_path.write_text(fit.cell_deck(nominal_path, netlist))
-        with Spice(cell_path, folder, "fit_cell.log") as spice:
-            curves = fit.fit_condition(spice, folder, vdd, temp, "corner")
+        curves = fit.block_curves(folder, header_path, netlist, [(vdd, temp)])[0]
 
         # TRANSISTOR ARRAY AND ITS DEVICES
         array_path = folder / "agree_array.sp"
@@ -47,13 +41,6 @@ def main():
                 bench.set_challenge(challenge, measure_offset=False)
                 transistor.append(bench.bitlines())
             shifts = fit.array_shifts(spice, curves)
-
-        # TRIM TABLE
-        core_path = folder / "agree_core.sp"
-        core_path.write_text(deck("agree: np_core on three columns, flip point at every code", header_path, netlist,
-                                  whole_array=False))
-        with Spice(core_path, folder, "core.log") as spice:
-            table = fit.trim_table(TrimBench(spice, vdd, bitline_count=3, latch=latch_prefix(netlist)))
 
         # MODEL
         fit.write_condition(folder / "condition.txt", curves)
@@ -73,17 +60,16 @@ def main():
     transistor_differences = np.concatenate([measure.differences(row) for row in transistor])[:BITS]
     errors_mv = (model_differences - transistor_differences) * 1e3
     bitline_errors_mv = (np.array(model) - np.array(transistor)) * 1e3
-    dvt_mv = [abs(dvt) * 1e3 for dvt, _ in shifts.values()]
-    dbeta_pct = [abs(dbeta) * 100 for _, dbeta in shifts.values()]
-    print("flip points in mV by code, sign 1 then sign 0: " + ", ".join(
-        f"{sign * 16 + magnitude} {table[sign, magnitude]:.3f}" for sign in (1, 0) for magnitude in range(16)
-        if (sign, magnitude) in table))
-    print(f"trim_step_mv = {(table[1, 15] - table[0, 15]) / 30:.4f}")
+    dvt_mv = [abs(shift[0]) * 1e3 for shift in shifts.values()]
+    dbeta_pct = [abs(shift[1]) * 100 for shift in shifts.values()]
+    read_error_mv = [shift[2] * 1e3 for shift in shifts.values()]
     print(f"nominal_bitline_v = {curves['bitline']:.4f}")
     print(f"nominal_current_ua = {curves['amps'] * 1e6:.3f}")
     print(f"curve_fit_error_mv = {curves['fit_error'] * 1e3:.3f}")
     print(f"largest_dvt_mv = {max(dvt_mv):.2f}")
     print(f"largest_dbeta_pct = {max(dbeta_pct):.2f}")
+    print(f"devices_without_factor = {sum(error > 0 for error in read_error_mv)}")
+    print(f"device_read_error_mv = {max(read_error_mv):.3f}")
     print(f"bitline_error_mv = {np.max(np.abs(bitline_errors_mv)):.3f}")
     print(f"error_rms_mv = {np.sqrt(np.mean(errors_mv ** 2)):.3f}")
     print(f"error_mv = {np.max(np.abs(errors_mv)):.3f}")

@@ -17,8 +17,8 @@ import numpy as np  # noqa: E402
 
 from nanoprint import fit, measure, sizing  # noqa: E402
 from nanoprint.macro import challenge_rows  # noqa: E402
-from nanoprint.spice import Spice, SpiceError  # noqa: E402
-from nanoprint.trim import TrimBench, deck, environment, latch_prefix  # noqa: E402
+from nanoprint.spice import SpiceError  # noqa: E402
+from nanoprint.trim import environment  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 INSTANCES = 64
@@ -67,34 +67,17 @@ def write_instance(folder, instance, sigmas, table, offset_sigma_mv):
     return shift_path, comparator_path
 
 
-def condition_label(vdd, temp):
-    return f"{vdd:g}v_{temp:g}c".replace(".", "p").replace("-", "m")
-
-
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
     header_path, netlist = Path(environment("SIGNOFF_HEADER")), environment("SIGNOFF_NETLIST")
     try:
-        # BLOCK CURVES
-        nominal_path = folder / "nominal.spice"
-        nominal_path.write_text(fit.nominal_header(header_path.read_text()))
-        cell_path = folder / "fit_cell.sp"
-        cell_path.write_text(fit.cell_deck(nominal_path, netlist))
         condition_paths = {}
-        with Spice(cell_path, folder, "fit_cell.log") as spice:
-            for condition in [REFERENCE] + CONDITIONS:
-                label = condition_label(*condition)
-                curves = fit.fit_condition(spice, folder, *condition, label)
-                condition_paths[condition] = folder / f"condition_{label}.txt"
-                fit.write_condition(condition_paths[condition], curves)
-
-        # TRIM TABLE
-        core_path = folder / "stats_core.sp"
-        core_path.write_text(deck("stats: np_core on three columns, flip point at every code", header_path, netlist,
-                                  whole_array=False))
-        with Spice(core_path, folder, "core.log") as spice:
-            table = fit.trim_table(TrimBench(spice, vdd, bitline_count=3, latch=latch_prefix(netlist)))
+        for condition, curves in zip([REFERENCE] + CONDITIONS,
+                                     fit.block_curves(folder, header_path, netlist, [REFERENCE] + CONDITIONS)):
+            condition_paths[condition] = folder / f"condition_{fit.condition_label(*condition)}.txt"
+            fit.write_condition(condition_paths[condition], curves)
+        table = fit.core_trim_table(folder, header_path, netlist, vdd)
 
         # INSTANCES
         sigmas = diode_sigmas_v()
@@ -155,8 +138,8 @@ def main():
     print(f"saturated_codes = {sum(code.endswith(' 15') for code in codes)}")
     for condition in CONDITIONS:
         values = flips[condition]
-        print(f"flip_{condition_label(*condition)}_pct = {np.mean(values):.2f}")
-        print(f"flip_{condition_label(*condition)}_worst_pct = {np.max(values):.2f}")
+        print(f"flip_{fit.condition_label(*condition)}_pct = {np.mean(values):.2f}")
+        print(f"flip_{fit.condition_label(*condition)}_worst_pct = {np.max(values):.2f}")
     print(f"uniformity_worst_pct = {max(uniformity, key=lambda value: abs(value - 50.0)):.2f}")
     print(f"uniformity_pct = {np.mean(uniformity):.2f}")
     print(f"uniqueness_pct = {measure.uniqueness_pct(responses):.2f}")

@@ -1,5 +1,6 @@
 """Writes the datasheet's plots doc/differences.png, doc/flips.png and doc/trim_transfer.png from one recorded
-signoff run (build/signoff after `signoff run` on both configurations). Each plot names the run given by --label.
+signoff run (build/signoff after `signoff run` of signoff/nanoprint.toml, and `signoff sim` of its fit bench).
+Each plot names the run given by --label.
 
     python3 doc/datasheet_plots.py --run build/signoff --label "CI run of 2026-12-24 on commit 1234abc"
 """
@@ -118,7 +119,7 @@ def plot_flips(run, label, out):
 def transfer(text):
     found = FLIP_POINTS.search(text)
     if found is None:
-        raise PlotError("the agree run printed no flip points")
+        raise PlotError("the fit run printed no flip points")
     points = {}
     for item in found.group(1).split(","):
         code, value = item.split()
@@ -132,12 +133,12 @@ def transfer(text):
 def plot_trim(run, label, out):
     _, axes = plt.subplots(figsize=SIZE_IN)
     for corner in CORNERS:
-        codes, points = zip(*transfer(read(run / f"nanoprint/spec/agree/{corner}_sample_1/command.log")))
+        codes, points = zip(*transfer(read(run / f"nanoprint.sim.fit/spec/fit/{corner}/command.log")))
         axes.plot(codes, points, ".-", markersize=3, linewidth=0.8, label=corner)
     axes.set_xlabel("trim code (magnitude, negative for sign 0)")
     axes.set_ylabel("flip point at the input (mV)")
     axes.legend(fontsize=7)
-    finish(axes, label, "np_core extracted, seed 1 of the agree bench", out / "trim_transfer.png")
+    finish(axes, label, "np_core extracted, mismatch off, signoff sim of the fit bench", out / "trim_transfer.png")
 
 
 def main(argv=None):

@@ -269,6 +269,22 @@ The same runs gave an agreement of 0.13 mV at ss_cold and 0.027 mV at ff_hot.
 
 The first fit of the block curves started from the window's mean slope. At ff_hot the pBlock's switch sets
 most of the block's slope, the start came out at a slope factor of 12, and the fit was refused. It now starts
-from a slope factor held between 1 and 3 and from four specific currents across the window, and keeps the best
-fit. Its largest error is 0.05 to 0.8 mV over the window at the three corners, and the device reads on top of it
-pass exactly through each device's two points.
+from the mean slope and from one held between 1 and 3, each with four specific currents across the window, and
+keeps the best fit. Its largest error over the window is 0.05 mV at ff_hot, 0.1 mV at tt and 0.76 mV at
+ss_cold (`signoff sim` of the fit and agree benches).
+
+Model fault caught only as a refusal
+------------------------------------
+
+The planted fault that ties the nBlock diode's gate to its source leaves each nBlock with some 60 fA of leakage.
+The first fit refused any block whose nominal bitline current lay outside 0.1 to 30 uA and any fit more than
+1 mV off, so the statistics bench stopped with a message. signoff counts a bench that stops as no catch (the
+`.ci/run` of 2026-12-24 on commit 8681f88 failed its faults check there). The fit now refuses only what the
+model cannot hold: a sweep that does not converge, a fit that finds no finite parameters, and a current
+outside the model's bisection range of 1 fA to 1 mA. How well the curves fit is printed, and the agreement row
+judges the model. Each device is now read from its own drain current with every block of its kind on, rather
+than from the bitline's current less the idle cells' leakage. Where its two reads fit no current factor, as
+in deep weak inversion, it keeps its nominal factor with the threshold shift midway between them, and the
+distance left is printed. With the fault the agreement bench reads 63 to 67 mV at tt and 19 to 22 mV at
+ff_hot, and refuses ss_cold, where the bitline current is 16 aA (`signoff sim` on a patched copy). The design's
+own agreement did not move: 0.038, 0.13 and 0.027 mV at tt, ss_cold and ff_hot.

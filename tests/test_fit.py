@@ -29,7 +29,7 @@ def shift_lines(shifts=None, skip=None):
         for column in range(fit.COLUMNS):
             for row in range(fit.ROWS):
                 if (kind, column, row) != skip:
-                    dvt, dbeta = shifts.get((kind, column, row), (0.0, 0.0))
+                    dvt, dbeta = shifts.get((kind, column, row), (0.0, 0.0, 0.0))[:2]
                     lines.append(f"shift {kind} {column} {row} {dvt} {dbeta}")
     return "\n".join(lines) + "\n"
 
@@ -37,7 +37,7 @@ def shift_lines(shifts=None, skip=None):
 def python_bitline(vdd, p_shift, n_shift):
     """The bitline by bisection in Python, with the same block equations as the model."""
     def volts(parameters, shift, amps):
-        dvt, dbeta = shift
+        dvt, dbeta = shift[:2]
         return dvt + float(fit.block_volts(parameters, amps / (1 + dbeta), TEMP))
 
     low, high = math.log(1e-15), math.log(1e-3)
@@ -53,7 +53,7 @@ def python_bitline(vdd, p_shift, n_shift):
 @pytest.fixture()
 def parameters(tmp_path):
     path = tmp_path / "parameters.txt"
-    shifts = {("p", 1, 0): (0.020, 0.0), ("n", 2, 0): (0.0, 0.10), ("p", 3, 4): (-0.030, -0.05)}
+    shifts = {("p", 1, 0): (0.020, 0.0, 0.0), ("n", 2, 0): (0.0, 0.10, 0.0), ("p", 3, 4): (-0.030, -0.05, 0.0)}
     path.write_text(condition_text() + shift_lines(shifts))
     return path, shifts
 
@@ -68,17 +68,16 @@ def test_fit_block_recovers_a_known_curve():
     assert np.max(np.abs(fit.block_volts(found, amps, TEMP) - volts)) < 1e-5
 
 
-def test_fit_block_refuses_a_curve_it_cannot_follow():
+def test_fit_block_reports_a_curve_it_cannot_follow():
     amps = np.logspace(-7, -5, 120)
     volts = fit.block_volts(N_BLOCK, amps, TEMP) + 0.01 * np.sin(np.linspace(0, 12, 120))
-    with pytest.raises(fit.FitError, match="did not fit"):
-        fit.fit_block(volts, amps, TEMP, "nBlock")
+    _, worst = fit.fit_block(volts, amps, TEMP, "nBlock")
+    assert 0.003 < worst < 0.02
 
 
 def test_fit_block_refuses_a_block_without_current():
-    amps = np.linspace(-1e-9, 1e-6, 50)
-    with pytest.raises(fit.FitError, match="no current"):
-        fit.fit_block(np.linspace(0.5, 0.7, 50), amps, TEMP, "nBlock")
+    with pytest.raises(fit.FitError, match="at 5 points"):
+        fit.fit_block(np.linspace(0.5, 0.7, 5), np.linspace(1e-7, 1e-6, 5), TEMP, "nBlock")
 
 
 def test_crossing_of_two_lines():
@@ -103,17 +102,23 @@ def test_device_shift_known_answer(dvt, dbeta):
     points = []
     for amps in (3e-6, 6e-6):
         points.append((dvt + float(fit.block_volts(P_BLOCK, amps / (1 + dbeta), TEMP)), amps))
-    found_dvt, found_dbeta = fit.device_shift(P_BLOCK, TEMP, points)
+    found_dvt, found_dbeta, distance = fit.device_shift(P_BLOCK, TEMP, points)
     assert found_dvt == pytest.approx(dvt, abs=1e-7)
     assert found_dbeta == pytest.approx(dbeta, abs=1e-6)
+    assert distance == 0.0
     # the two points in the other order give the same device
-    assert fit.device_shift(P_BLOCK, TEMP, points[::-1]) == pytest.approx((found_dvt, found_dbeta), abs=1e-7)
+    assert fit.device_shift(P_BLOCK, TEMP, points[::-1]) == pytest.approx((found_dvt, found_dbeta, 0.0), abs=1e-7)
 
 
-def test_device_shift_refuses_points_no_factor_fits():
+def test_device_shift_keeps_the_factor_where_no_factor_fits():
+    # 100 mV between two almost equal currents: no current factor gives that slope
     points = [(0.80, 5e-6), (0.70, 5.001e-6)]
-    with pytest.raises(fit.FitError, match="fit no current factor"):
-        fit.device_shift(P_BLOCK, TEMP, points)
+    nominal = [float(fit.block_volts(P_BLOCK, amps, TEMP)) for _, amps in points]
+    dvt, dbeta, distance = fit.device_shift(P_BLOCK, TEMP, points)
+    assert dbeta == 0.0
+    assert dvt == pytest.approx((0.80 - nominal[0] + 0.70 - nominal[1]) / 2, abs=1e-9)
+    assert distance == pytest.approx(abs((0.80 - nominal[0]) - (0.70 - nominal[1])) / 2, abs=1e-9)
+    assert distance > 0.04
 
 
 def test_device_shift_refuses_one_point_twice():
