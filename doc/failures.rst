@@ -281,10 +281,12 @@ The first fit refused any block whose nominal bitline current lay outside 0.1 to
 1 mV off, so the statistics bench stopped with a message. signoff counts a bench that stops as no catch (the
 `.ci/run` of 2026-12-24 on commit 8681f88 failed its faults check there). The fit now refuses only what the
 model cannot hold: a sweep that does not converge, a fit that finds no finite parameters, and a current
-outside the model's bisection range of 1 fA to 1 mA. How well the curves fit is printed, and the agreement row
+outside the model's bisection range of 1e-21 A to 1 mA. How well the curves fit is printed, and the agreement row
 judges the model. Each device is now read from its own drain current with every block of its kind on, rather
 than from the bitline's current less the idle cells' leakage. Where its two reads fit no current factor, as
 in deep weak inversion, it keeps its nominal factor with the threshold shift midway between them, and the
-distance left is printed. With the fault the agreement bench reads 63 to 67 mV at tt and 19 to 22 mV at
-ff_hot, and refuses ss_cold, where the bitline current is 16 aA (`signoff sim` on a patched copy). The design's
-own agreement did not move: 0.038, 0.13 and 0.027 mV at tt, ss_cold and ff_hot.
+distance left is printed. A range that ended at 1 fA still refused ss_cold, where the faulty bitline current
+is 16 aA, and signoff counts a row with one run that stops as no catch either (the `.ci/run` on commit
+f0d10b6). With the range down to 1e-21 A the agreement bench reads 61 to 62 mV at tt, 56 to 64 mV at ss_cold
+and 19 to 22 mV at ff_hot under the fault (`signoff sim` on a patched copy). The design's own agreement did
+not move: 0.038, 0.13 and 0.027 mV at tt, ss_cold and ff_hot.

@@ -18,7 +18,7 @@ module np_model (
   localparam int P = 0;  // pBlock, from vdd to the bitline
   localparam int N = 1;  // nBlock, from the bitline to vss
   localparam real BOLTZMANN_OVER_Q = 8.617333262e-5;  // V/K
-  localparam real LOWEST_AMPS = 1e-15;
+  localparam real LOWEST_AMPS = 1e-21;
   localparam real HIGHEST_AMPS = 1e-3;
   localparam real LOG_RESOLUTION = 1e-8;
   localparam real DECISION_NS = 15.0;  // latch decision after the rising edge, inside the plan's 25 ns

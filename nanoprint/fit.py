@@ -24,7 +24,7 @@ FIT_WINDOW_V = 0.15
 FIT_POINTS_MIN = 8
 FIT_ITERATIONS = 400
 # the model's bisection range, which the nominal bitline current must lie in
-MODEL_CURRENT_A = (1e-15, 1e-3)
+MODEL_CURRENT_A = (1e-21, 1e-3)
 # Each device is read at two bitline voltages, this far either side of the nominal bitline, and both inside the
 # supply by a margin.
 BIAS_STEP_V = 0.04
@@ -69,7 +69,7 @@ def cell_deck(header, netlist):
         "Xcell bl pwl nwl vdd vss np_cell",
         "",
         "* The device reads take differences of currents, so the solver's tolerance sits well under them.",
-        ".option reltol=1e-7 abstol=1e-15",
+        ".option reltol=1e-7 abstol=1e-22",
         ".end",
     ]) + "\n"
 

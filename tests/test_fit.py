@@ -40,7 +40,7 @@ def python_bitline(vdd, p_shift, n_shift):
         dvt, dbeta = shift[:2]
         return dvt + float(fit.block_volts(parameters, amps / (1 + dbeta), TEMP))
 
-    low, high = math.log(1e-15), math.log(1e-3)
+    low, high = math.log(1e-21), math.log(1e-3)
     for _ in range(200):
         middle = (low + high) / 2
         if volts(P_BLOCK, p_shift, math.exp(middle)) + volts(N_BLOCK, n_shift, math.exp(middle)) > vdd:
@@ -206,8 +206,8 @@ def test_model_refuses_missing_shift(tmp_path):
 
 def test_model_refuses_a_bitline_that_does_not_bracket(tmp_path):
     path = tmp_path / "parameters.txt"
-    # a threshold 3 V up fills more than the supply at the lowest current
-    path.write_text(condition_text() + shift_lines({("p", 6, 2): (3.0, 0.0)}))
+    # a threshold 4 V up fills more than the supply at the lowest current
+    path.write_text(condition_text() + shift_lines({("p", 6, 2): (4.0, 0.0)}))
     with pytest.raises(fit.FitError, match="bitline 6 does not bracket"):
         fit.run_model(tmp_path, [f"load {path}", "bitlines 2 0"])
 
