@@ -1,0 +1,391 @@
+nanoprint-id datasheet
+======================
+
+Physically unclonable identity macro, SKY130, 1.8 V
+---------------------------------------------------
+
+nanoprint-id gives a battery power-management chip a device-unique response for authenticating its pack and
+signing its trim image. A challenge turns on one pBlock row and one nBlock row of a 16 x 8 array of
+diode-connected cells, so each of the eight bitlines settles at a divider voltage set by the mismatch of its
+own two blocks. Two 8:1 transmission-gate muxes bring bitlines k and k+1 to a static front end and a
+StrongARM latch, and the seven adjacent pairs give a 7-bit response. At start-up a successive-approximation
+controller trims the latch's offset with a sign bit and four binary weights of MIM units, with both muxes on
+one bitline, so the response follows the bitlines and not the comparator.
+
+- 256 challenges of 7 bits, one bit a clock cycle at 10 MHz
+- calibration in 38 clock cycles (3.8 us) after enable
+- 58 uA from 1.8 V while evaluating, analog part
+- one supply of 1.62 to 1.98 V, -20 to 85 C
+- drawn core (muxes, front end, latch, trim) of 119.4 x 148.5 um
+
+Every figure below names the run that made it and whether it comes from the model, the schematic or the
+extracted layout. Unless a row says otherwise, the run is the ``.ci/run`` of 2026-12-24 on a clean clone of
+commit cf23295 on an 8-core machine, which ended SIGNOFF PASS on the macro's configuration and SIGNOFF
+OPEN on the drawn core's, where the two single-step rows stand on the pending list. The fit and noise
+benches judge no row and were run by ``make datasheet`` with ``signoff sim`` on the same commit. "Macro" means the
+transistor macro with np_core extracted and the array, row drivers and the controller's output cells
+schematic. "Extracted core" means np_core alone from its extracted layout. "Model" means np_model with its
+parameters fitted in the same bench at that corner.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V, one domain
+   * - clk
+     - in
+     - 10 MHz from the chip; the comparator evaluates while clk is high
+   * - rst_n
+     - in
+     - controller reset, active low
+   * - en
+     - in
+     - changes after a rising edge; high starts and holds calibration
+   * - eval
+     - in
+     - changes after a falling edge; high while a challenge is applied, low discharges the bitlines
+   * - psel[15:0]
+     - in
+     - pBlock row select, active high, one-hot; changes after a falling edge
+   * - nsel_n[15:0]
+     - in
+     - nBlock row select, active low, one-hot; changes after a falling edge
+   * - pair[2:0]
+     - in
+     - changes after a rising edge; pair k (0 to 6) for a read, 7 keeps the last selection
+   * - dout
+     - out
+     - 1 when BL[k] lies above BL[k+1] after the trimmed offset; held while clk is low
+   * - ready
+     - out
+     - calibration is done
+   * - sat
+     - out
+     - the search ended at full scale, so the offset may lie beyond the trim range
+   * - trim[4:0]
+     - out
+     - sign and magnitude of the trim code
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - Supply vdd (V)
+     - 1.62
+     - 1.8
+     - 1.98
+   * - Temperature (C)
+     - -20
+     - 27
+     - 85
+   * - Clock frequency (MHz)
+     -
+     - 10
+     -
+   * - Process corners judged
+     - ss, high R and C, 1.62 V, -20 C
+     - tt
+     - ff, low R and C, 1.98 V, 85 C
+
+Electrical characteristics
+--------------------------
+
+Limits are the specification's. Rows marked own are the design's own, from its plan. Worst is the worst
+figure over every corner and seed that the row is run at.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 13 13 22 14 12
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Where
+     - From
+     - Status
+   * - Response bits wrong after calibration (difference above 5 mV)
+     - 0
+     - 0
+     - every corner, 2 seeds
+     - macro
+     - met
+   * - First response bits wrong after start-up
+     - 0
+     - 0
+     - every corner, 2 seeds
+     - macro
+     - met
+   * - Calibration time from enable
+     - 8 us
+     - 3.85 us
+     - every corner
+     - macro
+     - met
+   * - Bits differing from the same die at tt, 1.8 V, 27 C (200 bits)
+     - 10 %
+     - 6.5 %
+     - ss_cold, 1.62 V, -20 C
+     - macro
+     - met
+   * - The same, stretch
+     - 5 %
+     - 6.5 %
+     - ss_cold, 1.62 V, -20 C
+     - macro
+     - unmet
+   * - Bitline difference settling, 150 ns after the challenge
+     - 1 mV
+     - 0.17 mV
+     - ss_cold, 2 seeds
+     - macro
+     - met
+   * - Residual offset after trim, worst of 40 seeds
+     - 2 mV
+     - 1.30 mV
+     - ff_hot
+     - extracted core
+     - met
+   * - Offset before trim, worst of 40 seeds
+     - reported
+     - 9.82 mV
+     - ss_cold
+     - extracted core
+     - reported
+   * - Trim step, mean over the codes (own)
+     - 1.0 mV
+     - 0.90 mV
+     - ss_cold, 40 seeds
+     - extracted core
+     - met
+   * - Smallest single trim step (own)
+     - 0.6 mV
+     - 0.588 mV
+     - ff_hot, 40 seeds
+     - extracted core
+     - unmet
+   * - Largest single trim step (own)
+     - 1.0 mV
+     - 1.008 mV
+     - ss_cold, 40 seeds
+     - extracted core
+     - unmet
+   * - Latch decision time at 0.1 mV (own)
+     - 25 ns
+     - 14.4 ns
+     - ss_cold, 40 seeds
+     - extracted core
+     - met
+   * - Shift of the flip point with the previous decision (own)
+     - 0.1 mV
+     - 0.035 mV
+     - ss_cold, 40 seeds
+     - extracted core
+     - met
+   * - Supply current while evaluating
+     - 100 uA
+     - 58.1 uA
+     - tt
+     - macro
+     - met
+   * - Supply current powered down, 85 C, stretch
+     - 100 nA
+     - 129 nA
+     - ff_hot
+     - macro
+     - unmet
+   * - Uniformity, mean share of ones
+     - 45 to 55 %
+     - 50.2 %
+     - every corner, 64 instances
+     - model
+     - met
+   * - Uniqueness, mean Hamming distance
+     - 45 to 55 %
+     - 49.9 %
+     - every corner, 64 instances
+     - model
+     - met
+   * - Model against transistors, adjacent difference
+     - 1.5 mV
+     - 0.13 mV
+     - ss_cold, 2 seeds
+     - model and macro
+     - met
+
+The macro figures count only the analog part. The controller's own current comes from the OpenROAD flow's
+power report of the routed block with the kit's tt Liberty at 100 C, the nearest above 85 C, at 10 MHz with
+the flow's default switching activity. It is an estimate and is not simulated with the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Supply current, estimate
+     - Analog (macro)
+     - Controller (flow)
+     - Sum
+   * - Evaluating, tt
+     - 58.1 uA
+     - 18.9 uA switching, 0.18 uA leakage
+     - 77.2 uA
+   * - Powered down, 85 C
+     - 129 nA (ff_hot)
+     - 182 nA leakage (tt, 100 C)
+     - about 310 nA
+
+The comparator's input noise is an estimate from .noise at the front end's bias, with the latch in reset and
+both inputs on live bitlines, because ngspice has no periodic noise analysis and its devices are silent in a
+transient. The output noise of the front end is integrated over 1 kHz to 10 GHz and referred to the input by
+its low-frequency gain. The latch integrates for a few ns, so its bandwidth is wider than the front end's
+13 to 41 MHz, and the whole band counts. The latch's own pair is off in reset and is not in the estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Input noise, rms, estimate
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Muxes, front end and latch
+     - 0.38 mV
+     - 0.37 mV
+     - 0.41 mV
+   * - With the two bitlines
+     - 0.53 mV
+     - 0.50 mV
+     - 0.57 mV
+   * - Front end gain
+     - 2.04
+     - 1.72
+     - 2.21
+
+Both are above the plan's budget of 0.3 mV, and the bitlines' share is mostly the flicker noise of the small
+nBlock diodes. At a difference sigma of 23 mV, about 3.5 % of the bits lie within 1 mV of their flip point.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Parameter
+     - Value
+     - Source
+   * - Clock period
+     - 100 ns
+     - design
+   * - eval high to the first falling edge counted by calibration
+     - 3 falling edges
+     - np_ctrl
+   * - en captured to ready, eval already high
+     - 38 falling edges (3.8 us)
+     - np_ctrl; macro 3.85 us
+   * - pair set after R(n), muxes move at F(n), evaluation from R(n+1), dout taken at F(n+1)
+     - one bit a cycle
+     - np_ctrl
+   * - First decision after a new challenge
+     - R(2), about 145 ns after eval rises
+     - design
+   * - Latch decision after the rising edge, 0.1 mV past the flip point
+     - 14.4 ns worst
+     - extracted core, ss_cold
+   * - Controller slack after routing, 5 % derate, slow / fast Liberty
+     - 0.828 ns / 0.217 ns
+     - flow
+
+Controller
+----------
+
+np_ctrl is the only logic. It passes its self-checking bench around np_model with no failed check over 18
+cases, and its reset test leaves no output bit unknown. Through the kit's stock OpenROAD flow for sky130hd it
+routes with no violation in 221 cells on a die of 76.3 x 76.3 um, with a worst slack of 0.828 ns at the slow
+Liberty (ss, 1.60 V, -40 C) and 0.217 ns at the fast one (ff, 1.95 V, -40 C), both hold paths and both with a
+5 % derate.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Block
+     - Size
+     - Source
+   * - np_core (muxes, front end, latch, trim)
+     - 119.4 x 148.5 um
+     - drawn, ``make layout``
+   * - np_ctrl
+     - 76.3 x 76.3 um die
+     - flow
+   * - Array and row drivers
+     - not drawn
+     -
+
+.. image:: np_core_layout.png
+   :alt: layout of np_core
+   :width: 60%
+
+Typical characteristics
+-----------------------
+
+.. image:: differences.png
+   :alt: distribution of adjacent bitline differences of 64 model instances
+
+The adjacent differences of 64 model instances over every challenge have a sigma of 23.4 mV, and 17 % of them
+lie under 5 mV (model, tt, 1.8 V, 27 C, stats bench).
+
+.. image:: flips.png
+   :alt: share of bits flipping against supply and temperature
+
+The bars are the transistor macro's flip share at each supply and temperature, the worst of three seeds at
+each corner, with its mean as a dot. The diamonds are the model's mean over 64 instances at tt. The model
+holds the bitlines' drift and one trim table for every condition. Its 1.7 % at tt, 1.62 V, -20 C compares
+with 2.0 to 3.0 % for the transistor bitlines alone on the stable bench's three seeds there, and with 3.5 to
+4.5 % for the full figure, in which the trimmed offset moves as well.
+
+.. image:: trim_transfer.png
+   :alt: flip point against trim code at three corners
+
+The flip point against the trim code at each corner, on the extracted core with the mismatch off (fit bench).
+The step is smallest at ff_hot and largest at ss_cold. Over 40 seeds that spread takes the single steps past
+both ends of their window, which is why the single-step rows are unmet.
+
+Behavioural model
+-----------------
+
+model/np_model.sv is a real-number SystemVerilog model. Each pBlock and nBlock carries its own threshold and
+current-factor shift, each bitline is solved by bisection of the current that the two blocks share, and the
+comparator gives a bit from its offset and trim table. Each model bench fits it at its own corner from one
+np_cell swept with the mismatch off. The largest curve error in the fit window is 0.05 mV at ff_hot, 0.1 mV at
+tt and 0.76 mV at ss_cold, and the agreement row judges what is left. The agreement bench reads every array
+device of its sample from the device's own current at two bitline voltages. The statistics bench draws each
+instance's diode thresholds from the kit's formulas, draws its comparator offset from the input pair's, and
+measures one trim table of np_core at the run's corner, which serves every supply and temperature.
+
+Known limitations
+-----------------
+
+- The single trim steps span 0.588 to 1.008 mV over the corners and 40 seeds, against a window of 0.6 to
+  1.0 mV. The mean step and the residual offset are met.
+- The stable stretch row reads 6.5 % at ss_cold, 1.62 V, -20 C, where the bitlines alone flip 3.0 %.
+- The powered-down current exceeds the 100 nA stretch row at ff_hot, before the controller's leakage.
+- The comparator's noise estimate is above the plan's 0.3 mV budget.
+- Multi-row challenges are not supported.

@@ -26,7 +26,7 @@ np_core is drawn by `layout/np_core.py` (`make layout`): Magic's generators draw
 
 ## Results
 
-The figures come from the `.ci/run` run of 2026-12-24 on a clean clone of commit 6b732e1 on this machine, which ended SIGNOFF OPEN on both configurations. A second run on a clean clone of commit 6faa786, whose only change to the benches reads the latch's output in one place, gave the same figures to the last digit and also ended SIGNOFF OPEN on both. In the rows of np_core's configuration (marked extracted core) the whole core is its extracted layout. In the other rows (marked macro) np_core is extracted and the array, the row drivers and the controller's output cells are schematic. Rows marked unmet are on `signoff/pending` with their reason.
+The figures come from the `.ci/run` run of 2026-12-24 on a clean clone of commit cf23295 on this machine. It ended SIGNOFF PASS on `signoff/nanoprint.toml` and SIGNOFF OPEN on `signoff/np_core.toml`, and every figure of the transistor rows was the same as in the runs of commits 6b732e1 and 6faa786. In the rows of np_core's configuration (marked extracted core) the whole core is its extracted layout. In the other rows (marked macro) np_core is extracted and the array, the row drivers and the controller's output cells are schematic. Rows marked unmet are on `signoff/pending` with their reason.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
@@ -49,14 +49,24 @@ The figures come from the `.ci/run` run of 2026-12-24 on a clean clone of commit
 | decision_memory (own) | 0.1 mV | 0.035 mV | ss_cold, 40 seeds | extracted core | met |
 | response_late (own) | 0 bits | 0 bits | every corner, 2 seeds | macro | met |
 | startup_late (own) | 8 us | 3.80 us | every corner, 2 seeds | macro | met |
+| uniformity | 45 to 55 % | 50.2 % | every corner, 64 instances | model | met |
+| uniqueness | 45 to 55 % | 49.9 % | every corner, 64 instances | model | met |
+| agreement | 1.5 mV | 0.13 mV | ss_cold, 2 seeds | model against macro | met |
+| logic_bench | 0 checks | 0 | 18 cases | np_ctrl around the model | met |
+| logic_reset | 0 bits | 0 | reset test | np_ctrl, Icarus | met |
+| flow_routed | 0 markers | 0 | after detailed routing | np_ctrl, OpenROAD flow | met |
+| flow_slack_slow | at least 0 ns | 0.828 ns | slow Liberty, 5 % derate | np_ctrl, OpenROAD flow | met |
+| flow_slack_fast | at least 0 ns | 0.217 ns | fast Liberty, 5 % derate | np_ctrl, OpenROAD flow | met |
 
-The model rows (uniformity, uniqueness, agreement) and the controller's bench, reset test and flow rows are not built yet and stand on the pending list. Every locked transistor row is met at every corner. Two stretch rows and two own rows of the offset bench are not:
+Every locked row is met at every corner. Two stretch rows and two own rows of the offset bench are not:
 
 - The single trim steps span 0.588 to 1.008 mV over the corners and seeds, against a window of 0.6 to 1.0 mV. The step at ss_cold is about 1.25 times the one at ff_hot, because the front end's gain follows the supply and the MIM units follow the cap corner, and the first step of a sign is about 1.2 times its last (doc/failures.rst).
 - The stable stretch row reads 6.5 and 5.5 % on two of three seeds at ss_cold, 1.62 V, -20 C, where the bitlines alone flip 3.0 and 2.5 % (doc/failures.rst).
 - The powered-down current reaches 129 nA at ff_hot and 85 C, drawn by the array and the row drivers.
 
 A pair change right after a decision of the other sign moves the next flip point by up to 1.44 mV at ss_cold (printed by the offset bench as memory_pair_change_mv, not a row), because the bitline's step from the mux switch decays with a time constant of 12 to 14 ns there. The macro bench, which reads the seven pairs in sequence, still gives every bit right at every corner.
+
+The comparator's input noise, an estimate from .noise, is 0.38 to 0.41 mV for the core and 0.50 to 0.57 mV with the two bitlines, above the plan's budget of 0.3 mV. It is on the pending list too. doc/datasheet.rst has the figures with their plots, the controller's current from the flow's power report, and the model's flip share against the transistors'.
 
 The crossings of the ranges were run once outside CI and are recorded in doc/crossings.rst. No block stopped working there.
 
@@ -88,22 +98,26 @@ make check       # what CI runs: tables, controller, pytest, signoff run, pendin
 
 Both install the Python packages of `requirements.txt` first. `.ci/run` also installs `make` and `patch` from Debian and then calls `make check`. The d_cosim runs need Icarus 13 from `/usr/local/bin` ahead of `/usr/bin` on PATH.
 
-The project needs `signoff`, the group's sign-off tool, which judges every row of the specification from the benches under `benches/`. Its configurations are `signoff/nanoprint.toml` (the whole macro) and `signoff/np_core.toml` (the drawn core, with the residual offset rows, DRC, LVS and the planted layout fault), each of which includes its locked limits. `make check` runs both. Only a run that ends in SIGNOFF PASS is signed off. At present both runs end in SIGNOFF OPEN, with every failing item on `signoff/pending`.
+The project needs `signoff`, the group's sign-off tool, which judges every row of the specification from the benches under `benches/`. Its configurations are `signoff/nanoprint.toml` (the whole macro) and `signoff/np_core.toml` (the drawn core, with the residual offset rows, DRC, LVS and the planted layout fault), each of which includes its locked limits. `make check` runs both. Only a run that ends in SIGNOFF PASS is signed off. At present the macro's run ends in SIGNOFF PASS and the core's in SIGNOFF OPEN, with every failing item on `signoff/pending`.
 
-`make layout` draws np_core, `make layout-png` renews its picture, and `make crossings` runs the crossings of the ranges (about 25 minutes on 8 cores).
+`make layout` draws np_core, `make layout-png` renews its picture, and `make crossings` runs the crossings of the ranges (about 25 minutes on 8 cores). `make datasheet RUN="..."` runs the fit and noise benches, which judge no row, at every corner with `signoff sim`, and renews the datasheet's plots from them and from the signoff run in `build/signoff`, with RUN naming that run on each plot.
 
-`.ci/run` took 23 minutes 22 seconds on the 8 cores of this machine, with nothing else running (178 minutes of CPU), on a clean clone of commit 6b732e1, and 19 minutes 49 seconds (150 minutes of CPU) on a clean clone of commit 6faa786. `make check` runs the two configurations side by side. The longest single runs are those of the macro bench, 6.5 to 7.9 minutes each with the extracted core in the first of these runs and 5.2 to 6.7 minutes in the second, while the other runs share the cores. In the first, the 120 offset runs took 39 to 139 s each and the 36 stable runs 89 to 114 s.
+The model (`model/np_model.sv`) runs in Icarus. Its benches fit it at their corner: `benches/agree.py` compares it with the transistor array of the same sample, and `benches/stats.py` draws 64 instances for the statistics rows. The planted model fault ties the nBlock diode's gate to its source, and the agreement row catches it. `benches/ctrl.py` runs the controller's bench around the model and its reset test, and `flow/run.sh` takes np_ctrl through the stock OpenROAD flow for sky130hd into the run folder.
+
+`.ci/run` took 27 minutes 27 seconds on the 8 cores of this machine, with nothing else running (195 minutes of CPU), on a clean clone of commit cf23295. Before the model and logic benches it took 19 minutes 49 seconds (150 minutes of CPU, commit 6faa786). `make check` runs the two configurations side by side. The model benches add about 45 minutes of CPU: six agree runs, one stats run at each corner of about 3 minutes, the controller bench, the flow in about 2 minutes, and the reruns of the planted faults.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a block |
-| benches/ | ngspice decks, the offset and stable command benches; `macro.sp` and `macro_late.sp` are written by `nanoprint/macro.py` |
+| benches/ | ngspice decks, the command benches and the controller's SystemVerilog benches; `macro.sp` and `macro_late.sp` are written by `nanoprint/macro.py` |
 | rtl/ | np_ctrl and its d_cosim wrapper |
-| nanoprint/ | sizing, measurement, macro timeline and the trim-search driver |
+| model/ | the real-number model and its batch runner |
+| flow/ | the OpenROAD flow's configuration, constraints and script for np_ctrl |
+| nanoprint/ | sizing, measurement, macro timeline, the trim-search driver and the model's fit |
 | tables/ | gm/ID and delay table generator and reader |
 | layout/ | the layout script of np_core and its picture |
 | crossings/ | the configuration of `make crossings`, kept outside signoff/ |
 | tests/ | pytest, its cases and the planted faults |
-| doc/ | design review, design failures, crossings and the layout picture |
+| doc/ | datasheet and its plot script, design review, design failures, crossings and the layout picture |
