@@ -1,4 +1,6 @@
-PYTHON ?= python3
+VENV := build/venv
+BASE_PYTHON ?= python3
+PYTHON ?= $(VENV)/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/nanoprint.toml
 CONFIGS := $(wildcard signoff/*.toml)
@@ -13,18 +15,28 @@ include mk/tables.mk
 include mk/rtl.mk
 
 # SETUP
-$(SETUP_STAMP): requirements.txt
-	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+# Debian's python3 refuses pip installs, so the packages go into the project's own environment, made where PYTHON
+# is its interpreter. The target is pip, so that an environment left without it by a failed venv run is made again.
+VENV_PIP := $(if $(filter $(VENV)/bin/python3,$(PYTHON)),$(VENV)/bin/pip)
+
+$(VENV)/bin/pip:
+	$(BASE_PYTHON) -m venv $(VENV)
+
+$(SETUP_STAMP): requirements.txt $(VENV_PIP)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	@mkdir -p $(@D)
 	touch $@
 
 setup: $(SETUP_STAMP)
 
+# The benches that signoff starts call python3 from PATH, so the folder of PYTHON goes first.
+BENCH_PATH := $(if $(findstring /,$(PYTHON)),$(abspath $(dir $(PYTHON))):)$(PATH)
+
 # GENERATED DECKS
 # The macro decks are committed; a test fails when they differ from what the generator writes.
 decks: benches/macro.sp benches/macro_late.sp
 
-benches/macro.sp benches/macro_late.sp &: nanoprint/macro.py
+benches/macro.sp benches/macro_late.sp &: nanoprint/macro.py | $(SETUP_STAMP)
 	$(PYTHON) -m nanoprint.macro decks
 
 # LAYOUT
@@ -47,21 +59,21 @@ test: setup all
 # ONE DIE
 # Sample 1 of the macro bench at tt is the die with seed 1.
 response: setup all
-	$(SIGNOFF) sim $(CONFIG) macro --corner tt
+	PATH="$(BENCH_PATH)" $(SIGNOFF) sim $(CONFIG) macro --corner tt
 	@grep -h -E "^(trim_code|sat|response bits)" build/signoff/nanoprint.sim.macro/spec/macro/tt_sample_1/post.log
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the ranges, once and outside CI; doc/crossings.rst keeps the figures.
 crossings: setup all
-	$(SIGNOFF) run crossings/nanoprint_crossings.toml
+	PATH="$(BENCH_PATH)" $(SIGNOFF) run crossings/nanoprint_crossings.toml
 
 # DATASHEET
 # The plots in doc/ come from the signoff run in build/signoff, and RUN names that run on each of them. The fit
 # and noise benches judge no row, so signoff run leaves them out; they run here at every corner.
 datasheet: setup all layout-png
 	@test -n "$(RUN)" || { echo "RUN must name the run in build/signoff, e.g. RUN='CI run of 2026-12-24 on commit 1234abc'"; exit 1; }
-	$(SIGNOFF) sim $(CONFIG) fit
-	$(SIGNOFF) sim $(CONFIG) noise
+	PATH="$(BENCH_PATH)" $(SIGNOFF) sim $(CONFIG) fit
+	PATH="$(BENCH_PATH)" $(SIGNOFF) sim $(CONFIG) noise
 	$(PYTHON) doc/datasheet_plots.py --run build/signoff --label "$(RUN)"
 
 # WHAT CI RUNS
@@ -71,7 +83,7 @@ check: test
 	@mkdir -p build/check
 	status=0; pids=""; \
 	for config in $(CONFIGS); do \
-		$(SIGNOFF) run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		PATH="$(BENCH_PATH)" $(SIGNOFF) run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do echo; echo "== signoff run $$config"; cat build/check/$$(basename $$config .toml).log; done; \

@@ -13,6 +13,8 @@ SOURCES = [ROOT / "rtl" / "np_ctrl.sv", ROOT / "model" / "np_model.sv"]
 MODEL_PARAMETERS = ROOT / "tests" / "cases" / "ctrl_model.txt"
 
 CASE_LINE = re.compile(r"case (\w+): (pass|FAIL \(.*\))")
+# The testbench declares how many cases its run holds, and checks it against the cases it ends.
+DECLARED_CASES = re.compile(r"^\s*localparam\s+int\s+CASES\s*=\s*(\d+)\s*;", re.MULTILINE)
 
 
 class BenchError(Exception):
@@ -55,20 +57,36 @@ def figure(name, log):
     return int(found[0])
 
 
-def parse_ctrl(log):
+def declared_cases(source):
+    found = DECLARED_CASES.findall(source)
+    if len(found) != 1:
+        raise BenchError(f"expected one 'localparam int CASES = N;' in the controller testbench, found {len(found)}")
+    return int(found[0])
+
+
+def parse_ctrl(log, declared=None):
+    """The failures figure and the case lines; with declared, a run that printed another number of cases is refused."""
     failures = figure("failures", log)
     cases = []
+    names = []
     for line in log.splitlines():
         if not line.startswith("case "):
             continue
-        if not CASE_LINE.fullmatch(line):
+        found = CASE_LINE.fullmatch(line)
+        if not found:
             raise BenchError(f"unreadable case line '{line}'")
         cases.append(line)
+        names.append(found.group(1))
     if not cases:
         raise BenchError("the controller bench reported no cases")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise BenchError(f"case lines repeated: {', '.join(repeated)}")
     failed = [line for line in cases if not line.endswith(": pass")]
     if failed and failures == 0:
         raise BenchError(f"{len(failed)} cases failed but the bench counted no failures")
+    if declared is not None and len(cases) != declared:
+        raise BenchError(f"{len(cases)} case lines printed, the testbench declares {declared} cases")
     return failures, cases
 
 
@@ -89,7 +107,8 @@ def main():
         return 1
     folder = Path(folder).resolve()
     try:
-        failures, cases = parse_ctrl(simulate(folder, "ctrl_tb", f"+model={MODEL_PARAMETERS}"))
+        declared = declared_cases((ROOT / "benches" / "ctrl_tb.sv").read_text())
+        failures, cases = parse_ctrl(simulate(folder, "ctrl_tb", f"+model={MODEL_PARAMETERS}"), declared)
         unknown, names = parse_reset(simulate(folder, "reset_tb"))
     except BenchError as error:
         print(f"ctrl bench failed: {error}")

@@ -4,6 +4,11 @@
 module ctrl_tb;
 
   localparam int READY_EDGES = 38;
+  localparam int FIRST_VOTE_EDGE = 4;  // the first sign vote, after three settle edges
+  localparam int VOTES = 7;
+  localparam int DECISIONS = 5;  // sign and four magnitude bits
+  // the cases of the MAIN block below; benches/ctrl.py refuses a run that printed another number of case lines
+  localparam int CASES = 24;
   localparam int EDGE_LIMIT = 3000;
   localparam int HOST_DELAY_NS = 5;
   localparam logic [7:0] BITLINE_0 = 8'b0000_0001;
@@ -24,6 +29,7 @@ module ctrl_tb;
   bit          slip = 1'b0;
 
   // CONTROLLER OUTPUTS
+  logic        comparator_dout;
   logic        dout;
   logic        ready;
   logic        sat;
@@ -60,7 +66,7 @@ module ctrl_tb;
       .sel_b (sel_b),
       .trim_p(trim_p),
       .trim_n(trim_n),
-      .dout  (dout)
+      .dout  (comparator_dout)
   );
 
   // WRONG HOST
@@ -76,6 +82,7 @@ module ctrl_tb;
   // BOOKKEEPING
   int    falls = 0;
   int    failures = 0;
+  int    cases_run = 0;
   int    case_failures = 0;
   string case_name = "";
   string case_reason = "";
@@ -97,12 +104,14 @@ module ctrl_tb;
   endtask
 
   task automatic end_case();
+    cases_run++;
     if (failures == case_failures) $display("case %s: pass", case_name);
     else $display("case %s: FAIL (%s)", case_name, case_reason);
     case_name = "";
   endtask
 
   task automatic finish_run();
+    if (cases_run != CASES) fail($sformatf("%0d cases ran, the bench declares %0d", cases_run, CASES));
     $display("failures = %0d", failures);
     $finish;
   endtask
@@ -114,6 +123,30 @@ module ctrl_tb;
       if (case_name != "") end_case();
       finish_run();
     end
+
+  // DISTURBED VOTES
+  // The model has no noise, so every vote of a decision agrees. A stressed calibration inverts the last
+  // inverted_votes of the 7 votes of each decision, and only a controller that takes the majority of all 7
+  // still ends on the right code. The inversion is formed at the rising edge and moves HOST_DELAY_NS after it,
+  // while clk is high, so dout still changes only in the high phase and holds through the low phase, as the
+  // comparator's does. The controller and the host read the same dout.
+  int   inverted_votes = 0;
+  int   stress_capture = -1;  // falling edge that captured en in a stressed calibration, -1 for none
+  int   inversions = 0;
+  logic invert = 1'b0;
+
+  assign dout = comparator_dout ^ invert;
+
+  always @(posedge clk) begin : disturbance
+    int   decision_edge;
+    logic value;
+    // the evaluation that starts at this rising edge is taken at the next falling edge
+    decision_edge = falls + 1 - stress_capture;
+    value = stress_capture >= 0 && decision_edge >= FIRST_VOTE_EDGE && decision_edge <= READY_EDGES
+        && (decision_edge - FIRST_VOTE_EDGE) % VOTES >= VOTES - inverted_votes;
+    if (value) inversions++;
+    #(HOST_DELAY_NS) invert = value;
+  end
 
   // HOST ACTIONS
   task automatic after_rise();
@@ -236,8 +269,17 @@ module ctrl_tb;
     en = 1'b1;
     next_fall();
     capture_edge = falls;
+    if (inverted_votes > 0) begin
+      stress_capture = capture_edge;
+      inversions = 0;
+    end
     follow_search(capture_edge);
     check_code();
+    if (inverted_votes > 0) begin
+      stress_capture = -1;
+      if (inversions != DECISIONS * inverted_votes)
+        fail($sformatf("%0d votes inverted, planned %0d", inversions, DECISIONS * inverted_votes));
+    end
   endtask
 
   task automatic disable_ctrl();
@@ -302,6 +344,17 @@ module ctrl_tb;
   task automatic run_offset(input string name, input real offset_mv);
     begin_case(name);
     calibrate(offset_mv);
+    disable_ctrl();
+    end_case();
+  endtask
+
+  // The last votes of every decision inverted: the majority still gives the code of the undisturbed
+  // comparator, and a controller that takes the last vote alone ends on the other sign.
+  task automatic run_stressed(input string name, input real offset_mv, input int last_votes);
+    begin_case(name);
+    inverted_votes = last_votes;
+    calibrate(offset_mv);
+    inverted_votes = 0;
     disable_ctrl();
     end_case();
   endtask
@@ -495,6 +548,13 @@ module ctrl_tb;
     run_offset("offset_below_full_scale", 13.0);
     run_offset("offset_beyond_full_scale_positive", 20.0);
     run_offset("offset_beyond_full_scale_negative", -20.0);
+
+    run_stressed("last_3_votes_inverted_positive", 4.1, 3);
+    run_stressed("last_3_votes_inverted_negative", -6.2, 3);
+    run_stressed("last_3_votes_inverted_beyond_full_scale_positive", 20.0, 3);
+    run_stressed("last_3_votes_inverted_beyond_full_scale_negative", -20.0, 3);
+    run_stressed("last_vote_inverted_positive", 4.1, 1);
+    run_stressed("last_vote_inverted_negative", -6.2, 1);
 
     run_ready_edge();
     run_en_before_eval();

@@ -18,29 +18,29 @@ Vrst_n rst_n_src 0 pwl(0 0 155n 0 156n {vdd})
 Rrst_n rst_n_src rst_n 1000
 Ven en_src 0 pwl(0 0 455n 0 456n {vdd})
 Ren en_src en 1000
-Veval eval_src 0 pwl(0 0 205n 0 206n {vdd} 4405n {vdd} 4406n 0 4505n 0 4506n {vdd} 5405n {vdd} 5406n 0 5505n 0 5506n {vdd} 6405n {vdd} 6406n 0 6505n 0 6506n {vdd} 7405n {vdd} 7406n 0 7505n 0 7506n {vdd} 8405n {vdd} 8406n 0)
+Veval eval_src 0 pwl(0 0 205n 0 206n {vdd} 4405n {vdd} 4406n 0 4505n 0 4506n {vdd} 6105n {vdd} 6106n 0 6205n 0 6206n {vdd} 7805n {vdd} 7806n 0 7905n 0 7906n {vdd} 9505n {vdd} 9506n 0 9605n 0 9606n {vdd} 11205n {vdd} 11206n 0)
 Reval eval_src eval 1000
-Vnsel_n1 nsel_n1_src 0 pwl(0 {vdd} 205n {vdd} 206n 0 4405n 0 4406n {vdd} 4505n {vdd} 4506n 0 5405n 0 5406n {vdd})
+Vnsel_n1 nsel_n1_src 0 pwl(0 {vdd} 205n {vdd} 206n 0 4405n 0 4406n {vdd} 4505n {vdd} 4506n 0 6105n 0 6106n {vdd})
 Rnsel_n1 nsel_n1_src nsel_n1 1000
-Vnsel_n4 nsel_n4_src 0 pwl(0 {vdd} 5505n {vdd} 5506n 0 6405n 0 6406n {vdd})
+Vnsel_n4 nsel_n4_src 0 pwl(0 {vdd} 6205n {vdd} 6206n 0 7805n 0 7806n {vdd})
 Rnsel_n4 nsel_n4_src nsel_n4 1000
-Vnsel_n7 nsel_n7_src 0 pwl(0 {vdd} 6505n {vdd} 6506n 0 7405n 0 7406n {vdd})
+Vnsel_n7 nsel_n7_src 0 pwl(0 {vdd} 7905n {vdd} 7906n 0 9505n 0 9506n {vdd})
 Rnsel_n7 nsel_n7_src nsel_n7 1000
-Vnsel_n10 nsel_n10_src 0 pwl(0 {vdd} 7505n {vdd} 7506n 0 8405n 0 8406n {vdd})
+Vnsel_n10 nsel_n10_src 0 pwl(0 {vdd} 9605n {vdd} 9606n 0 11205n 0 11206n {vdd})
 Rnsel_n10 nsel_n10_src nsel_n10 1000
-Vpsel0 psel0_src 0 pwl(0 0 205n 0 206n {vdd} 4405n {vdd} 4406n 0 4505n 0 4506n {vdd} 5405n {vdd} 5406n 0)
+Vpsel0 psel0_src 0 pwl(0 0 205n 0 206n {vdd} 4405n {vdd} 4406n 0 4505n 0 4506n {vdd} 6105n {vdd} 6106n 0)
 Rpsel0 psel0_src psel0 1000
-Vpsel1 psel1_src 0 pwl(0 0 5505n 0 5506n {vdd} 6405n {vdd} 6406n 0)
+Vpsel1 psel1_src 0 pwl(0 0 6205n 0 6206n {vdd} 7805n {vdd} 7806n 0)
 Rpsel1 psel1_src psel1 1000
-Vpsel2 psel2_src 0 pwl(0 0 6505n 0 6506n {vdd} 7405n {vdd} 7406n 0)
+Vpsel2 psel2_src 0 pwl(0 0 7905n 0 7906n {vdd} 9505n {vdd} 9506n 0)
 Rpsel2 psel2_src psel2 1000
-Vpsel3 psel3_src 0 pwl(0 0 7505n 0 7506n {vdd} 8405n {vdd} 8406n 0)
+Vpsel3 psel3_src 0 pwl(0 0 9605n 0 9606n {vdd} 11205n {vdd} 11206n 0)
 Rpsel3 psel3_src psel3 1000
-Vpair0 pair0_src 0 pwl(0 {vdd} 4655n {vdd} 4656n 0 4755n 0 4756n {vdd} 4855n {vdd} 4856n 0 4955n 0 4956n {vdd} 5055n {vdd} 5056n 0 5155n 0 5156n {vdd} 5255n {vdd} 5256n 0 5355n 0 5356n {vdd} 5655n {vdd} 5656n 0 5755n 0 5756n {vdd} 5855n {vdd} 5856n 0 5955n 0 5956n {vdd} 6055n {vdd} 6056n 0 6155n 0 6156n {vdd} 6255n {vdd} 6256n 0 6355n 0 6356n {vdd} 6655n {vdd} 6656n 0 6755n 0 6756n {vdd} 6855n {vdd} 6856n 0 6955n 0 6956n {vdd} 7055n {vdd} 7056n 0 7155n 0 7156n {vdd} 7255n {vdd} 7256n 0 7355n 0 7356n {vdd} 7655n {vdd} 7656n 0 7755n 0 7756n {vdd} 7855n {vdd} 7856n 0 7955n 0 7956n {vdd} 8055n {vdd} 8056n 0 8155n 0 8156n {vdd} 8255n {vdd} 8256n 0 8355n 0 8356n {vdd})
+Vpair0 pair0_src 0 pwl(0 {vdd} 4655n {vdd} 4656n 0 4855n 0 4856n {vdd} 5055n {vdd} 5056n 0 5255n 0 5256n {vdd} 5455n {vdd} 5456n 0 5655n 0 5656n {vdd} 5855n {vdd} 5856n 0 6055n 0 6056n {vdd} 6355n {vdd} 6356n 0 6555n 0 6556n {vdd} 6755n {vdd} 6756n 0 6955n 0 6956n {vdd} 7155n {vdd} 7156n 0 7355n 0 7356n {vdd} 7555n {vdd} 7556n 0 7755n 0 7756n {vdd} 8055n {vdd} 8056n 0 8255n 0 8256n {vdd} 8455n {vdd} 8456n 0 8655n 0 8656n {vdd} 8855n {vdd} 8856n 0 9055n 0 9056n {vdd} 9255n {vdd} 9256n 0 9455n 0 9456n {vdd} 9755n {vdd} 9756n 0 9955n 0 9956n {vdd} 10155n {vdd} 10156n 0 10355n 0 10356n {vdd} 10555n {vdd} 10556n 0 10755n 0 10756n {vdd} 10955n {vdd} 10956n 0 11155n 0 11156n {vdd})
 Rpair0 pair0_src pair0 1000
-Vpair1 pair1_src 0 pwl(0 {vdd} 4655n {vdd} 4656n 0 4855n 0 4856n {vdd} 5055n {vdd} 5056n 0 5255n 0 5256n {vdd} 5655n {vdd} 5656n 0 5855n 0 5856n {vdd} 6055n {vdd} 6056n 0 6255n 0 6256n {vdd} 6655n {vdd} 6656n 0 6855n 0 6856n {vdd} 7055n {vdd} 7056n 0 7255n 0 7256n {vdd} 7655n {vdd} 7656n 0 7855n 0 7856n {vdd} 8055n {vdd} 8056n 0 8255n 0 8256n {vdd})
+Vpair1 pair1_src 0 pwl(0 {vdd} 4655n {vdd} 4656n 0 5055n 0 5056n {vdd} 5455n {vdd} 5456n 0 5855n 0 5856n {vdd} 6355n {vdd} 6356n 0 6755n 0 6756n {vdd} 7155n {vdd} 7156n 0 7555n 0 7556n {vdd} 8055n {vdd} 8056n 0 8455n 0 8456n {vdd} 8855n {vdd} 8856n 0 9255n 0 9256n {vdd} 9755n {vdd} 9756n 0 10155n 0 10156n {vdd} 10555n {vdd} 10556n 0 10955n 0 10956n {vdd})
 Rpair1 pair1_src pair1 1000
-Vpair2 pair2_src 0 pwl(0 {vdd} 4655n {vdd} 4656n 0 5055n 0 5056n {vdd} 5655n {vdd} 5656n 0 6055n 0 6056n {vdd} 6655n {vdd} 6656n 0 7055n 0 7056n {vdd} 7655n {vdd} 7656n 0 8055n 0 8056n {vdd})
+Vpair2 pair2_src 0 pwl(0 {vdd} 4655n {vdd} 4656n 0 5455n 0 5456n {vdd} 6355n {vdd} 6356n 0 7155n 0 7156n {vdd} 8055n {vdd} 8056n 0 8855n 0 8856n {vdd} 9755n {vdd} 9756n 0 10555n 0 10556n {vdd})
 Rpair2 pair2_src pair2 1000
 
 * CONTROLLER
@@ -98,7 +98,7 @@ Cdout dout vss 5f   $ controller input and wire
 .control
 set num_threads=1
 save v(clk) v(en) v(eval) v(dout) v(c_ready) v(c_sat) v(c_trim0) v(c_trim1) v(c_trim2) v(c_trim3) v(c_trim4) v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7)
-tran 2n 8450n
+tran 2n 11250n
 set wr_vecnames
 wrdata macro.dat v(clk) v(en) v(eval) v(dout) v(c_ready) v(c_sat) v(c_trim0) v(c_trim1) v(c_trim2) v(c_trim3) v(c_trim4) v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7)
 .endc

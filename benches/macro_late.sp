@@ -18,33 +18,33 @@ Vrst_n rst_n_src 0 pwl(0 0 155n 0 156n {vdd})
 Rrst_n rst_n_src rst_n 1000
 Ven en_src 0 pwl(0 0 455n 0 456n {vdd})
 Ren en_src en 1000
-Veval eval_src 0 pwl(0 0 1205n 0 1206n {vdd} 2505n {vdd} 2506n 0 2705n 0 2706n {vdd} 7005n {vdd} 7006n 0 7105n 0 7106n {vdd} 8005n {vdd} 8006n 0 8105n 0 8106n {vdd} 9005n {vdd} 9006n 0 9105n 0 9106n {vdd} 10005n {vdd} 10006n 0 10105n 0 10106n {vdd} 11005n {vdd} 11006n 0)
+Veval eval_src 0 pwl(0 0 1205n 0 1206n {vdd} 2505n {vdd} 2506n 0 2705n 0 2706n {vdd} 7005n {vdd} 7006n 0 7105n 0 7106n {vdd} 8705n {vdd} 8706n 0 8805n 0 8806n {vdd} 10405n {vdd} 10406n 0 10505n 0 10506n {vdd} 12105n {vdd} 12106n 0 12205n 0 12206n {vdd} 13805n {vdd} 13806n 0)
 Reval eval_src eval 1000
 Vnsel_n0 nsel_n0_src 0 pwl(0 {vdd} 1205n {vdd} 1206n 0 2505n 0 2506n {vdd})
 Rnsel_n0 nsel_n0_src nsel_n0 1000
-Vnsel_n1 nsel_n1_src 0 pwl(0 {vdd} 2705n {vdd} 2706n 0 7005n 0 7006n {vdd} 7105n {vdd} 7106n 0 8005n 0 8006n {vdd})
+Vnsel_n1 nsel_n1_src 0 pwl(0 {vdd} 2705n {vdd} 2706n 0 7005n 0 7006n {vdd} 7105n {vdd} 7106n 0 8705n 0 8706n {vdd})
 Rnsel_n1 nsel_n1_src nsel_n1 1000
-Vnsel_n4 nsel_n4_src 0 pwl(0 {vdd} 8105n {vdd} 8106n 0 9005n 0 9006n {vdd})
+Vnsel_n4 nsel_n4_src 0 pwl(0 {vdd} 8805n {vdd} 8806n 0 10405n 0 10406n {vdd})
 Rnsel_n4 nsel_n4_src nsel_n4 1000
-Vnsel_n7 nsel_n7_src 0 pwl(0 {vdd} 9105n {vdd} 9106n 0 10005n 0 10006n {vdd})
+Vnsel_n7 nsel_n7_src 0 pwl(0 {vdd} 10505n {vdd} 10506n 0 12105n 0 12106n {vdd})
 Rnsel_n7 nsel_n7_src nsel_n7 1000
-Vnsel_n10 nsel_n10_src 0 pwl(0 {vdd} 10105n {vdd} 10106n 0 11005n 0 11006n {vdd})
+Vnsel_n10 nsel_n10_src 0 pwl(0 {vdd} 12205n {vdd} 12206n 0 13805n 0 13806n {vdd})
 Rnsel_n10 nsel_n10_src nsel_n10 1000
-Vpsel0 psel0_src 0 pwl(0 0 2705n 0 2706n {vdd} 7005n {vdd} 7006n 0 7105n 0 7106n {vdd} 8005n {vdd} 8006n 0)
+Vpsel0 psel0_src 0 pwl(0 0 2705n 0 2706n {vdd} 7005n {vdd} 7006n 0 7105n 0 7106n {vdd} 8705n {vdd} 8706n 0)
 Rpsel0 psel0_src psel0 1000
-Vpsel1 psel1_src 0 pwl(0 0 8105n 0 8106n {vdd} 9005n {vdd} 9006n 0)
+Vpsel1 psel1_src 0 pwl(0 0 8805n 0 8806n {vdd} 10405n {vdd} 10406n 0)
 Rpsel1 psel1_src psel1 1000
-Vpsel2 psel2_src 0 pwl(0 0 9105n 0 9106n {vdd} 10005n {vdd} 10006n 0)
+Vpsel2 psel2_src 0 pwl(0 0 10505n 0 10506n {vdd} 12105n {vdd} 12106n 0)
 Rpsel2 psel2_src psel2 1000
-Vpsel3 psel3_src 0 pwl(0 0 10105n 0 10106n {vdd} 11005n {vdd} 11006n 0)
+Vpsel3 psel3_src 0 pwl(0 0 12205n 0 12206n {vdd} 13805n {vdd} 13806n 0)
 Rpsel3 psel3_src psel3 1000
 Vpsel5 psel5_src 0 pwl(0 0 1205n 0 1206n {vdd} 2505n {vdd} 2506n 0)
 Rpsel5 psel5_src psel5 1000
-Vpair0 pair0_src 0 pwl(0 {vdd} 7255n {vdd} 7256n 0 7355n 0 7356n {vdd} 7455n {vdd} 7456n 0 7555n 0 7556n {vdd} 7655n {vdd} 7656n 0 7755n 0 7756n {vdd} 7855n {vdd} 7856n 0 7955n 0 7956n {vdd} 8255n {vdd} 8256n 0 8355n 0 8356n {vdd} 8455n {vdd} 8456n 0 8555n 0 8556n {vdd} 8655n {vdd} 8656n 0 8755n 0 8756n {vdd} 8855n {vdd} 8856n 0 8955n 0 8956n {vdd} 9255n {vdd} 9256n 0 9355n 0 9356n {vdd} 9455n {vdd} 9456n 0 9555n 0 9556n {vdd} 9655n {vdd} 9656n 0 9755n 0 9756n {vdd} 9855n {vdd} 9856n 0 9955n 0 9956n {vdd} 10255n {vdd} 10256n 0 10355n 0 10356n {vdd} 10455n {vdd} 10456n 0 10555n 0 10556n {vdd} 10655n {vdd} 10656n 0 10755n 0 10756n {vdd} 10855n {vdd} 10856n 0 10955n 0 10956n {vdd})
+Vpair0 pair0_src 0 pwl(0 {vdd} 7255n {vdd} 7256n 0 7455n 0 7456n {vdd} 7655n {vdd} 7656n 0 7855n 0 7856n {vdd} 8055n {vdd} 8056n 0 8255n 0 8256n {vdd} 8455n {vdd} 8456n 0 8655n 0 8656n {vdd} 8955n {vdd} 8956n 0 9155n 0 9156n {vdd} 9355n {vdd} 9356n 0 9555n 0 9556n {vdd} 9755n {vdd} 9756n 0 9955n 0 9956n {vdd} 10155n {vdd} 10156n 0 10355n 0 10356n {vdd} 10655n {vdd} 10656n 0 10855n 0 10856n {vdd} 11055n {vdd} 11056n 0 11255n 0 11256n {vdd} 11455n {vdd} 11456n 0 11655n 0 11656n {vdd} 11855n {vdd} 11856n 0 12055n 0 12056n {vdd} 12355n {vdd} 12356n 0 12555n 0 12556n {vdd} 12755n {vdd} 12756n 0 12955n 0 12956n {vdd} 13155n {vdd} 13156n 0 13355n 0 13356n {vdd} 13555n {vdd} 13556n 0 13755n 0 13756n {vdd})
 Rpair0 pair0_src pair0 1000
-Vpair1 pair1_src 0 pwl(0 {vdd} 7255n {vdd} 7256n 0 7455n 0 7456n {vdd} 7655n {vdd} 7656n 0 7855n 0 7856n {vdd} 8255n {vdd} 8256n 0 8455n 0 8456n {vdd} 8655n {vdd} 8656n 0 8855n 0 8856n {vdd} 9255n {vdd} 9256n 0 9455n 0 9456n {vdd} 9655n {vdd} 9656n 0 9855n 0 9856n {vdd} 10255n {vdd} 10256n 0 10455n 0 10456n {vdd} 10655n {vdd} 10656n 0 10855n 0 10856n {vdd})
+Vpair1 pair1_src 0 pwl(0 {vdd} 7255n {vdd} 7256n 0 7655n 0 7656n {vdd} 8055n {vdd} 8056n 0 8455n 0 8456n {vdd} 8955n {vdd} 8956n 0 9355n 0 9356n {vdd} 9755n {vdd} 9756n 0 10155n 0 10156n {vdd} 10655n {vdd} 10656n 0 11055n 0 11056n {vdd} 11455n {vdd} 11456n 0 11855n 0 11856n {vdd} 12355n {vdd} 12356n 0 12755n 0 12756n {vdd} 13155n {vdd} 13156n 0 13555n 0 13556n {vdd})
 Rpair1 pair1_src pair1 1000
-Vpair2 pair2_src 0 pwl(0 {vdd} 7255n {vdd} 7256n 0 7655n 0 7656n {vdd} 8255n {vdd} 8256n 0 8655n 0 8656n {vdd} 9255n {vdd} 9256n 0 9655n 0 9656n {vdd} 10255n {vdd} 10256n 0 10655n 0 10656n {vdd})
+Vpair2 pair2_src 0 pwl(0 {vdd} 7255n {vdd} 7256n 0 8055n 0 8056n {vdd} 8955n {vdd} 8956n 0 9755n 0 9756n {vdd} 10655n {vdd} 10656n 0 11455n 0 11456n {vdd} 12355n {vdd} 12356n 0 13155n 0 13156n {vdd})
 Rpair2 pair2_src pair2 1000
 
 * CONTROLLER
@@ -102,7 +102,7 @@ Cdout dout vss 5f   $ controller input and wire
 .control
 set num_threads=1
 save v(clk) v(en) v(eval) v(dout) v(c_ready) v(c_sat) v(c_trim0) v(c_trim1) v(c_trim2) v(c_trim3) v(c_trim4) v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7)
-tran 2n 11050n
+tran 2n 13850n
 set wr_vecnames
 wrdata macro.dat v(clk) v(en) v(eval) v(dout) v(c_ready) v(c_sat) v(c_trim0) v(c_trim1) v(c_trim2) v(c_trim3) v(c_trim4) v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7)
 .endc

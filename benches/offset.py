@@ -14,7 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from nanoprint import measure  # noqa: E402
 from nanoprint.spice import Spice, SpiceError  # noqa: E402
-from nanoprint.trim import FULL_SCALE, TrimBench, deck, environment, latch_prefix  # noqa: E402
+from nanoprint.sar import FULL_SCALE  # noqa: E402
+from nanoprint.trim import TrimBench, deck, environment, latch_prefix  # noqa: E402
 
 STEP_CODES = (1, FULL_SCALE, FULL_SCALE - 1)  # magnitudes of sign 1 beside code 0, for the bottom and top steps
 # A single step is the difference of two flip points, so each is read to 0.02 mV: at 0.05 mV the steps of the
@@ -24,17 +25,16 @@ GUESS_LSB_MV = 0.8
 PAST_MV = 0.1  # input beyond the trimmed flip point for the decision time
 # A previous decision is forced 2 mV past the flip point. That input goes back to the read's 25 ns after the
 # rising edge, once the latch has decided (the own row decision_time holds it under 25 ns), so the read finds the
-# decision and not the settling of the step that forced it. A pair change moves mux B from a bitline 20 mV away at
-# the falling edge, as in use; it is printed at the corner where the bitlines recover slowest, and the macro bench
-# reads pair changes at every corner.
+# decision and not the settling of the step that forced it.
 PRIOR_MV = 2.0
 PRIOR_HOLD_NS = 25.0
-PAIR_CHANGE_MV = 20.0
-PAIR_CHANGE_CORNER = "ss_cold"
 # Resolution and first stride of the two flip points of a memory figure: the flip point after a forced 1 from the
 # trimmed flip point, then the one after a forced 0 from there.
 MEMORY_SEARCH = (0.02, 0.08, 0.04)
-PAIR_CHANGE_SEARCH = (0.2, 0.5, 0.5)
+# Pair changes into the read's pair (muxes A and B on bitlines 0 and 1) from an earlier pair whose bitlines sit at
+# their real levels: mux B from bitline 2, and mux A from bitline 2 with mux B from bitline 0.
+PAIR_CHANGES = ((0, 2), (2, 0))
+PAIR_CHANGE_SEARCH = (0.02, 0.06)
 
 
 def step_points(bench, zero_mv):
@@ -84,7 +84,8 @@ def main():
             bench = TrimBench(spice, vdd, bitline_count=3, latch=latch_prefix(environment("SIGNOFF_NETLIST")))
             bench.set_challenge(0)
             sign, magnitude = bench.search()
-            after = bench.flip_point(0.0, 1.0)
+            # read as finely as the pair-change reads, which are taken against it
+            after = bench.flip_point(0.0, 1.0, STEP_RESOLUTION_MV)
             bench.set_code(0, 0)
             before = bench.flip_point(*untrimmed_guess(after, sign, magnitude), STEP_RESOLUTION_MV)
             bench.set_code(sign, magnitude)
@@ -97,9 +98,14 @@ def main():
 
             # MEMORY
             same_pair = memory_shift_mv(bench, after, 1, PRIOR_MV, MEMORY_SEARCH, PRIOR_HOLD_NS)
-            pair_change = None
-            if environment("SIGNOFF_CORNER") == PAIR_CHANGE_CORNER:
-                pair_change = memory_shift_mv(bench, after, 2, PAIR_CHANGE_MV, PAIR_CHANGE_SEARCH)
+
+            # PAIR CHANGE
+            pair_changes = {}
+            for pair in PAIR_CHANGES:
+                bench.set_previous_pair(pair)
+                resolution_mv, stride_mv = PAIR_CHANGE_SEARCH
+                pair_changes[pair] = bench.flip_point(after, stride_mv, resolution_mv) - after
+            bench.set_previous_pair()
 
             # STEPS
             points = step_points(bench, before)
@@ -120,19 +126,22 @@ def main():
     print(f"lsb_min_mv = {min(steps.values()):.4f}")
     print(f"lsb_max_mv = {max(steps.values()):.4f}")
     print("single steps in mV, from magnitude: " + ", ".join(f"{code} {step:.3f}" for code, step in sorted(steps.items())))
-    print(f"range_mv = {min(top - before, before - bottom):.3f}")
+    range_mv = min(top - before, before - bottom)
+    print(f"range_mv = {range_mv:.3f}")
+    # the range must hold 1.5 times the raw offset
+    print(f"range_margin_mv = {range_mv - 1.5 * abs(before):.3f}")
     if None in delays:
         print(f"note: the latch did not decide within the phase at {PAST_MV:g} mV from the trimmed flip point, "
               "so no decision time is printed")
     else:
         print(f"decision_ns = {max(delays):.2f}")
     print(f"memory_same_pair_mv = {same_pair:.3f}")
-    if pair_change is None:
-        print(f"note: the pair-change shift is run at {PAIR_CHANGE_CORNER} only")
-    else:
-        print(f"memory_pair_change_mv = {pair_change:.3f}")
+    for (a_bitline, b_bitline), shift in pair_changes.items():
+        print(f"pair change from bitlines {a_bitline} and {b_bitline}: flip point moves {shift:.3f} mV")
+    print(f"pair_change_mv = {max(abs(shift) for shift in pair_changes.values()):.3f}")
     print(f"memory_mv = {abs(same_pair):.3f}")
     print(f"decisions = {bench.decisions}")
+    print(f"evaluations = {bench.evaluated}")
     print(f"undecided = {bench.undecided}")
     print(f"before_mv = {abs(before):.3f}")
     print(f"after_mv = {abs(after):.3f}")

@@ -1,4 +1,4 @@
-* powerdown: supply current with everything low and the clock stopped
+* powerdown: supply current with en low and the clock stopped
 .include cells/np_analog.spice
 .include cells/np_rowdrv.spice
 .include cells/np_array.spice
@@ -10,10 +10,13 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * DUT
-* en, eval and psel low, nsel_n high, clk stopped low, selects and trim low as the controller leaves them.
+* en, eval and psel low, nsel_n high, clk stopped low. With en low the controller holds both muxes on
+* bitline 0 (sel_a0 and sel_b0 high, the other selects low) and the trim at zero.
 Xdut vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vss
++ vdd vss vss vss vss vss vss vss
++ vdd vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss dout vdd vss np_analog
 Cdout dout vss 5f   $ one controller input
 

@@ -2,7 +2,7 @@
 .subckt np_rowdrv psel0 psel1 psel2 psel3 psel4 psel5 psel6 psel7 psel8 psel9 psel10 psel11 psel12 psel13 psel14 psel15 nsel_n0 nsel_n1 nsel_n2 nsel_n3 nsel_n4 nsel_n5 nsel_n6 nsel_n7 nsel_n8 nsel_n9 nsel_n10 nsel_n11 nsel_n12 nsel_n13 nsel_n14 nsel_n15 eval pwl0 pwl1 pwl2 pwl3 pwl4 pwl5 pwl6 pwl7 pwl8 pwl9 pwl10 pwl11 pwl12 pwl13 pwl14 pwl15 nwl0 nwl1 nwl2 nwl3 nwl4 nwl5 nwl6 nwl7 nwl8 nwl9 nwl10 nwl11 nwl12 nwl13 nwl14 nwl15 foot vdd vss
 
 * PBLOCK ROWS
-Xp0 psel0 vss vss vdd vdd pwl0 sky130_fd_sc_hd__inv_1   $ 8 switch gates and the wire, about 20 fF
+Xp0 psel0 vss vss vdd vdd pwl0 sky130_fd_sc_hd__inv_1   $ 8 pfet switch gates and the wire, about 31 fF
 Xp1 psel1 vss vss vdd vdd pwl1 sky130_fd_sc_hd__inv_1
 Xp2 psel2 vss vss vdd vdd pwl2 sky130_fd_sc_hd__inv_1
 Xp3 psel3 vss vss vdd vdd pwl3 sky130_fd_sc_hd__inv_1
@@ -20,7 +20,7 @@ Xp14 psel14 vss vss vdd vdd pwl14 sky130_fd_sc_hd__inv_1
 Xp15 psel15 vss vss vdd vdd pwl15 sky130_fd_sc_hd__inv_1
 
 * NBLOCK ROWS
-Xn0 nsel_n0 vss vss vdd vdd nwl0 sky130_fd_sc_hd__inv_1
+Xn0 nsel_n0 vss vss vdd vdd nwl0 sky130_fd_sc_hd__inv_1   $ 8 nfet switch gates and the wire, about 19 fF
 Xn1 nsel_n1 vss vss vdd vdd nwl1 sky130_fd_sc_hd__inv_1
 Xn2 nsel_n2 vss vss vdd vdd nwl2 sky130_fd_sc_hd__inv_1
 Xn3 nsel_n3 vss vss vdd vdd nwl3 sky130_fd_sc_hd__inv_1

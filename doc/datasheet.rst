@@ -12,7 +12,7 @@ StrongARM latch, and the seven adjacent pairs give a 7-bit response. At start-up
 controller trims the latch's offset with a sign bit and four binary weights of MIM units, with both muxes on
 one bitline, so the response follows the bitlines and not the comparator.
 
-- 256 challenges of 7 bits, one bit a clock cycle at 10 MHz
+- 256 challenges of 7 bits, one bit every two clock cycles at 10 MHz
 - calibration in 38 clock cycles (3.8 us) after enable
 - 58 uA from 1.8 V while evaluating, analog part
 - one supply of 1.62 to 1.98 V, -20 to 85 C
@@ -20,9 +20,12 @@ one bitline, so the response follows the bitlines and not the comparator.
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or the
 extracted layout. Unless a row says otherwise, the run is the ``.ci/run`` of 2026-12-24 on a clean clone of
-commit cf23295 on an 8-core machine, which ended SIGNOFF PASS on the macro's configuration and SIGNOFF
-OPEN on the drawn core's, where the two single-step rows stand on the pending list. The fit and noise
-benches judge no row and were run by ``make datasheet`` with ``signoff sim`` on the same commit. "Macro" means the
+commit cf23295 on an 8-core machine. The rows of the stable, offset, settle_pairs, power, powerdown and
+macro benches come from the ``.ci/run`` of 2026-12-24 on commit 3a0da2c, after the reads took two cycles,
+the benches took the controller's votes and whole columns, and the latch's cross-coupled nfets grew. That
+run failed only on runs that hit the benches' 10-minute limit, and the tt figures of the stable and offset
+benches come from ``signoff sim`` runs of the same code. The fit and noise benches judge no row and were run
+by ``make datasheet`` with ``signoff sim`` on commit cf23295, and the plots too come from that commit. "Macro" means the
 transistor macro with np_core extracted and the array, row drivers and the controller's output cells
 schematic. "Extracted core" means np_core alone from its extracted layout. "Model" means np_model with its
 parameters fitted in the same bench at that corner.
@@ -138,16 +141,16 @@ figure over every corner and seed that the row is run at.
      - met
    * - Bits differing from the same die at tt, 1.8 V, 27 C (200 bits)
      - 10 %
-     - 6.5 %
+     - 4.5 %
      - ss_cold, 1.62 V, -20 C
      - macro
      - met
    * - The same, stretch
      - 5 %
-     - 6.5 %
+     - 4.5 %
      - ss_cold, 1.62 V, -20 C
      - macro
-     - unmet
+     - met
    * - Bitline difference settling, 150 ns after the challenge
      - 1 mV
      - 0.17 mV
@@ -156,13 +159,13 @@ figure over every corner and seed that the row is run at.
      - met
    * - Residual offset after trim, worst of 40 seeds
      - 2 mV
-     - 1.30 mV
-     - ff_hot
+     - 0.79 mV
+     - ss_cold
      - extracted core
      - met
    * - Offset before trim, worst of 40 seeds
      - reported
-     - 9.82 mV
+     - 5.11 mV
      - ss_cold
      - extracted core
      - reported
@@ -174,16 +177,16 @@ figure over every corner and seed that the row is run at.
      - met
    * - Smallest single trim step (own)
      - 0.6 mV
-     - 0.588 mV
+     - 0.565 mV
      - ff_hot, 40 seeds
      - extracted core
      - unmet
    * - Largest single trim step (own)
      - 1.0 mV
-     - 1.008 mV
+     - 0.996 mV
      - ss_cold, 40 seeds
      - extracted core
-     - unmet
+     - met
    * - Latch decision time at 0.1 mV (own)
      - 25 ns
      - 14.4 ns
@@ -192,19 +195,37 @@ figure over every corner and seed that the row is run at.
      - met
    * - Shift of the flip point with the previous decision (own)
      - 0.1 mV
-     - 0.035 mV
+     - 0.05 mV
      - ss_cold, 40 seeds
+     - extracted core
+     - met
+   * - Shift of the flip point after a pair change from bitlines at their real levels (own)
+     - 0.1 mV
+     - 0.022 mV
+     - ss_cold, 40 seeds
+     - extracted core
+     - met
+   * - Difference the latch compares at a read after a pair change, from its settled value (own)
+     - 0.1 mV
+     - 0.0068 mV
+     - ss_cold, 2 seeds
+     - macro
+     - met
+   * - Trim range less 1.5 times the raw offset (own)
+     - at least 0 mV
+     - 2.68 mV
+     - ff_hot, 40 seeds
      - extracted core
      - met
    * - Supply current while evaluating
      - 100 uA
-     - 58.1 uA
+     - 58.3 uA
      - tt
      - macro
      - met
    * - Supply current powered down, 85 C, stretch
      - 100 nA
-     - 129 nA
+     - 136 nA
      - ff_hot
      - macro
      - unmet
@@ -240,13 +261,13 @@ the flow's default switching activity. It is an estimate and is not simulated wi
      - Controller (flow)
      - Sum
    * - Evaluating, tt
-     - 58.1 uA
+     - 58.3 uA
      - 18.9 uA switching, 0.18 uA leakage
-     - 77.2 uA
+     - 77.4 uA
    * - Powered down, 85 C
-     - 129 nA (ff_hot)
+     - 136 nA (ff_hot)
      - 182 nA leakage (tt, 100 C)
-     - about 310 nA
+     - about 320 nA
 
 The comparator's input noise is an estimate from .noise at the front end's bias, with the latch in reset and
 both inputs on live bitlines, because ngspice has no periodic noise analysis and its devices are silent in a
@@ -297,9 +318,9 @@ Timing
    * - en captured to ready, eval already high
      - 38 falling edges (3.8 us)
      - np_ctrl; macro 3.85 us
-   * - pair set after R(n), muxes move at F(n), evaluation from R(n+1), dout taken at F(n+1)
-     - one bit a cycle
-     - np_ctrl
+   * - pair set after R(n), muxes move at F(n), evaluations from R(n+1) and R(n+2), dout taken at F(n+2)
+     - one bit every two cycles
+     - host, settle_pairs bench
    * - First decision after a new challenge
      - R(2), about 145 ns after eval rises
      - design
@@ -310,10 +331,17 @@ Timing
      - 0.828 ns / 0.217 ns
      - flow
 
+A read after a pair change waits one evaluation. Both muxes move at the falling edge, and the bitlines and
+the front end's output then settle with time constants of 15 to 20 ns at ss_cold. At the next rising edge,
+48 ns later, the difference the latch compares was still up to 2.5 mV from its settled value (referred to the
+input, settle_pairs bench, extracted core, ss_cold, seeds 1 and 2, signoff sim of 2026-12-24), and at the
+second one it is under 0.01 mV. A response of seven bits therefore takes 14 cycles (1.4 us) in place of 7, and
+at 58 uA from 1.8 V each bit costs about 21 pJ of the analog part in place of 10 pJ.
+
 Controller
 ----------
 
-np_ctrl is the only logic. It passes its self-checking bench around np_model with no failed check over 18
+np_ctrl is the only logic. It passes its self-checking bench around np_model with no failed check over 24
 cases, and its reset test leaves no output bit unknown. Through the kit's stock OpenROAD flow for sky130hd it
 routes with no violation in 221 cells on a die of 76.3 x 76.3 um, with a worst slack of 0.828 ns at the slow
 Liberty (ss, 1.60 V, -40 C) and 0.217 ns at the fast one (ff, 1.95 V, -40 C), both hold paths and both with a
@@ -383,9 +411,10 @@ measures one trim table of np_core at the run's corner, which serves every suppl
 Known limitations
 -----------------
 
-- The single trim steps span 0.588 to 1.008 mV over the corners and 40 seeds, against a window of 0.6 to
-  1.0 mV. The mean step and the residual offset are met.
-- The stable stretch row reads 6.5 % at ss_cold, 1.62 V, -20 C, where the bitlines alone flip 3.0 %.
+- The single trim steps span 0.565 to 0.996 mV over the corners and 40 seeds, against a window of 0.6 to
+  1.0 mV, so the smallest step at ff_hot misses. The mean step and the residual offset are met.
+- A read takes two clock cycles a bit, because the first evaluation after a pair change is not settled at
+  ss_cold.
 - The powered-down current exceeds the 100 nA stretch row at ff_hot, before the controller's leakage.
 - The comparator's noise estimate is above the plan's 0.3 mV budget.
 - Multi-row challenges are not supported.

@@ -9,6 +9,7 @@ import argparse
 import csv
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -24,6 +25,7 @@ WHERE = re.compile(r"^(\w+) temp=(-?\d+) vdd=([\d.]+) sample (\d+)$")
 FLIP_POINTS = re.compile(r"^flip points in mV by code, sign 1 then sign 0: (.*)$", re.MULTILINE)
 SIZE_IN = (5.0, 3.2)
 DPI = 110
+NOTE_MARGIN = 0.01  # of the figure
 
 
 class PlotError(RuntimeError):
@@ -48,11 +50,22 @@ def data_lines(text):
 
 
 def finish(axes, label, what, path):
+    figure = axes.figure
     axes.grid(True, linewidth=0.4, alpha=0.5)
-    axes.figure.text(0.01, 0.01, f"{what}; {label}", fontsize=6, color="0.35")
-    axes.figure.tight_layout(rect=(0, 0.04, 1, 1))
-    axes.figure.savefig(path, dpi=DPI)
-    plt.close(axes.figure)
+    text = f"{what}; {label}"
+    note = figure.text(NOTE_MARGIN, NOTE_MARGIN, text, fontsize=6, color="0.35", va="bottom")
+
+    # Measure at the saved resolution, because small text does not scale exactly with it.
+    figure.set_dpi(DPI)
+    renderer = figure.canvas.get_renderer()
+    characters = len(text)
+    while note.get_window_extent(renderer).width > figure.bbox.width * (1 - 2 * NOTE_MARGIN):
+        characters -= 4
+        note.set_text(textwrap.fill(text, characters))
+    height = note.get_window_extent(renderer).height / figure.bbox.height
+    figure.tight_layout(rect=(0, height + 2 * NOTE_MARGIN, 1, 1))
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
 
 
 # ADJACENT DIFFERENCES

@@ -222,3 +222,162 @@ from the waveforms and cases 17 to 21 from that reading.
      - The reference is the same mismatch sample at tt, 1.8 V and 27 C, simulated inside each run with
        the kit's typical models. The same-process figure is printed beside it.
      - stable bench, rows stable_response and stable_response_stretch.
+
+Review of the built macro
+-------------------------
+
+With every row of the specification built, the macro was read again as netlists, benches and waveforms by
+two readers with no part in it, one on the analog circuits and their benches, one on the model, the logic,
+the flow and the records. Cases 26, 27 and 30 belong to the model and the flip figure, which come with the
+cell of the next stage, and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - A read came one evaluation after both muxes moved. At ss_cold on the extracted core, with the muxes
+       stepped through pairs 0 to 6 and the clock running, the difference the latch compares was up to
+       2.5 mV from the same pair held, referred to the front end's input (1.5 mV at the input itself), while
+       the settling row, with the muxes held, read 0.17 mV. No row judged it.
+     - high
+     - A read holds its pair for two cycles and takes dout at the second falling edge, so the bitlines and
+       the front end's output have 148 ns after the mux move. The error at the read is then under 0.01 mV.
+       A faster bitline would need the cell's current, and a smaller front-end pair would raise the raw
+       offset that the range must cover, so the read's timing was changed instead. The cost, one bit every
+       200 ns, is in the datasheet.
+     - settle_pairs bench, own row pair_settling (0.1 mV, every corner); offset bench, own row
+       pair_change (0.1 mV, every corner); macro bench reads with the two-cycle timing.
+   * - 23
+     - The three-column deck lumped each column's 14 idle cells into one np_cell with m=14, which ngspice
+       drops on an own subcircuit in the kit's compatibility mode. Each bitline of the offset and stable
+       decks and of the model's trim table was about 12 fF light.
+     - high
+     - The three-column deck instantiates whole np_column cells, every idle cell its own instance.
+     - tests/test_decks.py fails on m= on an own subcircuit in any deck the project writes or keeps; the
+       offset and stable figures taken again.
+   * - 24
+     - The benches' trim search decided each bit on one evaluation, the one a just-switched unit disturbs,
+       while np_ctrl takes the majority of 7. Near a boundary the bench could end on another code.
+     - medium
+     - nanoprint/sar.py is np_ctrl's search step for step, 7 votes a decision with no evaluation left out,
+       and the offset and stable benches run it.
+     - tests/test_sar.py runs np_ctrl in Icarus and sar.py on the same 107 decision sequences and compares
+       code, sat and ready edge; rows offset_after_trim and stable_response.
+   * - 25
+     - The worst raw offset of 40 seeds was 9.82 mV at ss_cold against a range of 11 to 13.4 mV. The latch's
+       cross-coupled devices were in no offset budget.
+     - medium
+     - Every front-end and latch device is in the offset budget of nanoprint/sizing.py, with weights
+       measured on the schematic core. The cross-coupled nfets went from 1 x 0.15 to 2 x 0.5 um, and the
+       worst raw offset of 40 seeds fell to about 5 mV at every corner.
+     - offset bench, own row trim_range_margin (range less 1.5 times the raw offset, at least 0 mV, 40
+       seeds, every corner). The share of dies that end at full scale comes from the model in the next
+       stage.
+   * - 26
+     - The agreement figure is fitted on the data it judges. Fed the sample's own delvto, the model misses
+       the transistors by 4.6 to 8.5 mV with 3 to 10 of 200 differences of the wrong sign.
+     - high
+     - Not built yet, stage 5 (a model that predicts): the model takes the kit's draws and the agreement
+       row judges it that way at every corner and at the ends of the ranges.
+     - not built yet
+   * - 27
+     - The model's comparator draws its offset from the input pair alone, with one trim table for every
+       condition, so its flips leave out the comparator's drift.
+     - medium
+     - Not built yet, stage 5: the model's comparator takes every front-end and latch draw with the trim
+       table of its corner.
+     - not built yet
+   * - 28
+     - Nothing tested the majority vote. With the vote replaced by the last decision alone, the controller
+       bench read 0 failures.
+     - medium
+     - Stress cases invert the last 1 or 3 votes of every decision; benches/ctrl.py fails when fewer cases
+       ran than the testbench declares.
+     - row logic_bench with the planted fault tests/faults/vote_last_only.patch (10 failures on the patched
+       copy, signoff sim of 2026-12-24); tests/test_ctrl.py +invert_last.
+   * - 29
+     - On a machine whose python3 is the system's, pip refuses to install into it, so .ci/run and the
+       README's set-up stopped there.
+     - medium
+     - The Python packages go into an environment of the project's own in build/venv, and every bench runs
+       its Python.
+     - make setup, make test and make response with only the system directories on PATH and an empty HOME,
+       and .ci/run up to its test command (runs of 2026-12-24).
+   * - 30
+     - No flip figure holds noise. At about 0.5 mV rms with the bitlines against a 23 mV difference sigma,
+       about 1 % of bits differ between two reads under the same conditions.
+     - medium
+     - Not built yet, stage 5 (noise in the flip figure).
+     - not built yet
+   * - 31
+     - Records that the files contradicted: the base unit count, the powerdown deck's comment on the
+       selects, the pending powerdown reason, the row-line load, the noise figures, step ratio and gains
+       across the documents, and a clipped run label on a plot.
+     - low
+     - Each record made true against its file and run. The powerdown deck drives sel_a0 and sel_b0 high as
+       np_ctrl does with en low, the row-line load is taken from the switches' measured gate charge (about
+       31 fF on a PWL line, 19 fF on an NWL line), and the plot label wraps.
+     - reading
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan's later stages (cell drift, a model on the kit's draws, noise in the flip figure, screened reads,
+the drawn array with a header switch) were read by one reviewer with no part in them, with no simulation.
+None of these cases is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 32
+     - The drift estimate took the nBlock diode's sigma as 10.5 mV where the kit's law gives 22.0 mV. With
+       the measured weights the drift sigma is 1.4 mV at tt and 2.6 mV at ss, and holding the weights costs
+       difference sigma or current.
+     - high
+     - A sizing table of the two diodes (difference sigma, currents, weights, drift) before the cell
+       changes.
+     - not built yet, stage 5
+   * - 33
+     - A margin read is the first evaluation after a code move, where a unit just switched off still weighs
+       about 0.16 of a unit, so a move of 3 codes shifts the flip point by 1.7 to 2.0 steps.
+     - high
+     - The moved code is held for one discarded evaluation before the margin read, and the returned code for
+       one before the next plain read.
+     - not built yet, stage 6
+   * - 34
+     - A margin of 3 steps does not cover its own budget of residual move, drift and noise, and a step count
+       is no fixed margin while steps run 0.59 to 1.01 mV.
+     - high
+     - The budget in millivolts, M from the smallest step and the masked share at the largest.
+     - not built yet, stage 6
+   * - 35
+     - Masking every bit whose margin read clipped masks a whole die once the code plus the margin passes
+       full scale.
+     - medium
+     - Only the read that tests a bit masks it when it clipped, and the range holds the worst code plus M.
+     - not built yet, stage 6
+   * - 36
+     - A header switch cannot bring the powered-down current with the controller under 100 nA, since the
+       controller leaks 182 nA, and with the footers' driver behind the header the footers would float.
+     - medium
+     - The stretch row stays the analog part, the controller's leakage a separate estimate or behind the
+       header with clamped outputs, and the footers' driver on the always-on supply.
+     - not built yet, stage 7
+   * - 37
+     - The noise share was quoted as one noisy read against the noiseless sign, 0.7 %, where two noisy reads
+       differ about 1.0 % of the time.
+     - low
+     - 1.0 % quoted.
+     - not built yet, stage 5

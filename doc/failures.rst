@@ -58,10 +58,12 @@ Trim step above 1 mV with the column's source impedance
 With 18 base units the trim step was 0.81 mV against ideal inputs (schematic, the exploration deck above)
 but 1.35 mV at tt for seed 1 when each input came from its own column (schematic, the offset bench run by
 hand). The residual can reach one step and kickback into two unequal bitlines adds up to 1 mV, so a
-step above 1 mV can break the 2 mV offset limit. The base is now 30 units, sized so the weak-inversion
-estimate of the step stays at 1 mV or below at every corner. The offset bench, run the same way, then reads 1.00 mV at tt
-for seed 1. Over 40 seeds in the CI run of 2026-12-23 (schematic) it reads up to 1.10 mV at tt and 1.20 mV at
-ff_hot, so the own row trim_step stays on signoff/pending.
+step above 1 mV can break the 2 mV offset limit. The base was raised to 30 units, sized so the weak-inversion
+estimate of the step stayed at 1 mV or below at every corner. The offset bench, run the same way, then read 1.00 mV at tt
+for seed 1. Over 40 seeds in the CI run of 2026-12-23 (schematic) it read up to 1.10 mV at tt and 1.20 mV at
+ff_hot, so the own row trim_step stayed on signoff/pending then. When the front end was added, the sizing
+script derived the base again from the front end's gain, and it moved to the 27 units that np_trim holds now.
+The later notes on the trim step give its figures with that base, and the own row trim_step is met.
 
 Icarus versions
 ---------------
@@ -181,9 +183,11 @@ The own rows hold every single step between 0.6 and 1.0 mV at every corner. Thre
 - With one switch for each unit, the drawn core reads 0.66 to 0.82 mV at tt, 0.67 to 0.97 mV at ss_cold and
   0.60 to 0.73 mV at ff_hot (extracted layout, `signoff sim` on seeds 1 and 2).
 
-The step at ss_cold is about 1.35 times the one at ff_hot. The front end's gain is 1.86 at ss_cold and 2.33
-at ff_hot, because its tail current follows vdd minus a diode drop, and the MIM units change by 1.7 times
-between the cap corners while the drawn wiring on the node does not. Together with a spread of 5 to 8 %
+In that run the step at ss_cold is about 1.35 times the one at ff_hot. Over 40 seeds in the clean-clone CI run
+of 2026-12-24 on commit 6b732e1 it is about 1.25 times. The front end's gain follows the supply, because its
+tail current follows vdd minus a diode drop. Its low-frequency gain is 1.72 at ss_cold and 2.21 at ff_hot
+(noise bench, extracted core, signoff sim of 2026-12-24). The MIM units change by 1.7 times between the cap
+corners while the drawn wiring on the node does not. Together with a spread of 5 to 8 %
 between seeds this fills the 0.6 to 1.0 mV window, so seeds at both ends fall outside it. A bias that does
 not follow the supply would flatten the gain, but it needs a self-biased reference with its own start-up
 circuit, which is not built. Both rows stay on signoff/pending with their best figures.
@@ -200,8 +204,14 @@ the controller, which is not built.
 The clean-clone CI run of 2026-12-24 on commit 6b732e1, with ngspice's bypass in the deck, read the same two
 ends, 0.588 mV at ff_hot and 1.008 mV at ss_cold.
 
-Stable stretch row missed at ss_cold, 1.62 V, -20 C (open)
-----------------------------------------------------------
+The clean-clone CI run of 2026-12-24 on commit 3a0da2c, with whole columns in the three-column deck, the
+controller's 7 votes in the search and the cross-coupled nfets at 2 x 0.5 um, reads 0.565 to 0.996 mV. The
+largest step now fits at every corner, 0.996 mV at ss_cold. The smallest moved the other way, 0.565 mV at
+ff_hot with 11 of 40 seeds under 0.6 mV, partly because the larger nfets load the integrating nodes
+(section Raw offset beyond what the range could hold), so trim_step_smallest alone stays open.
+
+Stable stretch row missed at ss_cold, 1.62 V, -20 C
+---------------------------------------------------
 
 The stretch row of the stable bench holds the flip share at 5 % or less. The clean-clone CI runs of
 2026-12-24 on commits cbeb4f1 and 6b732e1 both read 6.5 and 5.5 % on seeds 1 and 2 at ss_cold, 1.62 V and
@@ -219,8 +229,15 @@ Most of the share is the array's: differences close to zero (the smallest of the
 of a millivolt on top; seed 2's moved by 0.38 mV, about half a trim step. How many differences lie within
 that fraction of zero was not counted. A finer trim step would narrow that share but is held at 0.6 mV or
 more by the own rows, and wider differences need larger array devices or a way to mark the unstable pairs,
-which the plan does not have. The row stays on signoff/pending with its figure; the locked row
-stable_response (10 %) is met.
+which the plan does not have. The row stayed on signoff/pending with its figure.
+
+The clean-clone CI run of 2026-12-24 on commit 3a0da2c reads 4.0 to 4.5 % there against typical, and at most
+3.5 % at every other condition, so the stretch row is met and left the pending list. The bitlines alone
+still flip 2.5 to 3.0 %, so what moved is the comparator's part. Its residual there sits 0.06 to 0.13 mV
+from the same process's and 0.19 to 0.25 mV from the typical one. The run changed the search (7 votes), the
+deck (whole columns) and the latch together, and the share of each was not split. The tt conditions come from a `signoff sim` of the stable bench on the
+same code, because 9 of the CI run's 36 runs hit the bench's 10-minute limit (section CI time with the reads
+as in use).
 
 Offset bench too slow for CI, and reads that depended on what came before them
 ------------------------------------------------------------------------------
@@ -238,9 +255,9 @@ The bench now runs one transient with the clock running: it pauses 2 ns after ea
 lines, and resumes, so each read is the next evaluation with the plates where the clock left them. On seed 1
 at tt its flip point at code 0 came out the same as the two-period read's to 0.01 mV, and its mean step over
 the whole range 0.754 mV against 0.753 mV (`signoff sim` of the offset bench). The three-column deck
-also lumps each column's idle rows into one np_cell instance of that many, which carries the same load and
-leakage (bitlines within 0.2 uV at 27 and 85 C with mismatch off); only the idle cells' leakage loses its
-own draws. A run of the offset bench then takes about 50 s at tt and 67 s at ss_cold instead of 115 s.
+also lumped each column's idle rows into one np_cell instance of that many. The bitlines agreed within
+0.2 uV at 27 and 85 C with mismatch off, but ngspice had dropped the m= (note below), so that check could
+not see the missing load. A run of the offset bench then takes about 50 s at tt and 67 s at ss_cold instead of 115 s.
 Later changes took it to about 35 s at tt and 43 s at ss_cold: better first guesses for each flip point,
 ngspice's bypass of unchanged devices (flip points within 0.012 mV), and kit buffers only on the selects that
 move. The macro decks went from a 0.5 ns to a 2 ns largest step and took bypass too; seed 1 at tt gave the
@@ -290,3 +307,105 @@ is 16 aA, and signoff counts a row with one run that stops as no catch either (t
 f0d10b6). With the range down to 1e-21 A the agreement bench reads 61 to 62 mV at tt, 56 to 64 mV at ss_cold
 and 19 to 22 mV at ff_hot under the fault (`signoff sim` on a patched copy). The design's own agreement did
 not move: 0.038, 0.13 and 0.027 mV at tt, ss_cold and ff_hot.
+
+Read one evaluation after a pair change
+---------------------------------------
+
+Every read came at the first rising edge after both muxes moved, 48 ns later. The settle bench held the muxes
+on pair 0 and the offset bench gave each read one evaluation of settling after a mux move, so no row saw what
+a pair change leaves. The settle_pairs bench steps both muxes through the pairs as np_ctrl does, with the
+clock running, and compares the difference the latch compares with the same pair held. At ss_cold on the
+extracted core it read up to 2.5 mV after a pair step of 17.7 mV (seed 1) and 1.6 mV (seed 2), referred to
+the front end's input, and 1.5 mV at the input itself (`signoff sim` of 2026-12-24). The error does not follow
+the difference step alone. The charge that the front end's 20 um2 gates draw moves each bitline by its own
+step, which each bitline recovers at its own conductance, and the front end's output pole adds its own tail.
+The waveforms (pairs stepped against pairs held, seed 1) show the input within 0.3 mV and the output still
+about 2 mV off at the first edge, both settled at the second. At tt and ff_hot the first edge already reads
+0.012 and 0.022 mV, so only the slow corner's bitlines, at about 0.5 uA, need the wait.
+
+A time constant small enough for the first edge would need about 2.5 times the bitline's conductance at
+ss_cold, which is the cell's current, or a front-end pair of under half its gate area, whose offset the trim
+range could no longer cover. So a read now holds its pair for two cycles and takes dout at the second falling
+edge. The controller is unchanged, since the host decides when it reads. The same bench then reads 0.007 mV
+at ss_cold, and the offset bench's pair change, now from an earlier pair whose bitlines sit at their real
+levels, moves the flip point by 0.006 mV there (seeds 1 and 2). A response takes 14 cycles in place of 7.
+
+The first form of the settle_pairs deck printed an error of 0 after lines that ngspice refused. ngspice has
+no sum(), and linearize puts its vectors in a new plot, so tran1 held none of the stepped values. signoff
+voided those runs because ngspice reported errors. The deck now works on whole vectors and names the plot
+that linearize made.
+
+Idle cells that ngspice dropped
+-------------------------------
+
+The three-column deck of the offset and stable benches lumped each column's 14 idle cells into one np_cell
+instance with m=14. In the kit's compatibility mode (hsa) ngspice drops m= on a subcircuit of our own
+without a word, so the instance drew one cell's current and capacitance, and every bitline of those decks was
+about 12 fF light. The deck now instantiates whole np_column cells, each idle cell its own instance with its
+own draws, and tests/test_decks.py fails when any deck that the project writes or keeps puts m= on an own
+subcircuit. An offset run then takes about 1.8 times as long, because the deck holds 192 array devices in
+place of 36.
+
+Trim search on one evaluation a decision
+----------------------------------------
+
+The benches' search decided each bit on the first evaluation after a code move, where a unit just switched
+off still weighs about 0.16 of a unit, while np_ctrl takes the majority of 7. Near a boundary the bench could
+end on another code than the chip. The benches now run nanoprint/sar.py, which is np_ctrl's search step for
+step, and tests/test_sar.py holds the two to the same code on 107 sequences of decisions in Icarus. A search
+now takes 35 evaluations in place of 5.
+
+With the votes, the whole columns and the pair-change reads, an offset run took about 2.2 min at ss_cold
+against 43 s. A largest time step of 4 ns in place of 2 ns buys back about a quarter. On seeds 1 and 2 at
+ss_cold every figure stayed within one 0.02 mV step of the run at 2 ns (`signoff sim` of 2026-12-24).
+
+Packages refused by the system's Python
+---------------------------------------
+
+On a machine whose python3 is Debian's, pip refuses to install into it (externally managed environment),
+and the set-up stopped there. The packages now go into an environment of the project's own in build/venv,
+and make puts its bin first on PATH for every signoff run, so the benches' python3 is that environment's.
+make setup, make test and make response passed with only the system directories on PATH and an empty HOME,
+and so did .ci/run up to its test command (runs of 2026-12-24). Running its first form once on this machine
+reinstalled python3 through apt, which removed a leftover python3-distutils package of the older release, so
+.ci/run now installs python3-venv only where python3 lacks ensurepip.
+
+Raw offset beyond what the range could hold
+-------------------------------------------
+
+The worst raw offset of 40 seeds was 9.82 mV at ss_cold on the extracted core, a sigma of 3 to 4 mV against
+the plan's 2 mV, and 1.5 times it was more than the 11 to 13.4 mV range. The offset budget of
+nanoprint/sizing.py counted the two input pairs alone. It now counts every device of the front end and the
+latch, each with its sigma from the kit's law and a weight that refers it to the front end's input. Each weight
+was measured once on the schematic core with mismatch off, by a source in series with the device's gate and
+the flip point bisected to 0.01 mV. The latch's input pair weighs about 0.5, its cross-coupled nfets about 0.1
+and its pfets under 0.01, because they turn on only after the decision. At 1 x 0.15 um the cross-coupled nfets
+alone gave 2.2 mV at ss_cold, and the budget then came to 2.87 mV there, which fits the 9.82 mV measured.
+
+One attempt: the cross-coupled nfets went to 2 x 0.5 um, the fastest of five measured sizes that keeps the
+budget's sigma at ss_cold under 2 mV (9.8 ns against 7.5 ns to decide 0.1 mV past the flip point, schematic).
+Over 40 seeds the worst raw offset is now 4.9 to 5.1 mV at the three corners, against 8.3 mV at ff_hot before
+on the same bench, and the range less 1.5 times each seed's raw offset is at least 2.7 mV at ff_hot, where the
+old core left three seeds below zero (`signoff sim` of the offset bench, extracted core, 2026-12-24). The latch
+still weighs 0.43 to 0.50 of the front end in the budget, above the plan's third, because its input pair alone
+is about a third. A larger latch pair would load the integrating nodes and shrink the trim step, so it was left.
+The larger nfets add capacitance to the integrating nodes too, and the smallest single step at ff_hot moved
+from 0.575 to 0.565 mV.
+
+CI time with the reads as in use
+--------------------------------
+
+The clean-clone `.ci/run` of 2026-12-24 on commit 3a0da2c took 69 minutes and 439 CPU-minutes, against 27
+minutes and 195 CPU-minutes on commit cf23295, and it failed. Another job of the same session held 4 of the 8
+cores for its first 25 minutes. The two configurations run side by side, so 16 benches shared 8 cores at the
+start, and 3 of the 120 offset runs and 9 of the 36 stable runs, all of the first to start, hit the benches'
+10-minute limit. Alone an offset run takes 1.5 to 2 minutes and a stable run about 2. Both benches now have a
+30-minute limit.
+
+The time went to the reads as in use: whole columns in the three-column deck (1.8 times the time of an
+evaluation), 35 evaluations for each trim search, the pair-change reads, and a macro read of two cycles a bit
+(17 cycles a challenge in place of 10). The 4 ns largest step bought back about a quarter of the offset and
+stable runs. A 4 ns step in the macro decks saved 12 % and moved one die's code by one step, so it was not
+taken. The figures of those runs (transistors, extracted core) did not move with the step beyond one 0.02 mV
+bisection step. No other saving was found that leaves the reads as the chip makes them, so CI now stands at
+about twice the plan's 30 minutes.

@@ -12,7 +12,7 @@ tables: $(TABLES_DIR)/vth.csv
 
 # One recipe writes every table and runs its own pool of ngspice processes,
 # so the core limit holds under make -j.
-$(TABLES_DIR)/vth.csv: $(TABLES_SOURCES)
+$(TABLES_DIR)/vth.csv: $(TABLES_SOURCES) | $(SETUP_STAMP)
 	PDK_ROOT=$(PDK_ROOT) PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m tables.generate --out $(TABLES_DIR) --jobs $(TABLES_JOBS)
 
 tables-clean:

@@ -17,7 +17,10 @@ SOURCE_OHMS = 1000
 # the same bits, code and calibration time at 0.5 and 2 ns, with 30 % fewer iterations at 2 ns.
 TRAN_STEP_NS = 2.0
 CAL_EDGES = 38
-READ_CYCLES = 10  # discharge, challenge, settle, seven pairs
+# A read holds its pair for two periods and takes the second decision: after a pair change the bitlines and the
+# front end need more than the 48 ns before the next rising edge at ss_cold (settle_pairs bench).
+READ_PERIODS = 2
+READ_CYCLES = 3 + 7 * READ_PERIODS  # discharge, challenge, settle, seven pairs
 PAIR_HOLD = 7
 
 
@@ -48,10 +51,10 @@ class Scenario:
         return self.read_base(number) + PERIOD_NS + HOST_DELAY_NS
 
     def pair_presented(self, number, pair):
-        return self.read_base(number) + 250.0 + PERIOD_NS * pair
+        return self.read_base(number) + 250.0 + READ_PERIODS * PERIOD_NS * pair
 
     def decision_edge(self, number, pair):
-        return self.read_base(number) + 400.0 + PERIOD_NS * pair
+        return self.pair_presented(number, pair) + (READ_PERIODS + 0.5) * PERIOD_NS
 
     def settled_time(self, number):
         """Just before the first evaluation of a challenge, 240 ns after its rows rise."""

@@ -32,6 +32,16 @@ FE_GAIN_TARGET = 2.1
 FE_GAIN_WINDOW = (0.8, 2.5)
 LATCH_TAIL_W_UM = 0.42
 LATCH_TAIL_L_UM = 0.5
+LATCH_P_W_UM = 1.0
+LATCH_P_L_UM = 0.15
+RESET_INT_W_UM = 0.84
+RESET_OUT_W_UM = 0.42
+RESET_L_UM = 0.15
+FE_CASCODE_W_UM = 10.0
+FE_CASCODE_L_UM = 0.5
+RAW_SIGMA_MAX_MV = 2.0  # front end and latch together, at the input
+WORST_OF_40 = 3.2  # sigmas, worst of 40 seeds at 95 %
+RANGE_FACTOR = 1.5
 ROW_EDGE_MAX_NS = 2.0
 
 # KIT
@@ -42,11 +52,52 @@ POLY_SHEET_OHM = {"tt": 325.0, "ss_cold": 370.0, "ff_hot": 277.0}  # res_high_po
 POLY_WIDTH_UM = 0.35
 POLY_LENGTH_OFFSET_UM = 0.247
 POLY_HEAD_OHM = 684.0  # contact head of the kit's model at 0.35 um
+POLY_BODY_MISMATCH = 0.0206  # relative, over the square root of the body's W L in um2
+POLY_HEAD_MISMATCH = 0.063  # relative, over the square root of W in um
+MIM_MISMATCH_UM = 0.0047  # relative, over the side plus dW in um
+
+# OFFSET WEIGHTS
+# Move of the flip point at the front end's input for a threshold shift of one device, by corner. Each was measured
+# once on the schematic core with mismatch off and the sizes of cells/: a source in series with the device's gate
+# was stepped by +-5 mV (input pairs) or +-10 mV, and the flip point at code 0 was bisected to 0.01 mV by TrimBench
+# of nanoprint/trim.py on the three-column deck, challenge 0, so a weight is resolved to about 0.0004. The pairs'
+# partners read the same weights with the other sign. The loads and the trim base are no gates: their weights
+# follow from I/gm of the front end's pair and from the trim step.
+OFFSET_WEIGHTS = {
+    "fe_pair": {"tt": 1.0, "ss_cold": 1.0, "ff_hot": 1.0},
+    "fe_cascode": {"tt": 0.0047, "ss_cold": 0.0078, "ff_hot": 0.0301},
+    "latch_pair": {"tt": 0.4828, "ss_cold": 0.5383, "ff_hot": 0.4906},
+    "latch_n": {"tt": 0.0891, "ss_cold": 0.1039, "ff_hot": 0.0871},
+    "latch_p": {"tt": 0.0008, "ss_cold": 0.0008, "ff_hot": 0.0066},
+    "reset_int": {"tt": 0.0, "ss_cold": 0.0, "ff_hot": 0.0},
+    "reset_out": {"tt": 0.0016, "ss_cold": 0.0023, "ff_hot": 0.0008},
+    "out_inverter_n": {"tt": 0.0, "ss_cold": 0.0, "ff_hot": 0.0},
+    "out_inverter_p": {"tt": 0.0, "ss_cold": 0.0, "ff_hot": 0.0008},
+}
+OFFSET_WEIGHTS_LATCH_N_UM = (2.0, 0.5)  # the cross-coupled nfets' size at which their weights were measured
+# Cross-coupled nfets tried at ss_cold, measured as above: W and L in um, weight, and the decision time on the
+# schematic core 0.1 mV past the flip point. The cross-coupled pfets turn on after the decision, so they weigh
+# under 0.01 at every corner.
+LATCH_N_CANDIDATES = (
+    (1.0, 0.15, 0.0754, 7.5),
+    (1.0, 0.5, 0.0891, 8.9),
+    (2.0, 0.5, 0.1039, 9.8),
+    (1.0, 1.0, 0.1168, 11.5),
+    (2.0, 1.0, 0.1391, 12.3),
+)
+# Gate capacitance as the charge of a 0 to vdd swing divided by vdd, at ff_hot (the largest corner), from ngspice
+# on W = 1 um devices at two lengths. The area part stays well under the oxide's 8.2 to 8.3 fF/um2, because the
+# channel is inverted over only part of the swing.
+GATE_FF_PER_UM2 = {"pfet_01v8": 4.98, "nfet_01v8": 6.31}
+GATE_EDGE_FF_PER_UM = {"pfet_01v8": 0.37, "nfet_01v8": 0.37}  # overlap and fringe, both sides
 
 # ESTIMATES
 # pair drain junction and overlap, latch and reset devices, and the extracted wiring of the drawn core
 NODE_PARASITIC_FF = 35.0 + 30.0
-ROW_LINE_FF = 16 * 1.5 + 8.0  # eight cells of two switch gates each side, and the wire
+ROW_WIRE_FF = 8.0
+ROW_SWITCHES = 8  # one cell a column
+PWL_SWITCH = ("pfet_01v8", 1.0, 0.5)  # np_cell Xpsw
+NWL_SWITCH = ("nfet_01v8", 1.0, 0.15)  # np_cell Xnsw
 
 
 def mismatch_mv(device, width_um, length_um):
@@ -161,13 +212,27 @@ def poly_ohms(length_um, corner):
     return POLY_SHEET_OHM[corner] * (length_um + POLY_LENGTH_OFFSET_UM) / POLY_WIDTH_UM + POLY_HEAD_OHM
 
 
-def front_end_gain(corner, bias_length, load_length):
+def poly_mismatch(length_um, corner="tt"):
+    """Relative sigma of a res_high_po_0p35, whose body and contact head draw apart."""
+    body = POLY_SHEET_OHM[corner] * (length_um + POLY_LENGTH_OFFSET_UM) / POLY_WIDTH_UM
+    total = body + POLY_HEAD_OHM
+    return math.hypot(body / total * POLY_BODY_MISMATCH / math.sqrt(POLY_WIDTH_UM * length_um),
+                      POLY_HEAD_OHM / total * POLY_HEAD_MISMATCH / math.sqrt(POLY_WIDTH_UM))
+
+
+def front_end_pair(corner, bias_length):
+    """gm/ID of one input device and the tail current."""
     vdd = CORNERS[corner]
     diode = reader.lookup("nfet_01v8", corner, FE_MIRROR_L_UM, "vgs", at=FE_TAIL_A / FE_MIRROR_W_UM,
                           by="id_per_w", mode="diode")
     tail = (vdd - diode) / poly_ohms(bias_length, corner)
     gm_id = reader.lookup("nfet_01v8_lvt", corner, FE_PAIR_L_UM, "gm_id", at=tail / 2 / FE_PAIR_W_UM,
                           by="id_per_w")
+    return gm_id, tail
+
+
+def front_end_gain(corner, bias_length, load_length):
+    gm_id, tail = front_end_pair(corner, bias_length)
     return gm_id * tail / 2 * poly_ohms(load_length, corner), tail
 
 
@@ -202,6 +267,15 @@ def size_pair(front_end_sigma_mv, front_end_gain_min, length_um=1.0):
     return {"in_w": width, "in_l": length_um}, math.sqrt(2) * mismatch_mv("nfet_01v8", width, length_um)
 
 
+def size_latch(values):
+    """Cross-coupled nfets: the fastest candidate that keeps the raw offset's sigma at ss_cold within its budget."""
+    for width, length, weight, _ in sorted(LATCH_N_CANDIDATES, key=lambda candidate: candidate[3]):
+        trial = {**values, "latch_n_w": width, "latch_n_l": length}
+        if offset_budget(trial, "ss_cold", {"latch_n": weight})[1] <= RAW_SIGMA_MAX_MV:
+            return {"latch_n_w": width, "latch_n_l": length}
+    raise ValueError(f"no cross-coupled nfet keeps the raw offset under {RAW_SIGMA_MAX_MV} mV at ss_cold")
+
+
 # NP_TRIM
 
 def trim_lsb_mv(corner, base_units, pair_width, gain, pair_length=1.0):
@@ -225,14 +299,91 @@ def size_trim(pair_width, gains):
     return {"base_units": base}, steps
 
 
+# OFFSET BUDGET
+
+BUDGET_SIZES = ("fe_w", "fe_l", "bias_l", "load_l", "in_w", "in_l", "latch_n_w", "latch_n_l", "base_units")
+FRONT_END_SHARES = ("fe_pair", "fe_cascode", "fe_loads")
+
+
+def budget_devices(values):
+    """Weight key, model, W and L of every device pair of the front end and the latch with a measured weight.
+
+    The front end's tail, bias resistor and diode, the latch's tail and its clock buffer move both sides alike, and
+    the mux switches carry no DC current, so none of them is here.
+    """
+    return (
+        ("fe_pair", "nfet_01v8_lvt", values["fe_w"], values["fe_l"]),
+        ("fe_cascode", "nfet_01v8_lvt", FE_CASCODE_W_UM, FE_CASCODE_L_UM),
+        ("latch_pair", "nfet_01v8", values["in_w"], values["in_l"]),
+        ("latch_n", "nfet_01v8", values["latch_n_w"], values["latch_n_l"]),
+        ("latch_p", "pfet_01v8", LATCH_P_W_UM, LATCH_P_L_UM),
+        ("reset_int", "pfet_01v8", RESET_INT_W_UM, RESET_L_UM),
+        ("reset_out", "pfet_01v8", RESET_OUT_W_UM, RESET_L_UM),
+        ("out_inverter_n", "nfet_01v8", 0.42, 0.15),
+        ("out_inverter_p", "pfet_01v8", 0.42, 0.15),
+    )
+
+
+def offset_budget(values, corner, weights=None):
+    """Sigma of each pair's share of the raw offset at the front end's input in mV, and of their sum.
+
+    weights replaces measured weights by name, for a size that was not measured at every corner.
+    """
+    missing = [key for key in BUDGET_SIZES if key not in values]
+    if missing:
+        raise ValueError(f"offset budget without {', '.join(missing)}")
+    weights = weights or {}
+    if "latch_n" not in weights and (values["latch_n_w"], values["latch_n_l"]) != OFFSET_WEIGHTS_LATCH_N_UM:
+        raise ValueError(f"latch nfet weights were measured at {OFFSET_WEIGHTS_LATCH_N_UM}, "
+                         f"not at {(values['latch_n_w'], values['latch_n_l'])}")
+    shares = {}
+    for name, model, width, length in budget_devices(values):
+        weight = weights.get(name, OFFSET_WEIGHTS[name].get(corner))
+        if weight is None:
+            raise ValueError(f"no measured weight of {name} at {corner}")
+        shares[name] = math.sqrt(2) * abs(weight) * mismatch_mv(model, width, length)
+
+    # loads through I/gm of the pair, base units through the trim step
+    gm_id = front_end_pair(corner, values["bias_l"])[0]
+    shares["fe_loads"] = math.sqrt(2) * poly_mismatch(values["load_l"], corner) * 1e3 / gm_id
+    gain = front_end_gain(corner, values["bias_l"], values["load_l"])[0]
+    step = trim_lsb_mv(corner, values["base_units"], values["in_w"], gain, values["in_l"])
+    unit_spread = MIM_MISMATCH_UM / (1 + MIM_DW_UM[corner])
+    shares["trim_base"] = math.sqrt(2) * step * math.sqrt(values["base_units"]) * unit_spread
+    return shares, math.sqrt(sum(share ** 2 for share in shares.values()))
+
+
+def offset_figures(values):
+    """Budget at each corner, with the worst of 40 seeds, the range it asks and the latch's part of it."""
+    figures = {}
+    for corner in CORNERS:
+        shares, total = offset_budget(values, corner)
+        front_end = math.sqrt(sum(shares[name] ** 2 for name in FRONT_END_SHARES))
+        latch = math.sqrt(sum(share ** 2 for name, share in shares.items() if name not in FRONT_END_SHARES))
+        worst = WORST_OF_40 * total
+        figures[corner] = {"shares": shares, "sigma_mv": total, "worst_mv": worst,
+                           "range_asked_mv": RANGE_FACTOR * worst, "latch_ratio": latch / front_end}
+    return figures
+
+
 # NP_ROWDRV
 
+def gate_ff(device, width_um, length_um):
+    return GATE_FF_PER_UM2[device] * width_um * length_um + GATE_EDGE_FF_PER_UM[device] * width_um
+
+
+def row_line_ff(switch):
+    return ROW_SWITCHES * gate_ff(*switch) + ROW_WIRE_FF
+
+
 def size_row_driver():
+    """Smallest kit inverter whose edge on the heavier row line meets its limit at every corner."""
+    loads = {"pwl": row_line_ff(PWL_SWITCH), "nwl": row_line_ff(NWL_SWITCH)}
+    load = max(max(loads.values()), 20.0)  # the delay table starts at 20 fF
     for cell in ("inv_1", "inv_2", "inv_4"):
-        edges = [reader.delay(cell, corner, max(ROW_LINE_FF, 20.0), edge)[1]
-                 for corner in CORNERS for edge in ("rise", "fall")]
+        edges = [reader.delay(cell, corner, load, edge)[1] for corner in CORNERS for edge in ("rise", "fall")]
         if max(edges) < ROW_EDGE_MAX_NS:
-            return {"row_cell": f"sky130_fd_sc_hd__{cell}"}, max(edges)
+            return {"row_cell": f"sky130_fd_sc_hd__{cell}"}, {"edge_ns": max(edges), "load_ff": loads}
     raise ValueError("no inverter meets the row-line edge")
 
 
@@ -242,10 +393,12 @@ def sizes():
     preamp, preamp_figures = size_preamp()
     pair, pair_sigma = size_pair(preamp_figures["sigma_mv"], min(preamp_figures["gain"].values()))
     trim, steps = size_trim(pair["in_w"], preamp_figures["gain"])
-    driver, edge = size_row_driver()
-    return {**cell, **mux, **preamp, **pair, **trim, **driver}, {
+    latch = size_latch({**preamp, **pair, **trim})
+    driver, row = size_row_driver()
+    values = {**cell, **mux, **preamp, **pair, **latch, **trim, **driver}
+    return values, {
         "divider": divider_figures, "mux": mux_figures, "preamp": preamp_figures, "pair_sigma_mv": pair_sigma,
-        "lsb_mv": steps, "row_edge_ns": edge,
+        "lsb_mv": steps, "row": row, "offset": offset_figures(values),
         "difference_sigma_mv": {corner: bitline_mismatch(corner, cell["ndio_l"], p_length=cell["pdio_l"])[1]
                                 for corner in CORNERS},
     }
@@ -275,13 +428,30 @@ def main():
     print("np_comparator")
     print(f"  input pair nfet_01v8 W={values['in_w']:g} L={values['in_l']:g}, "
           f"pair offset sigma {figures['pair_sigma_mv']:.2f} mV")
+    print(f"  cross-coupled nfets nfet_01v8 W={values['latch_n_w']:g} L={values['latch_n_l']:g}, the fastest of "
+          f"{len(LATCH_N_CANDIDATES)} measured sizes with the raw sigma at most {RAW_SIGMA_MAX_MV} mV at ss_cold")
     print("np_trim")
     print(f"  base of {values['base_units']} units, smallest count with every estimated step at most "
           f"{LSB_TARGET_MV} mV")
     for corner, step in figures["lsb_mv"].items():
         print(f"    {corner}: estimated step {step:.2f} mV, range {15 * step:.1f} mV")
+    offset = figures["offset"]
+    print("offset budget: sigma of each pair at the front end's input in mV, weights measured on the schematic core")
+    print(f"  {'':16}{'W x L um':>12}" + "".join(f"{corner:>10}" for corner in CORNERS))
+    sizes_um = {name: f"{width:g} x {length:g}" for name, _, width, length in budget_devices(values)}
+    sizes_um["fe_loads"] = f"0.35 x {values['load_l']:g}"
+    sizes_um["trim_base"] = f"{values['base_units']} x 1 x 1"
+    for name in offset["tt"]["shares"]:
+        print(f"  {name:16}{sizes_um[name]:>12}" + "".join(f"{offset[c]['shares'][name]:10.3f}" for c in CORNERS))
+    rows = (("total sigma", "sigma_mv"), (f"worst of 40, {WORST_OF_40:g} sigma", "worst_mv"),
+            (f"range asked, {RANGE_FACTOR:g} x worst", "range_asked_mv"), ("latch / front end", "latch_ratio"))
+    for label, key in rows:
+        print(f"  {label:28}" + "".join(f"{offset[c][key]:10.3f}" for c in CORNERS))
+    print(f"  {'estimated range, 15 steps':28}" + "".join(f"{15 * figures['lsb_mv'][c]:10.3f}" for c in CORNERS))
     print("np_rowdrv")
-    print(f"  {values['row_cell']}, slowest row-line edge {figures['row_edge_ns']:.2f} ns")
+    row = figures["row"]
+    print(f"  {values['row_cell']}, PWL {row['load_ff']['pwl']:.1f} fF, NWL {row['load_ff']['nwl']:.1f} fF, "
+          f"slowest row-line edge {row['edge_ns']:.2f} ns")
     return 0
 
 

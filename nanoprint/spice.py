@@ -95,3 +95,29 @@ class Spice:
 
     def __exit__(self, *exc):
         self.close()
+
+
+# MULTIPLIED INSTANCES
+
+def own_subcircuits(text, cells=Path(__file__).resolve().parent.parent / "cells"):
+    """Names of the subcircuits defined in cells/ and in the deck itself, in lower case."""
+    sources = [text] + [path.read_text() for path in sorted(Path(cells).glob("*.spice"))]
+    return {name.lower() for source in sources
+            for name in re.findall(r"^\.subckt\s+(\S+)", source, re.MULTILINE | re.IGNORECASE)}
+
+
+def multiplied_instances(text, cells=Path(__file__).resolve().parent.parent / "cells"):
+    """Instances of our own subcircuits that carry m=, which ngspice drops without a word in the kit's mode."""
+    own = own_subcircuits(text, cells)
+    logical = re.sub(r"\n\+", " ", text)
+    found = []
+    for line in logical.splitlines():
+        line = line.split("$")[0].strip()
+        if not line.lower().startswith("x"):
+            continue
+        words = line.split()
+        names = [word for word in words[1:] if "=" not in word]
+        if names and names[-1].lower() in own and any(re.match(r"m\s*=", word, re.IGNORECASE)
+                                                      for word in words[len(names):]):
+            found.append(line)
+    return found

@@ -4,7 +4,8 @@ import os
 import re
 from pathlib import Path
 
-from nanoprint.macro import challenge_rows
+from nanoprint import sar
+from nanoprint.macro import READ_PERIODS, challenge_rows
 from nanoprint.spice import PAUSED, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,16 +14,18 @@ PERIOD_NS = 100.0
 FIRST_RISE_NS = 10.0
 STEP_DELAY_NS = 2.0  # host and controller lines move this long after their clock edge
 READ_BEFORE_END_NS = 5.0  # dout is read this long before the evaluation ends, held by the SR latch
-TRAN_STEP_NS = 2.0
+# Largest time step. At 4 ns the offset bench's figures of seeds 1 and 2 at ss_cold stayed within one 0.02 mV
+# step of a run at 2 ns, and the run took a quarter less time.
+TRAN_STEP_NS = 4.0
 # One transient runs the clock on while the reads follow each other, as the controller's are: it pauses after each
 # evaluation, the lines move, and it resumes. A run longer than this many evaluations is refused.
 MOST_EVALUATIONS = 1000
 CORE_CHALLENGE = 0  # the one challenge of the three-column deck
-MOVING_SELECTS = (0, 1, 2)  # the bitlines mux B is ever put on: calibration, a read, an earlier pair
+MOVING_SELECTS = (0, 1, 2)  # the bitlines either mux is ever put on: calibration, a read, an earlier pair
 INPUT_SOURCES = ("vdiff", "vprev")
 SEARCH_BOUND_MV = 30.0
+READ_WAIT = READ_PERIODS - 1  # evaluations between a pair change and its read, as the host reads
 RESOLUTION_MV = 0.05
-FULL_SCALE = 15
 
 
 def environment(name):
@@ -32,36 +35,10 @@ def environment(name):
     return value
 
 
-def reduced_column(challenge=CORE_CHALLENGE):
-    """np_column as cells/ holds it, under one challenge, with its idle rows as one np_cell instance of that many.
-
-    Every idle cell sees the same row lines, so the one instance carries their load and leakage. It draws one
-    mismatch sample for all of them, which moves only their leakage.
-    """
-    rows = set(challenge_rows(challenge))
-    lines, idle = [], []
-    for line in (ROOT / "cells" / "np_column.spice").read_text().splitlines():
-        found = re.match(r"Xcell(\d+)\s", line)
-        if found and int(found.group(1)) not in rows:
-            idle.append(line)
-            continue
-        if line.startswith("* np_column:"):
-            line = f"* np_column_reduced: np_column under challenge {challenge}, its idle rows as one instance"
-        if line.startswith(".subckt np_column "):
-            line = line.replace("np_column", "np_column_reduced", 1)
-        if line.startswith(".ends"):
-            if len(idle) != 16 - len(rows):
-                raise SpiceError(f"np_column holds {len(idle)} idle cells under challenge {challenge}")
-            lines.append(re.sub(r"^Xcell\d+", "Xidle", idle[0]) + f" m={len(idle)}")
-            line = ".ends np_column_reduced"
-        lines.append(line)
-    return "\n".join(lines)
-
-
 def deck(title, header, netlist, whole_array=True, with_cell=False, forced=False):
     """The whole array, or three columns where only bitlines 0 and 1 are read and bitline 2 stands for the rest.
 
-    The three columns hold challenge CORE_CHALLENGE's rows, with the idle ones lumped (reduced_column).
+    The three columns are whole np_column instances; the bench applies challenge CORE_CHALLENGE alone.
     with_cell includes np_cell from cells/, for a configuration whose netlist holds np_core alone. forced puts a
     source behind an open resistor on each bitline of the whole array, for reading single devices.
     """
@@ -77,7 +54,7 @@ def deck(title, header, netlist, whole_array=True, with_cell=False, forced=False
         f".include {netlist}",
         f".include {cells / 'np_cell.spice'}" if with_cell else "",
         f".include {cells / 'np_array.spice'}" if whole_array else "",
-        f".include {cells / 'np_column.spice'}" if whole_array else reduced_column(),
+        f".include {cells / 'np_column.spice'}",
         f".include {library}",
         "",
         "* SUPPLY",
@@ -92,7 +69,7 @@ def deck(title, header, netlist, whole_array=True, with_cell=False, forced=False
         core_bitlines = "bl0 core_bl1 core_bl2 bl3 bl4 bl5 bl6 bl7"
     else:
         # bitline 2 carries the switches of bitlines 2 to 7, and bitlines 0 and 1 exactly their own two
-        lines += [f"Xcol{k} bl{k} {pwl} {nwl} vss vdd vss np_column_reduced" for k in range(3)]
+        lines += [f"Xcol{k} bl{k} {pwl} {nwl} vss vdd vss np_column" for k in range(3)]
         core_bitlines = "bl0 core_bl1 core_bl2 bl2 bl2 bl2 bl2 bl2"
     if forced and not whole_array:
         raise SpiceError("the three-column deck has no forcing sources")
@@ -117,19 +94,18 @@ def deck(title, header, netlist, whole_array=True, with_cell=False, forced=False
         "Cdout dout vss 5f   $ controller input and wire",
         "",
         "* MUX SELECTS AND TRIM CODE",
-        "* Mux A stays on bitline 0. Mux B moves among bitlines 0 to 2 between evaluations, so those selects pass",
-        "* the kit buffers that stand for the controller's output cells; the others stay low. The trim code",
-        "* moves only while the clock is low, with the integrating nodes held at vdd.",
+        "* A read puts mux A on bitline 0 and mux B on bitline 1. Both muxes move among bitlines 0 to 2 between",
+        "* evaluations, so those selects pass the kit buffers that stand for the controller's output cells; the",
+        "* others stay low. The trim code moves only while the clock is low, with the integrating nodes held at vdd.",
     ]
-    for k in range(8):
-        lines.append(f"Vsel_a{k} sel_a{k} 0 dc 0")
-    for k in range(8):
-        if k in MOVING_SELECTS:
-            lines += [f"Vsel_b{k} sel_b{k}_src 0 dc 0",
-                      f"Rsel_b{k} sel_b{k}_src sel_b{k}_in 1k",
-                      f"Xbuf_b{k} sel_b{k}_in vss vss vdd vdd sel_b{k} sky130_fd_sc_hd__buf_1"]
-        else:
-            lines.append(f"Vsel_b{k} sel_b{k} 0 dc 0")
+    for side in "ab":
+        for k in range(8):
+            if k in MOVING_SELECTS:
+                lines += [f"Vsel_{side}{k} sel_{side}{k}_src 0 dc 0",
+                          f"Rsel_{side}{k} sel_{side}{k}_src sel_{side}{k}_in 1k",
+                          f"Xbuf_{side}{k} sel_{side}{k}_in vss vss vdd vdd sel_{side}{k} sky130_fd_sc_hd__buf_1"]
+            else:
+                lines.append(f"Vsel_{side}{k} sel_{side}{k} 0 dc 0")
     for k in range(4):
         lines.append(f"Vtrim_p{k} trim_p{k} 0 dc 0")
         lines.append(f"Vtrim_n{k} trim_n{k} 0 dc 0")
@@ -203,12 +179,13 @@ class TrimBench:
         self.code = (0, 0)
         self.calibrate = True
         self.difference_mv = 0.0
-        self.previous = None  # (bitline of mux B, input difference in mV) of the evaluation before each read
+        self.previous = None  # (mux A's bitline, mux B's bitline, forced difference in mV or None) before a read
         self.previous_hold_ns = None
         self.bitline_volts = [0.0] * bitline_count
         self.bitline_offset_mv = 0.0
         self.running = False  # a transient is paused, ready to resume
         self.evaluations = 0  # evaluations done in it
+        self.evaluated = 0  # evaluations of the whole run
         self.levels = {}  # what each source was last set to, so only the lines that move are altered
         self.moved = False  # a line other than the input difference moved since the last evaluation
         self._apply()
@@ -235,22 +212,27 @@ class TrimBench:
             self._alter(f"vtrim_n{k}", 0 if sign else self.vdd * bit)
 
         # calibration points both muxes at bitline 0, a read puts mux B on bitline 1
-        read_bitline = 0 if self.calibrate else 1
-        first_bitline, first_mv = read_bitline, self.difference_mv
+        read_pair = (0, 0) if self.calibrate else (0, 1)
+        first_pair, forced_mv = read_pair, None
         if self.previous is not None and not self.calibrate:
-            first_bitline, first_mv = self.previous
-        bitline = first_bitline if earlier else read_bitline
-        if bitline not in MOVING_SELECTS:
-            raise SpiceError(f"mux B on bitline {bitline}, which the deck does not move")
+            first_pair, forced_mv = self.previous[:2], self.previous[2]
+        pair = first_pair if earlier else read_pair
+        if not set(pair) <= set(MOVING_SELECTS):
+            raise SpiceError(f"muxes on bitlines {pair}, which the deck does not move")
         for k in range(8):
-            self._alter(f"vsel_a{k}", self.vdd * (k == 0))
-            self._alter(f"vsel_b{k}", self.vdd * (k == bitline))
+            self._alter(f"vsel_a{k}", self.vdd * (k == pair[0]))
+            self._alter(f"vsel_b{k}", self.vdd * (k == pair[1]))
 
-        # bl0 - core_bl1 and bl0 - core_bl2 are the differences asked for
+        # bl0 - core_bl1 and bl0 - core_bl2 are the differences asked for; an earlier pair at its real level
+        # leaves Vprev at 0
         after_mv = self.bitline_offset_mv - self.difference_mv
-        before_mv = self.bitline_offset_mv - first_mv if first_bitline == 1 else after_mv
+        before_mv = after_mv
+        earlier_mv = 0.0
+        if forced_mv is not None and first_pair[1] == 1:
+            before_mv = self.bitline_offset_mv - forced_mv
+        if forced_mv is not None and first_pair[1] == 2:
+            earlier_mv = (self.bitline_volts[0] - self.bitline_volts[2]) * 1e3 - forced_mv
         self._alter("vdiff", (before_mv if earlier else after_mv) * 1e-3)
-        earlier_mv = (self.bitline_volts[0] - self.bitline_volts[2]) * 1e3 - first_mv if first_bitline == 2 else 0.0
         self._alter("vprev", earlier_mv * 1e-3)
 
     def set_challenge(self, challenge, measure_offset=True):
@@ -278,14 +260,24 @@ class TrimBench:
         self._apply()
 
     def set_previous(self, bitline=None, difference_mv=0.0, hold_ns=None):
-        """A forced decision before each read: mux B and the input difference of the evaluation ahead of it.
+        """A forced decision before each read: mux B's bitline and the input difference of the evaluation ahead.
 
         With hold_ns the lines go back to the read's that long after that evaluation's rising edge, once the latch
         has decided, so the read finds the decision and not the settling of the step that forced it. Without it
-        they move at the falling edge, as a pair change does in use. No bitline: no forced decision.
+        they move at the falling edge. No bitline: no forced decision.
         """
-        self.previous = None if bitline is None else (bitline, difference_mv)
+        self.previous = None if bitline is None else (0, bitline, difference_mv)
         self.previous_hold_ns = hold_ns
+        self._apply()
+
+    def set_previous_pair(self, pair=None):
+        """A pair change before each read, from an earlier pair of muxes on bitlines at their real levels.
+
+        The read follows it as a host reads: the muxes move at the falling edge, and READ_WAIT evaluations pass
+        on the read's lines before the one that is read.
+        """
+        self.previous = None if pair is None else (pair[0], pair[1], None)
+        self.previous_hold_ns = None
         self._apply()
 
     def set_condition(self, vdd, temp):
@@ -321,6 +313,7 @@ class TrimBench:
             self._apply()
         self._run_to(rise_ns + PERIOD_NS / 2 + STEP_DELAY_NS)
         self.evaluations += 1
+        self.evaluated += 1
         self.moved = False
 
     def _run_to(self, pause_ns):
@@ -347,12 +340,13 @@ class TrimBench:
 
     def decide(self, timing=False, settle=True):
         """One read. A run starts with an evaluation as the read's earlier one, and every read with an earlier
-        decision set by set_previous gets that evaluation first.
+        decision set by set_previous gets that evaluation first. A pair change set by set_previous_pair gets the
+        earlier pair's evaluation, then READ_WAIT evaluations on the read's lines, as the host reads.
 
-        When the code or mux B moved since the last evaluation, settle puts one evaluation with the read's lines
-        ahead of the read: a select's edge throws the inputs by tens of mV, which take more than a period to
-        settle at ss_cold, and a trim unit just turned off starts its evaluation with its bottom plate at 0 V. The
-        search decides right after each move, as the controller does.
+        When the code or a mux moved since the last evaluation, settle puts one evaluation with the read's lines
+        ahead of the read, as the host's two-cycle read does: a select's edge throws the inputs by tens of mV,
+        which take more than a period to settle at ss_cold, and a trim unit just turned off starts its evaluation
+        with its bottom plate at 0 V. The search decides right after each move, as the controller does.
         """
         self.decisions += 1
         spice = self.spice
@@ -361,9 +355,14 @@ class TrimBench:
             self._apply(earlier=True)
             if not forcing:
                 self._evaluate()
+            elif self.previous[2] is None:
+                self._evaluate()
+                self._apply()
+                for _ in range(READ_WAIT):
+                    self._evaluate()
             else:
                 self._evaluate(self.previous_hold_ns)
-                forced = int(self.previous[1] > self.difference_mv)
+                forced = int(self.previous[2] > self.difference_mv)
                 if self._level() != forced:
                     raise SpiceError(f"the forced decision before a read came out {1 - forced}, not {forced}")
         self._apply()
@@ -404,16 +403,9 @@ class TrimBench:
         return int(level > self.vdd / 2)
 
     def search(self):
-        """Sign from code 0, then each magnitude bit from the top, kept unless the decision changes sign."""
+        """np_ctrl's search on this comparator: 7 votes a decision, each vote the next evaluation."""
         self.set_inputs(calibrate=True)
-        self.set_code(0, 0)
-        sign = self.decide()
-        magnitude = 0
-        for bit in (8, 4, 2, 1):
-            self.set_code(sign, magnitude | bit)
-            if self.decide(settle=False) == sign:
-                magnitude |= bit
-        self.set_code(sign, magnitude)
+        sign, magnitude, _ = sar.search(self.set_code, lambda: self.decide(settle=False))
         return sign, magnitude
 
     def flip_point(self, guess_mv=0.0, half_width_mv=SEARCH_BOUND_MV, resolution_mv=RESOLUTION_MV):

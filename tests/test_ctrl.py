@@ -11,6 +11,7 @@ CASES = ROOT / "tests" / "cases"
 RTL_SOURCES = [ROOT / "rtl" / "np_ctrl.sv", ROOT / "rtl" / "np_ctrl_cosim.sv"]
 TESTBENCH = CASES / "ctrl_tb.sv"
 SMOKE_DECK = CASES / "ctrl_cosim_smoke.sp"
+VOTE_FAULT = ROOT / "tests" / "faults" / "vote_last_only.patch"
 ENVIRONMENT = dict(os.environ, OMP_NUM_THREADS="1")
 
 CODE_LINE = re.compile(r"CODE offset (\S+) trim ([01]{5}) sat ([01])")
@@ -54,17 +55,32 @@ def codes(log):
 
 # TESTBENCH
 
-@pytest.fixture(scope="module")
-def testbench(tmp_path_factory):
-    build = tmp_path_factory.mktemp("ctrl_tb")
+def compile_testbench(build, controller):
     image = build / "ctrl_tb.vvp"
     result = run(
         [tool("iverilog"), "-g2012", "-Wall", "-s", "ctrl_tb", "-o", image, TESTBENCH,
-         RTL_SOURCES[0]],
+         controller],
         cwd=build,
     )
     assert result.returncode == 0, result.stdout + result.stderr
     return image
+
+
+@pytest.fixture(scope="module")
+def testbench(tmp_path_factory):
+    return compile_testbench(tmp_path_factory.mktemp("ctrl_tb"), RTL_SOURCES[0])
+
+
+# np_ctrl with the planted fault that takes the last vote of each decision alone,
+# patched in a copy.
+@pytest.fixture(scope="module")
+def last_vote_testbench(tmp_path_factory):
+    build = tmp_path_factory.mktemp("ctrl_tb_last_vote")
+    (build / "rtl").mkdir()
+    shutil.copy(RTL_SOURCES[0], build / "rtl")
+    result = run([tool("patch"), "-p1", "-i", VOTE_FAULT], cwd=build)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return compile_testbench(build, build / "rtl" / "np_ctrl.sv")
 
 
 def simulate(image, scenario, *options):
@@ -126,6 +142,25 @@ def test_votes_see_code_under_test(testbench, offset):
 
 def test_stale_vote_is_caught(testbench):
     expect_caught(testbench, "calibrate", "expected", "+offset=5.5", "+stress", "+late_vote")
+
+
+# Votes 4 to 6, the last three of every window, are inverted. The majority of
+# the 7 still gives the undisturbed code, while a controller that takes the last
+# vote alone gets every decision wrong. Each run calibrates the offset and then
+# its negative, so both signs are covered.
+@pytest.mark.parametrize("offset", [5.5, 0.5, 10.5, 20.5])
+def test_majority_outvotes_last_votes(testbench, offset):
+    log = expect_pass(testbench, "calibrate", f"+offset={offset}", "+invert_last")
+    found = codes(log)
+    assert {sign for _, sign, _, _ in found} == {0, 1}, log
+    for measured, sign, magnitude, sat in found:
+        assert (sign, magnitude) == expected_code(measured)
+        assert sat == (1 if magnitude == 15 else 0)
+
+
+@pytest.mark.parametrize("offset", [5.5, 0.5])
+def test_last_vote_controller_is_caught(last_vote_testbench, offset):
+    expect_caught(last_vote_testbench, "calibrate", "expected", f"+offset={offset}", "+invert_last")
 
 
 def test_en_before_eval_waits(testbench):

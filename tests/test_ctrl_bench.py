@@ -111,3 +111,38 @@ def test_good_logs_are_read():
     assert (failures, len(cases)) == (2, 2)
     unknown, names = bench.parse_reset("unknown with the clock stopped: sat\nunknown_outputs = 1\n")
     assert (unknown, names) == (1, ["unknown with the clock stopped: sat"])
+
+
+# CASE COUNT
+
+def test_fewer_cases_than_declared_is_refused():
+    bench = load_bench()
+    log = "case offset_zero: pass\ncase read_ascending: pass\nfailures = 0\n"
+    assert bench.parse_ctrl(log, 2)[0] == 0
+    for declared in (1, 3):
+        with pytest.raises(bench.BenchError, match="declares"):
+            bench.parse_ctrl(log, declared)
+
+
+def test_repeated_case_is_refused():
+    bench = load_bench()
+    with pytest.raises(bench.BenchError, match="repeated"):
+        bench.parse_ctrl("case offset_zero: pass\ncase offset_zero: pass\nfailures = 0\n", 2)
+
+
+@pytest.mark.parametrize("source", ["", "localparam int CASES = ;", "localparam int CASES = 3;\nlocalparam int CASES = 4;"])
+def test_declared_count_must_be_one_number(source):
+    bench = load_bench()
+    with pytest.raises(bench.BenchError):
+        bench.declared_cases(source)
+
+
+def test_dropped_case_fails_the_bench(tmp_path):
+    copy = copy_tree(tmp_path / "tree")
+    testbench = copy / "benches" / "ctrl_tb.sv"
+    text = testbench.read_text()
+    testbench.write_text(text.replace('    run_offset("offset_zero", 0.0);\n', "", 1))
+    assert testbench.read_text() != text
+    result = run_bench(copy, tmp_path / "run")
+    assert result.returncode != 0, result.stdout
+    assert "declares" in result.stdout, result.stdout

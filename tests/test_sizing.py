@@ -87,3 +87,36 @@ def test_mim_unit():
     assert sizing.mim_unit_ff("tt") == pytest.approx(2.645, abs=0.01)
     assert sizing.mim_unit_ff("ss_cold") == pytest.approx(3.46, abs=0.01)
     assert sizing.mim_unit_ff("ff_hot") == pytest.approx(1.99, abs=0.01)
+
+
+def test_latch_carries_sizes(computed):
+    for name in ("Xln1", "Xln2"):
+        assert device("np_comparator", name) == (computed["latch_n_w"], computed["latch_n_l"])
+
+
+def test_offset_budget(computed):
+    shares, total = sizing.offset_budget(computed, "ss_cold")
+    # 20 um2 of nfet_01v8_lvt at weight 1, and the 2 x 0.5 um cross-coupled nfets at their measured 0.1039
+    assert shares["fe_pair"] == pytest.approx(1.725, abs=0.005)
+    assert shares["latch_n"] == pytest.approx(math.sqrt(2) * 0.1039 * 3.356 * 1.12 * 1.0875 * 1.055, rel=1e-3)
+    assert total == pytest.approx(math.sqrt(sum(share ** 2 for share in shares.values())))
+    figures = sizing.offset_figures(computed)["ss_cold"]
+    assert figures["range_asked_mv"] == pytest.approx(1.5 * 3.2 * total)
+
+
+def test_offset_budget_needs_every_input(computed):
+    values = dict(computed)
+    del values["latch_n_w"]
+    with pytest.raises(ValueError, match="latch_n_w"):
+        sizing.offset_budget(values, "tt")
+    with pytest.raises(ValueError, match="measured at"):
+        sizing.offset_budget({**computed, "latch_n_w": 1.0}, "tt")
+    with pytest.raises(ValueError, match="no measured weight"):
+        sizing.offset_budget(computed, "ss_hot")
+
+
+def test_budget_carries_cell_sizes():
+    assert device("np_preamp", "Xc1") == (sizing.FE_CASCODE_W_UM, sizing.FE_CASCODE_L_UM)
+    assert device("np_comparator", "Xlp1") == (sizing.LATCH_P_W_UM, sizing.LATCH_P_L_UM)
+    assert device("np_comparator", "Xrp1") == (sizing.RESET_INT_W_UM, sizing.RESET_L_UM)
+    assert device("np_comparator", "Xrp3") == (sizing.RESET_OUT_W_UM, sizing.RESET_L_UM)

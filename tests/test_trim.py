@@ -114,19 +114,13 @@ def test_deck_includes_cell_only_when_asked(monkeypatch):
 
 # THREE-COLUMN DECK
 
-def test_reduced_column_keeps_the_read_rows_and_lumps_the_rest():
-    text = trim.reduced_column(0)
-    p_row, n_row = trim.challenge_rows(0)
-    cells = re.findall(r"^Xcell(\d+) bl pwl(\d+) nwl(\d+) vdd vss np_cell$", text, re.MULTILINE)
-    assert sorted(int(row) for row, _, _ in cells) == sorted({p_row, n_row})
-    idle = re.findall(r"^Xidle bl pwl(\d+) nwl(\d+) vdd vss np_cell m=(\d+)$", text, re.MULTILINE)
-    assert len(idle) == 1 and int(idle[0][2]) == 16 - len({p_row, n_row})
-    assert int(idle[0][0]) not in (p_row, n_row) and int(idle[0][1]) not in (p_row, n_row)
-    assert re.search(r"^\.subckt np_column_reduced bl ", text, re.MULTILINE)
-    assert re.search(r"^\.ends np_column_reduced$", text, re.MULTILINE)
-    # the footer and the wire of np_column stay as they are
-    assert re.search(r"^Xfoot bl foot vss vss sky130_fd_pr__nfet_01v8 ", text, re.MULTILINE)
-    assert re.search(r"^Cwire bl vss ", text, re.MULTILINE)
+def test_three_column_deck_repeats_whole_columns(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    text = trim.deck("t", "h.spice", "n.spice", whole_array=False)
+    columns = re.findall(r"^Xcol(\d) bl(\d) (.*) np_column$", text, re.MULTILINE)
+    assert [(int(k), int(line)) for k, line, _ in columns] == [(0, 0), (1, 1), (2, 2)]
+    assert re.search(r"^\.include .*cells/np_column\.spice$", text, re.MULTILINE)
+    assert " m=" not in text
 
 
 def test_three_column_deck_refuses_another_challenge():
@@ -195,8 +189,8 @@ def test_search_decides_right_after_each_code_move():
     spice = Paused()
     bench = trim.TrimBench(spice, 1.8, bitline_count=3)
     bench.search()
-    # the start of the run, then one evaluation for each magnitude bit, as the controller steps
-    assert bench.evaluations == 2 + 4
+    # the start of the run, then 7 votes for the sign and for each magnitude bit, with no evaluation left out
+    assert bench.evaluations == 1 + 5 * 7
 
 
 def test_read_after_a_forced_decision_takes_two_evaluations():

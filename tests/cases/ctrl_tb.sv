@@ -43,6 +43,7 @@ module ctrl_tb;
   // RUN OPTIONS
   string  scenario;
   bit     stress;  // invert votes 1 to 3 of every window
+  bit     invert_last;  // invert votes 4 to 6, the last three, of every window
   bit     late_vote;  // feed the controller last cycle's decision
   bit     slip;  // present every pair one cycle late
   real    offset = 0.0;  // comparator offset in trim steps, positive favours input A
@@ -94,6 +95,8 @@ module ctrl_tb;
     index = falls + 1 - start_edge;
     if (stress && index >= 4 && index <= 38)
       if ((index - 4) % 7 >= 1 && (index - 4) % 7 <= 3) value = ~value;
+    if (invert_last && index >= 4 && index <= 38)
+      if ((index - 4) % 7 >= 4) value = ~value;
     decision <= 1'bx;
     #10 decision <= value;
   end
@@ -363,6 +366,7 @@ module ctrl_tb;
   initial begin
     if (!$value$plusargs("scenario=%s", scenario)) scenario = "calibrate";
     stress = $test$plusargs("stress");
+    invert_last = $test$plusargs("invert_last");
     late_vote = $test$plusargs("late_vote");
     slip = $test$plusargs("slip");
     foreach (level[k]) level[k] = 0.0;

@@ -26,7 +26,7 @@ np_core is drawn by `layout/np_core.py` (`make layout`): Magic's generators draw
 
 ## Results
 
-The figures come from the `.ci/run` run of 2026-12-24 on a clean clone of commit cf23295 on this machine. It ended SIGNOFF PASS on `signoff/nanoprint.toml` and SIGNOFF OPEN on `signoff/np_core.toml`, and every figure of the transistor rows was the same as in the runs of commits 6b732e1 and 6faa786. In the rows of np_core's configuration (marked extracted core) the whole core is its extracted layout. In the other rows (marked macro) np_core is extracted and the array, the row drivers and the controller's output cells are schematic. Rows marked unmet are on `signoff/pending` with their reason.
+The figures come from the `.ci/run` run of 2026-12-24 on a clean clone of commit 3a0da2c on this machine, unless a row says otherwise. That run failed: 3 of the 120 offset runs (tt) and 9 of the 36 stable runs (tt) hit the benches' 10-minute limit while 16 benches shared the 8 cores with another job, and both configurations ended SIGNOFF FAIL on those rows. Every run that finished met its row. The limit is now 30 minutes (commit after 3a0da2c, no circuit or bench change), and the tt figures of those two benches come from `signoff sim` runs of the same code, the offset bench on all 40 seeds and the stable bench on all 12 tt runs. No other row moved between the two. In the rows of np_core's configuration (marked extracted core) the whole core is its extracted layout. In the other rows (marked macro) np_core is extracted and the array, the row drivers and the controller's output cells are schematic. Rows marked unmet are on `signoff/pending` with their reason.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
@@ -34,41 +34,43 @@ The figures come from the `.ci/run` run of 2026-12-24 on a clean clone of commit
 | response | 0 bits | 0 bits | every corner, 2 seeds | macro | met |
 | startup_time | 8 us | 3.85 us | every corner | macro | met |
 | startup_response | 0 bits | 0 bits | every corner, 2 seeds | macro | met |
-| stable_response | 10 % | 6.5 % | ss_cold, -20 C, 1.62 V | macro | met |
-| stable_response_stretch | 5 % | 6.5 % | ss_cold, -20 C, 1.62 V | macro | unmet |
+| stable_response | 10 % | 4.5 % | ss_cold, -20 C, 1.62 V | macro | met |
+| stable_response_stretch | 5 % | 4.5 % | ss_cold, -20 C, 1.62 V | macro | met |
 | settling | 1 mV | 0.17 mV | ss_cold, 2 seeds | macro | met |
-| power | 100 uA | 58.1 uA | tt | macro | met |
-| powerdown (stretch) | 100 nA | 129 nA | ff_hot, 85 C | macro | unmet |
-| offset_after_trim | 2 mV | 1.30 mV | ff_hot, 40 seeds | extracted core | met |
-| offset_before_trim (reported) | none | 9.82 mV | ss_cold, 40 seeds | extracted core | reported |
+| pair_settling (own) | 0.1 mV | 0.0068 mV | ss_cold, 2 seeds | macro | met |
+| power | 100 uA | 58.3 uA | tt | macro | met |
+| powerdown (stretch) | 100 nA | 136 nA | ff_hot, 85 C | macro | unmet |
+| offset_after_trim | 2 mV | 0.79 mV | ss_cold, 40 seeds | extracted core | met |
+| offset_before_trim (reported) | none | 5.11 mV | ss_cold, 40 seeds | extracted core | reported |
+| trim_range_margin (own) | at least 0 mV | 2.68 mV | ff_hot, 40 seeds | extracted core | met |
 | trim_step (own) | at most 1.0 mV | 0.90 mV | ss_cold, 40 seeds | extracted core | met |
-| trim_step_smallest (own) | at least 0.6 mV | 0.588 mV | ff_hot, 40 seeds | extracted core | unmet |
-| trim_step_largest (own) | at most 1.0 mV | 1.008 mV | ss_cold, 40 seeds | extracted core | unmet |
+| trim_step_smallest (own) | at least 0.6 mV | 0.565 mV | ff_hot, 40 seeds | extracted core | unmet |
+| trim_step_largest (own) | at most 1.0 mV | 0.996 mV | ss_cold, 40 seeds | extracted core | met |
 | decision_time (own) | 25 ns | 14.4 ns | ss_cold, 40 seeds | extracted core | met |
 | undecided_reads (own) | 0 reads | 0 reads | every corner, 40 seeds | extracted core | met |
-| decision_memory (own) | 0.1 mV | 0.035 mV | ss_cold, 40 seeds | extracted core | met |
+| decision_memory (own) | 0.1 mV | 0.05 mV | ss_cold, 40 seeds | extracted core | met |
+| pair_change (own) | 0.1 mV | 0.022 mV | ss_cold, 40 seeds | extracted core | met |
 | response_late (own) | 0 bits | 0 bits | every corner, 2 seeds | macro | met |
 | startup_late (own) | 8 us | 3.80 us | every corner, 2 seeds | macro | met |
 | uniformity | 45 to 55 % | 50.2 % | every corner, 64 instances | model | met |
 | uniqueness | 45 to 55 % | 49.9 % | every corner, 64 instances | model | met |
 | agreement | 1.5 mV | 0.13 mV | ss_cold, 2 seeds | model against macro | met |
-| logic_bench | 0 checks | 0 | 18 cases | np_ctrl around the model | met |
+| logic_bench | 0 checks | 0 | 24 cases | np_ctrl around the model | met |
 | logic_reset | 0 bits | 0 | reset test | np_ctrl, Icarus | met |
 | flow_routed | 0 markers | 0 | after detailed routing | np_ctrl, OpenROAD flow | met |
 | flow_slack_slow | at least 0 ns | 0.828 ns | slow Liberty, 5 % derate | np_ctrl, OpenROAD flow | met |
 | flow_slack_fast | at least 0 ns | 0.217 ns | fast Liberty, 5 % derate | np_ctrl, OpenROAD flow | met |
 
-Every locked row is met at every corner. Two stretch rows and two own rows of the offset bench are not:
+Every locked row is met at every corner, and so is the stable stretch row. One stretch row and one own row are not:
 
-- The single trim steps span 0.588 to 1.008 mV over the corners and seeds, against a window of 0.6 to 1.0 mV. The step at ss_cold is about 1.25 times the one at ff_hot, because the front end's gain follows the supply and the MIM units follow the cap corner, and the first step of a sign is about 1.2 times its last (doc/failures.rst).
-- The stable stretch row reads 6.5 and 5.5 % on two of three seeds at ss_cold, 1.62 V, -20 C, where the bitlines alone flip 3.0 and 2.5 % (doc/failures.rst).
-- The powered-down current reaches 129 nA at ff_hot and 85 C, drawn by the array and the row drivers.
+- The smallest single trim step is 0.565 mV at ff_hot, against at least 0.6 mV. The mean step at ss_cold is about 1.25 times the one at ff_hot, because the front end's gain follows the supply and the MIM units follow the cap corner, and the first step of a sign is about 1.2 times its last (design failures notes, Trim step window at the two ends of the corners).
+- The powered-down current reaches 136 nA at ff_hot and 85 C, drawn by the array and the row drivers.
 
-A pair change right after a decision of the other sign moves the next flip point by up to 1.44 mV at ss_cold (printed by the offset bench as memory_pair_change_mv, not a row), because the bitline's step from the mux switch decays with a time constant of 12 to 14 ns there. The macro bench, which reads the seven pairs in sequence, still gives every bit right at every corner.
+A read holds its pair for two cycles. At the first rising edge after a pair change the difference the latch compares is still up to 2.5 mV from its settled value at ss_cold (referred to the front end's input), and at the second under 0.01 mV at every corner (settle_pairs bench). The offset bench's read after a pair change from an earlier pair at its bitlines' real levels moves the flip point by at most 0.022 mV. The worst raw offset of 40 seeds is 4.9 to 5.1 mV at the three corners, after the latch's cross-coupled nfets went from 1 x 0.15 to 2 x 0.5 um on an offset budget that counts every front-end and latch device (`make sizing`).
 
-The comparator's input noise, an estimate from .noise, is 0.38 to 0.41 mV for the core and 0.50 to 0.57 mV with the two bitlines, above the plan's budget of 0.3 mV. It is on the pending list too. doc/datasheet.rst has the figures with their plots, the controller's current from the flow's power report, and the model's flip share against the transistors'.
+The comparator's input noise, an estimate from .noise, is 0.37 to 0.41 mV for the core and 0.50 to 0.57 mV with the two bitlines over the three corners (noise bench, extracted core, signoff sim of 2026-12-24, before the latch's nfets changed), above the plan's budget of 0.3 mV. It is on the pending list too. doc/datasheet.rst has the figures with their plots, the controller's current from the flow's power report, and the model's flip share against the transistors'.
 
-The crossings of the ranges were run once outside CI and are recorded in doc/crossings.rst. No block stopped working there.
+The crossings of the ranges were run once outside CI, before the changes above, and are recorded in doc/crossings.rst. No block stopped working there.
 
 ## Ports
 
@@ -85,7 +87,7 @@ The crossings of the ranges were run once outside CI and are recorded in doc/cro
 | ready, sat | out | calibration done; the search ended at full scale |
 | trim[4:0] | out | sign and magnitude of the trim code |
 
-With eval already high, ready rises on the 38th falling edge after the one that captures en (3.8 us at 10 MHz). A read gives one bit a cycle, starting two cycles after eval rises.
+With eval already high, ready rises on the 38th falling edge after the one that captures en (3.8 us at 10 MHz). A read holds each pair for two cycles and takes dout at the second falling edge, because after a pair change the bitlines and the front end need more than the 48 ns before the next evaluation at ss_cold. A response of seven bits takes 14 cycles, starting two cycles after eval rises.
 
 ## Getting started
 
@@ -96,7 +98,7 @@ make response    # trim code and the 7-bit responses of the die with seed 1, tt,
 make check       # what CI runs: tables, controller, pytest, signoff run, pending list
 ```
 
-Both install the Python packages of `requirements.txt` first. `.ci/run` also installs `make` and `patch` from Debian and then calls `make check`. The d_cosim runs need Icarus 13 from `/usr/local/bin` ahead of `/usr/bin` on PATH.
+Both first make the project's own Python environment in `build/venv` with `python3 -m venv` and install the packages of `requirements.txt` into it, because Debian's python3 refuses pip installs. The Makefile, pytest and the benches that signoff starts all run that environment's Python, because the Makefile puts its folder first on PATH for signoff. `make PYTHON=...` names another Python instead. `.ci/run` also installs `make`, `patch` and `python3-venv` from Debian, then calls `make setup` and `make check`. The d_cosim runs need Icarus 13 from `/usr/local/bin` ahead of `/usr/bin` on PATH.
 
 The project needs `signoff`, the group's sign-off tool, which judges every row of the specification from the benches under `benches/`. Its configurations are `signoff/nanoprint.toml` (the whole macro) and `signoff/np_core.toml` (the drawn core, with the residual offset rows, DRC, LVS and the planted layout fault), each of which includes its locked limits. `make check` runs both. Only a run that ends in SIGNOFF PASS is signed off. At present the macro's run ends in SIGNOFF PASS and the core's in SIGNOFF OPEN, with every failing item on `signoff/pending`.
 
@@ -104,7 +106,7 @@ The project needs `signoff`, the group's sign-off tool, which judges every row o
 
 The model (`model/np_model.sv`) runs in Icarus. Its benches fit it at their corner: `benches/agree.py` compares it with the transistor array of the same sample, and `benches/stats.py` draws 64 instances for the statistics rows. The planted model fault ties the nBlock diode's gate to its source, and the agreement row catches it. `benches/ctrl.py` runs the controller's bench around the model and its reset test, and `flow/run.sh` takes np_ctrl through the stock OpenROAD flow for sky130hd into the run folder.
 
-`.ci/run` took 27 minutes 27 seconds on the 8 cores of this machine, with nothing else running (195 minutes of CPU), on a clean clone of commit cf23295. Before the model and logic benches it took 19 minutes 49 seconds (150 minutes of CPU, commit 6faa786). `make check` runs the two configurations side by side. The model benches add about 45 minutes of CPU: six agree runs, one stats run at each corner of about 3 minutes, the controller bench, the flow in about 2 minutes, and the reruns of the planted faults.
+`.ci/run` took 69 minutes 11 seconds on the 8 cores of this machine (439 minutes of CPU) on a clean clone of commit 3a0da2c, with another job holding 4 cores for its first 25 minutes, against 27 minutes 27 seconds (195 minutes of CPU) on commit cf23295. That is about twice the plan's 30 minutes. The reads as in use cost it: the three-column deck's whole columns make each evaluation of the offset and stable benches 1.8 times as long, each trim search takes 35 evaluations, the offset bench reads two pair changes, and the macro benches read two cycles a bit. A 4 ns largest step in the trim benches bought back about a quarter of their time, and no other saving was found that leaves the reads as the chip makes them (design failures notes, CI time with the reads as in use). `make check` runs the two configurations side by side; an offset run takes 1.5 to 2 minutes alone, and the benches' limit of 30 minutes leaves room for the cores being shared.
 
 ## Layout of the repository
 

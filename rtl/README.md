@@ -46,7 +46,7 @@ We keep both muxes on bitline 0 while calibrating, so the comparator only sees i
 
 ## Read
 
-After ready, a pair k presented after rising edge R(n) is registered at F(n), which sets sel_a = 1 << k and sel_b = 1 << (k+1). The comparator evaluates from R(n+1) and the host takes dout at F(n+1). Pair 7 leaves both selects as they are, and the first read after ready starts with both muxes still on bitline 0. ready, sat and trim hold while en stays high, whatever eval does, and en low returns the block to idle at the next falling edge.
+After ready, a pair k presented after rising edge R(n) is registered at F(n), which sets sel_a = 1 << k and sel_b = 1 << (k+1). The comparator evaluates from R(n+1), but the host keeps the pair for a second cycle and takes dout at F(n+2). At ss_cold the first evaluation after a pair change still sees up to 2.5 mV of the step at the front end's output, referred to its input, and the second one under 0.01 mV (settle_pairs bench, extracted core). The controller does not count the wait, since only the host knows when it reads. Pair 7 leaves both selects as they are, and the first read after ready starts with both muxes still on bitline 0. ready, sat and trim hold while en stays high, whatever eval does, and en low returns the block to idle at the next falling edge.
 
 ## Registers
 
@@ -105,5 +105,8 @@ Note that the adc_bridge in front of the inputs should have in_low and in_high a
 
 `pytest tests/test_ctrl.py` runs the testbench `tests/cases/ctrl_tb.sv` scenario by scenario, a Yosys read_slang synthesis with a latch check, and the ngspice smoke deck `tests/cases/ctrl_cosim_smoke.sp`. The testbench comparator forms its decision at the rising edge from the code and selects present then, and holds it through the low phase. Two fault modes show that the checks have teeth:
 
-- `+stress` inverts votes 1 to 3 of every 7-vote window, so a controller that takes one vote from the neighbouring code loses the majority. At an offset of 5.5 steps the decisions alternate from step to step, and `+late_vote` (the controller sees the previous cycle's decision) then ends on the wrong code.
+- `+stress` inverts votes 2 to 4 of every 7-vote window, counted from 1,, so a controller that takes one vote from the neighbouring code loses the majority. At an offset of 5.5 steps the decisions alternate from step to step, and `+late_vote` (the controller sees the previous cycle's decision) then ends on the wrong code.
+- `+invert_last` inverts votes 5 to 7 of every window, counted from 1, so only a controller that takes the majority of all seven still ends on the right code. A patched copy that takes the last vote alone fails these cases, and the logic bench (`benches/ctrl_tb.sv`) has the same stress cases, which its planted fault `tests/faults/vote_last_only.patch` must fail.
 - `+slip` presents every pair one cycle late. The bitlines alternate high and low by 40 steps, so each read of a burst returns the opposite decision.
+
+`pytest tests/test_sar.py` feeds the same sequences of comparator decisions to np_ctrl in Icarus (`tests/cases/sar_sequence_tb.sv`) and to `nanoprint/sar.py`, the copy of the search that the transistor benches run, and checks that both end on the same code, sat and ready edge.
