@@ -22,6 +22,18 @@ STEP_CODES = (1, FULL_SCALE, FULL_SCALE - 1)  # magnitudes of sign 1 beside code
 # CI run of 2026-12-24 came out in quanta of 0.047 mV.
 STEP_RESOLUTION_MV = 0.02
 GUESS_LSB_MV = 0.8
+# Guesses and first strides of the step flip points. Each stride covers the spread of its guess's error over the
+# corners, so the first stride brackets the flip point, and is the resolution times a power of two, so bisection
+# ends on the resolution. The first step
+# is about 1.15 times the mean and the last about 0.9 times; the two signs' arrays are drawn alike, so the full
+# scales of the two signs sit about equally far from code 0.
+FIRST_STEP_STRIDE_MV = 0.32
+FIRST_STEP_RATIO = 1.15
+BOTTOM_STRIDE_MV = 1.0
+BOTTOM_RESOLUTION_MV = 0.25
+TOP_STRIDE_MV = 0.32
+LAST_STEP_RATIO = 0.9
+LAST_STEP_STRIDE_MV = 0.16
 PAST_MV = 0.1  # input beyond the trimmed flip point for the decision time
 # A previous decision is forced 2 mV past the flip point. That input goes back to the read's 25 ns after the
 # rising edge, once the latch has decided (the own row decision_time holds it under 25 ns), so the read finds the
@@ -29,27 +41,39 @@ PAST_MV = 0.1  # input beyond the trimmed flip point for the decision time
 PRIOR_MV = 2.0
 PRIOR_HOLD_NS = 25.0
 # Resolution and first stride of the two flip points of a memory figure: the flip point after a forced 1 from the
-# trimmed flip point, then the one after a forced 0 from there.
-MEMORY_SEARCH = (0.02, 0.08, 0.04)
+# trimmed flip point, then the one after a forced 0 from there. A stride near the largest shift seen (0.05 mV at
+# ss_cold) brackets the flip point on the first stride, so one bisection reaches the resolution.
+MEMORY_SEARCH = (0.02, 0.04, 0.04)
 # Pair changes into the read's pair (muxes A and B on bitlines 0 and 1) from an earlier pair whose bitlines sit at
 # their real levels: mux B from bitline 2, and mux A from bitline 2 with mux B from bitline 0.
 PAIR_CHANGES = ((0, 2), (2, 0))
-PAIR_CHANGE_SEARCH = (0.02, 0.06)
+# The shifts seen are 0.007 to 0.022 mV, so a first stride of 0.04 mV brackets them and one bisection ends the
+# search; each read after a pair change costs three evaluations.
+PAIR_CHANGE_SEARCH = (0.02, 0.04)
+# The trimmed flip point lies within half a step of zero unless a vote went astray.
+AFTER_STRIDE_MV = 0.64
 
 
 def step_points(bench, zero_mv):
-    """Flip points of sign 1 at magnitudes 0, 1, 14 and 15, each bisected near the one its neighbours predict."""
+    """Flip points of sign 1 at magnitudes 0, 1, 14 and 15, and of sign 0 at 15, each bisected near its guess.
+
+    The first step guesses the rest: the bottom point at 15 such steps less the first step's excess over the mean,
+    the top point as the bottom one mirrored about code 0, and the last step as a share of the mean step.
+    """
     points = {0: zero_mv}
-    lsb_mv = GUESS_LSB_MV
-    for magnitude in STEP_CODES:
-        nearest = min(points, key=lambda known: abs(known - magnitude))
-        distance = abs(magnitude - nearest)
-        bench.set_code(1, magnitude)
-        points[magnitude] = bench.flip_point(points[nearest] + (magnitude - nearest) * lsb_mv,
-                                             0.3 + 0.1 * distance * lsb_mv, STEP_RESOLUTION_MV)
-        low, high = min(points), max(points)
-        lsb_mv = (points[high] - points[low]) / (high - low)
-    return points
+    bench.set_code(1, 1)
+    points[1] = bench.flip_point(zero_mv + GUESS_LSB_MV, FIRST_STEP_STRIDE_MV, STEP_RESOLUTION_MV)
+    # the bottom point only sets LSB and range, so a coarse resolution serves
+    bench.set_code(0, FULL_SCALE)
+    bottom = bench.flip_point(zero_mv - FULL_SCALE * (points[1] - zero_mv) / FIRST_STEP_RATIO,
+                              BOTTOM_STRIDE_MV, BOTTOM_RESOLUTION_MV)
+    bench.set_code(1, FULL_SCALE)
+    points[FULL_SCALE] = bench.flip_point(2 * zero_mv - bottom, TOP_STRIDE_MV, STEP_RESOLUTION_MV)
+    bench.set_code(1, FULL_SCALE - 1)
+    mean_mv = (points[FULL_SCALE] - zero_mv) / FULL_SCALE
+    points[FULL_SCALE - 1] = bench.flip_point(points[FULL_SCALE] - LAST_STEP_RATIO * mean_mv, LAST_STEP_STRIDE_MV,
+                                              STEP_RESOLUTION_MV)
+    return points, bottom
 
 
 def memory_shift_mv(bench, after, bitline, prior_mv, search, hold_ns=None):
@@ -85,7 +109,7 @@ def main():
             bench.set_challenge(0)
             sign, magnitude = bench.search()
             # read as finely as the pair-change reads, which are taken against it
-            after = bench.flip_point(0.0, 1.0, STEP_RESOLUTION_MV)
+            after = bench.flip_point(0.0, AFTER_STRIDE_MV, STEP_RESOLUTION_MV)
             bench.set_code(0, 0)
             before = bench.flip_point(*untrimmed_guess(after, sign, magnitude), STEP_RESOLUTION_MV)
             bench.set_code(sign, magnitude)
@@ -108,11 +132,8 @@ def main():
             bench.set_previous_pair()
 
             # STEPS
-            points = step_points(bench, before)
+            points, bottom = step_points(bench, before)
             top = points[FULL_SCALE]
-            # the bottom point only sets LSB and range, so 0.25 mV serves
-            bench.set_code(0, FULL_SCALE)
-            bottom = bench.flip_point(before - (top - before), 1.5, 0.25)
     except SpiceError as error:
         print(f"offset bench failed: {error}")
         return 1

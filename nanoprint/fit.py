@@ -35,7 +35,9 @@ DIODES = {"p": ("xpdio", "pfet_01v8"), "n": ("xndio", "nfet_01v8")}
 BETA_LOG_BOUND = 1.5
 TRIM_RESOLUTION_MV = 0.05
 TRIM_GUESS_STEP_MV = 0.8
-TRIM_HALF_WIDTH_MV = 0.3
+# Each code is guessed one step, as large as the last, past its neighbour; a first stride of four times the
+# resolution brackets it and two bisections end on the resolution.
+TRIM_HALF_WIDTH_MV = 0.2
 
 
 class FitError(RuntimeError):

@@ -428,7 +428,8 @@ class TrimBench:
                 raise SpiceError(f"no flip within +-{SEARCH_BOUND_MV:g} mV at code {self.code}")
             point, stride = other, 2 * stride
         low, high = sorted((point, other))
-        while high - low > resolution_mv:
+        # a stride of a power of two times the resolution ends on it, not on a rounding error above it
+        while high - low > resolution_mv * (1 + 1e-9):
             middle = (low + high) / 2
             if self._decide_at(middle):
                 high = middle
