@@ -18,9 +18,12 @@ from nanoprint.sar import FULL_SCALE  # noqa: E402
 from nanoprint.trim import TrimBench, deck, environment, latch_prefix  # noqa: E402
 
 STEP_CODES = (1, FULL_SCALE, FULL_SCALE - 1)  # magnitudes of sign 1 beside code 0, for the bottom and top steps
-# A single step is the difference of two flip points, so each is read to 0.02 mV: at 0.05 mV the steps of the
-# CI run of 2026-12-24 came out in quanta of 0.047 mV.
-STEP_RESOLUTION_MV = 0.02
+# A single step is the difference of two flip points, so each is read to 0.005 mV. Read to 0.02 mV, a step is
+# known to 0.02 mV either way: the largest step read 0.996 mV in the CI run of 2026-12-24 on commit 3a0da2c
+# and 1.01 mV in the one of 2026-12-25 on commit 427ad0e, on other bisection grids of the same circuit.
+STEP_RESOLUTION_MV = 0.005
+# The trimmed flip point is read as finely as the pair-change reads, which are taken against it.
+AFTER_RESOLUTION_MV = 0.02
 GUESS_LSB_MV = 0.8
 # Guesses and first strides of the step flip points. Each stride covers the spread of its guess's error over the
 # corners, so the first stride brackets the flip point, and is the resolution times a power of two, so bisection
@@ -108,8 +111,7 @@ def main():
             bench = TrimBench(spice, vdd, bitline_count=3, latch=latch_prefix(environment("SIGNOFF_NETLIST")))
             bench.set_challenge(0)
             sign, magnitude = bench.search()
-            # read as finely as the pair-change reads, which are taken against it
-            after = bench.flip_point(0.0, AFTER_STRIDE_MV, STEP_RESOLUTION_MV)
+            after = bench.flip_point(0.0, AFTER_STRIDE_MV, AFTER_RESOLUTION_MV)
             bench.set_code(0, 0)
             before = bench.flip_point(*untrimmed_guess(after, sign, magnitude), STEP_RESOLUTION_MV)
             bench.set_code(sign, magnitude)

@@ -409,3 +409,30 @@ stable runs. A 4 ns step in the macro decks saved 12 % and moved one die's code 
 taken. The figures of those runs (transistors, extracted core) did not move with the step beyond one 0.02 mV
 bisection step. No other saving was found that leaves the reads as the chip makes them, so CI now stands at
 about twice the plan's 30 minutes.
+
+A profile of one offset run (seed 1, tt, extracted core, the offset deck driven by hand on 2026-12-25) showed
+where an evaluation's 0.85 s go. A period takes about 225 time points, 140 of them within 10 ns of the two
+clock edges, where the latch regenerates and resets, and each point about 3.5 Newton iterations with a quarter
+of the points rejected. The deck solves 2170 equations: each of the kit's fets brings five inner nodes
+(rbodymod = 1), and the 45 idle cells of the three columns carry 180 of its 350 fets. With each column cut to
+its one active cell and a 60 fF capacitor, for this measurement alone, an evaluation took 0.33 s. The idle
+cells stay as instances (design review case 23), so the cost of an evaluation stays.
+
+Three savings were tried against a reference of reltol 1e-6 and a 1 ns largest step, on the flip points of
+codes 0, +1, +14 and +15 read to 0.004 mV (seed 2 at ss_cold and ff_hot, seed 1 at tt):
+
+- trtol 20 in place of 7: 24 % fewer iterations, flip points up to 0.049 mV from the reference against
+  0.021 mV with the present options, single steps within 0.007 mV against 0.005 mV.
+- reltol 3e-5: the same gain, flip points up to 0.039 mV off and steps up to 0.012 mV.
+- Fewer reads: each flip point's first stride sized to the spread of its guess's error and a power of two
+  times the resolution, so one stride brackets it and bisection ends exactly on the resolution (a rounding
+  error had cost one more read at strides of two resolutions); the full-scale point guessed as the bottom one
+  mirrored about code 0, and the last step as 0.9 times the mean. An offset run went from 127 to 107
+  evaluations and from about 115 to 75 s of CPU at ss_cold, and every figure of seeds 1 and 2 at ss_cold and
+  ff_hot stayed within one bisection step (`signoff sim` of the offset bench).
+
+The third was taken. The first two were not: the largest single step stands 0.004 mV under its limit at
+ss_cold, so a step error of 0.007 to 0.012 mV can decide that row, and neither brings CI near 30 minutes on its
+own. The same change of first stride in the stable bench's residual saved no measurable time and, at 0.05 mV
+resolution, moved one bit of one condition, so it was not kept; the model's trim table, which the statistics
+and fit benches read, now starts each code 0.2 mV from its guess in place of 0.3 mV.
