@@ -19,13 +19,9 @@ one bitline, so the response follows the bitlines and not the comparator.
 - drawn core (muxes, front end, latch, trim) of 119.4 x 148.5 um
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or the
-extracted layout. Unless a row says otherwise, the run is the ``.ci/run`` of 2026-12-24 on a clean clone of
-commit cf23295 on an 8-core machine. The rows of the stable, offset, settle_pairs, power, powerdown and
-macro benches come from the ``.ci/run`` of 2026-12-24 on commit 3a0da2c, after the reads took two cycles,
-the benches took the controller's votes and whole columns, and the latch's cross-coupled nfets grew. That
-run failed only on runs that hit the benches' 10-minute limit, and the tt figures of the stable and offset
-benches come from ``signoff sim`` runs of the same code. The fit and noise benches judge no row and were run
-by ``make datasheet`` with ``signoff sim`` on commit cf23295, and the plots too come from that commit. "Macro" means the
+extracted layout. Unless a row says otherwise, the run is the ``.ci/run`` of 2026-12-25 on a clean clone of
+commit 6b304d3 on an 8-core machine, with an empty HOME. The fit and noise benches judge no row and were run by
+``make datasheet`` with ``signoff sim`` on the same commit, which also made the plots from that CI run. "Macro" means the
 transistor macro with np_core extracted and the array, row drivers and the controller's output cells
 schematic. "Extracted core" means np_core alone from its extracted layout. "Model" means np_model with its
 parameters fitted in the same bench at that corner.
@@ -177,19 +173,19 @@ figure over every corner and seed that the row is run at.
      - met
    * - Smallest single trim step (own)
      - 0.6 mV
-     - 0.565 mV
+     - 0.571 mV
      - ff_hot, 40 seeds
      - extracted core
      - unmet
    * - Largest single trim step (own)
      - 1.0 mV
-     - 0.996 mV
+     - 1.0025 mV
      - ss_cold, 40 seeds
      - extracted core
-     - met
+     - unmet
    * - Latch decision time at 0.1 mV (own)
      - 25 ns
-     - 14.4 ns
+     - 14.5 ns
      - ss_cold, 40 seeds
      - extracted core
      - met
@@ -201,7 +197,7 @@ figure over every corner and seed that the row is run at.
      - met
    * - Shift of the flip point after a pair change from bitlines at their real levels (own)
      - 0.1 mV
-     - 0.022 mV
+     - 0.03 mV
      - ss_cold, 40 seeds
      - extracted core
      - met
@@ -213,7 +209,7 @@ figure over every corner and seed that the row is run at.
      - met
    * - Trim range less 1.5 times the raw offset (own)
      - at least 0 mV
-     - 2.68 mV
+     - 2.75 mV
      - ff_hot, 40 seeds
      - extracted core
      - met
@@ -325,7 +321,7 @@ Timing
      - R(2), about 145 ns after eval rises
      - design
    * - Latch decision after the rising edge, 0.1 mV past the flip point
-     - 14.4 ns worst
+     - 14.5 ns worst
      - extracted core, ss_cold
    * - Controller slack after routing, 5 % derate, slow / fast Liberty
      - 0.828 ns / 0.217 ns
@@ -334,7 +330,7 @@ Timing
 A read after a pair change waits one evaluation. Both muxes move at the falling edge, and the bitlines and
 the front end's output then settle with time constants of 15 to 20 ns at ss_cold. At the next rising edge,
 48 ns later, the difference the latch compares was still up to 2.5 mV from its settled value (referred to the
-input, settle_pairs bench, extracted core, ss_cold, seeds 1 and 2, signoff sim of 2026-12-24), and at the
+input, settle_pairs bench, extracted core, ss_cold, seeds 1 and 2, the CI run), and at the
 second one it is under 0.01 mV. A response of seven bits therefore takes 14 cycles (1.4 us) in place of 7, and
 at 58 uA from 1.8 V each bit costs about 21 pJ of the analog part in place of 10 pJ.
 
@@ -386,8 +382,8 @@ lie under 5 mV (model, tt, 1.8 V, 27 C, stats bench).
 The bars are the transistor macro's flip share at each supply and temperature, the worst of three seeds at
 each corner, with its mean as a dot. The diamonds are the model's mean over 64 instances at tt. The model
 holds the bitlines' drift and one trim table for every condition. Its 1.7 % at tt, 1.62 V, -20 C compares
-with 2.0 to 3.0 % for the transistor bitlines alone on the stable bench's three seeds there, and with 3.5 to
-4.5 % for the full figure, in which the trimmed offset moves as well.
+with 2.0 to 3.0 % for the transistor bitlines alone on the stable bench's three seeds there, and with 2.0 to
+3.0 % for the full figure, in which the trimmed offset moves as well (4.0 to 4.5 % at ss_cold).
 
 .. image:: trim_transfer.png
    :alt: flip point against trim code at three corners
@@ -411,8 +407,8 @@ measures one trim table of np_core at the run's corner, which serves every suppl
 Known limitations
 -----------------
 
-- The single trim steps span 0.565 to 0.996 mV over the corners and 40 seeds, against a window of 0.6 to
-  1.0 mV, so the smallest step at ff_hot misses. The mean step and the residual offset are met.
+- The single trim steps span 0.571 to 1.0025 mV over the corners and 40 seeds, against a window of 0.6 to
+  1.0 mV, so the smallest step at ff_hot and the largest on one seed at ss_cold miss. The mean step and the residual offset are met.
 - A read takes two clock cycles a bit, because the first evaluation after a pair change is not settled at
   ss_cold.
 - The powered-down current exceeds the 100 nA stretch row at ff_hot, before the controller's leakage.

@@ -252,7 +252,8 @@ cell of the next stage, and are not built yet.
        offset that the range must cover, so the read's timing was changed instead. The cost, one bit every
        200 ns, is in the datasheet.
      - settle_pairs bench, own row pair_settling (0.1 mV, every corner); offset bench, own row
-       pair_change (0.1 mV, every corner); macro bench reads with the two-cycle timing.
+       pair_change (0.1 mV, every corner); macro bench reads with the two-cycle timing. Clean-clone CI run
+       of 2026-12-25 on commit 6b304d3: 0.0068 and 0.03 mV at worst, both at ss_cold.
    * - 23
      - The three-column deck lumped each column's 14 idle cells into one np_cell with m=14, which ngspice
        drops on an own subcircuit in the kit's compatibility mode. Each bitline of the offset and stable
@@ -260,7 +261,7 @@ cell of the next stage, and are not built yet.
      - high
      - The three-column deck instantiates whole np_column cells, every idle cell its own instance.
      - tests/test_decks.py fails on m= on an own subcircuit in any deck the project writes or keeps; the
-       offset and stable figures taken again.
+       offset and stable figures taken again (README results, CI run of 2026-12-25 on commit 6b304d3).
    * - 24
      - The benches' trim search decided each bit on one evaluation, the one a just-switched unit disturbs,
        while np_ctrl takes the majority of 7. Near a boundary the bench could end on another code.
@@ -277,7 +278,7 @@ cell of the next stage, and are not built yet.
        measured on the schematic core. The cross-coupled nfets went from 1 x 0.15 to 2 x 0.5 um, and the
        worst raw offset of 40 seeds fell to about 5 mV at every corner.
      - offset bench, own row trim_range_margin (range less 1.5 times the raw offset, at least 0 mV, 40
-       seeds, every corner). The share of dies that end at full scale comes from the model in the next
+       seeds, every corner; 2.75 mV at worst in the CI run of 2026-12-25 on commit 6b304d3). The share of dies that end at full scale comes from the model in the next
        stage.
    * - 26
      - The agreement figure is fitted on the data it judges. Fed the sample's own delvto, the model misses
@@ -348,7 +349,9 @@ None of these cases is built yet.
      - high
      - A sizing table of the two diodes (difference sigma, currents, weights, drift) before the cell
        changes.
-     - not built yet, stage 5
+     - table built: tables/diodes.py simulates the weights and `make sizing` prints the table; no pair of
+       sizes in it holds both 20 mV and 0.7 mV (design failures notes, Cell drift: the diode table). The
+       cell is not resized yet, stage 5.
    * - 33
      - A margin read is the first evaluation after a code move, where a unit just switched off still weighs
        about 0.16 of a unit, so a move of 3 codes shifts the flip point by 1.7 to 2.0 steps.

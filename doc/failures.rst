@@ -210,6 +210,11 @@ largest step now fits at every corner, 0.996 mV at ss_cold. The smallest moved t
 ff_hot with 11 of 40 seeds under 0.6 mV, partly because the larger nfets load the integrating nodes
 (section Raw offset beyond what the range could hold), so trim_step_smallest alone stays open.
 
+The clean-clone CI run of 2026-12-25 on commit 6b304d3, with the step points read to 0.005 mV in place of
+0.02 mV, reads 0.571 to 1.0025 mV. The largest step is over its limit again on one seed at ss_cold (1.0025 mV,
+seed 33, the first step of sign 1), so both ends of the window stay open; that run read the smallest step under
+0.6 mV on 15 of the 40 ff_hot seeds and on one tt seed (0.5996 mV).
+
 Stable stretch row missed at ss_cold, 1.62 V, -20 C
 ---------------------------------------------------
 
@@ -431,8 +436,47 @@ codes 0, +1, +14 and +15 read to 0.004 mV (seed 2 at ss_cold and ff_hot, seed 1 
   evaluations and from about 115 to 75 s of CPU at ss_cold, and every figure of seeds 1 and 2 at ss_cold and
   ff_hot stayed within one bisection step (`signoff sim` of the offset bench).
 
-The third was taken. The first two were not: the largest single step stands 0.004 mV under its limit at
-ss_cold, so a step error of 0.007 to 0.012 mV can decide that row, and neither brings CI near 30 minutes on its
-own. The same change of first stride in the stable bench's residual saved no measurable time and, at 0.05 mV
+The third was taken. The largest step of the CI run that followed (2026-12-25, commit 427ad0e) read 1.01 mV at
+ss_cold, where the run on commit 3a0da2c had read 0.996 mV: a step is the difference of two flip points, each
+known to half the 0.02 mV resolution, so its figure moved by a bisection step on another grid. The step points
+are now read to 0.005 mV, and a run takes 115 to 124 evaluations (clean-clone CI run of 2026-12-25 on commit
+6b304d3, 47 minutes 46 seconds and 365 CPU-minutes). There the largest step is 1.0025 mV on seed 33 at ss_cold,
+over its limit, and it stands on the pending list. The first two savings were not taken: the largest single
+step stands within a few thousandths of a millivolt of its limit at ss_cold, so a step error of 0.007 to
+0.012 mV can decide that row, and neither brings CI near 30 minutes on its own. The same change of first stride in the stable bench's residual saved no measurable time and, at 0.05 mV
 resolution, moved one bit of one condition, so it was not kept; the model's trim table, which the statistics
 and fit benches read, now starts each code 0.2 mV from its guess in place of 0.3 mV.
+
+Cell drift: the diode table
+---------------------------
+
+The bitlines alone flip 2 to 3 % at 1.62 V and -20 C because each diode's weight on its bitline (dVbl/dVt)
+moves with supply and temperature: the inversion levels of the two diodes differ, and the pBlock pfet runs
+further from weak inversion than the nBlock nfet. `make tables` now simulates one np_cell with mismatch off for
+each of 42 pairs of diode sizes at tt, ss and ff, at 1.8 V 27 C and at the four ends of the ranges, with each
+device's threshold moved 5 mV by a source at its gate (tables/diodes.py), and `make sizing` prints the
+difference sigma, the currents and the drift of an adjacent difference against the same process at 1.8 V and
+27 C. For the sizes np_cell holds (pfet 0.42 x 0.15, nfet 0.42 x 0.35 um) it reads weights of -0.331 and 0.637
+at tt 1.8 V 27 C and -0.392 and 0.585 at ss 1.62 V -20 C, as measured by hand before, and a drift sigma of
+1.36, 1.88 and 0.73 mV at tt, ss and ff.
+
+A selection of the table (run of 2026-12-25, schematic cell):
+
+=====================  ===========  ==========  ===========  =========================
+pfet / nfet, W x L um  sigma at tt  I at tt     I at ss_cold drift at tt, ss, ff
+=====================  ===========  ==========  ===========  =========================
+0.42x0.15 / 0.42x0.35  22.6 mV      5.15 uA     0.53 uA      1.36, 1.88, 0.73 mV
+0.42x0.15 / 0.42x0.4   20.6 mV      4.88 uA     0.51 uA      1.06, 1.44, 0.57 mV
+0.42x0.15 / 0.42x0.5   18.3 mV      4.40 uA     0.46 uA      0.62, 0.82, 0.36 mV
+0.5x0.15 / 0.42x0.5    17.5 mV      4.97 uA     0.59 uA      0.47, 0.64, 0.40 mV
+0.63x0.15 / 0.42x0.45  17.7 mV      5.94 uA     0.75 uA      0.52, 0.67, 0.36 mV
+0.84x0.15 / 0.42x0.5   15.6 mV      6.33 uA     0.86 uA      0.34, 0.40, 0.32 mV
+=====================  ===========  ==========  ===========  =========================
+
+No pair in the table holds both the plan's difference sigma of at least 20 mV and a drift of at most 0.7 mV:
+the drift falls as the nfet lengthens or the pfet widens toward equal inversion coefficients, and so does the
+sigma, because the pfet is already at its smallest area and the nfet's draw shrinks with its area. Of the pairs
+with a drift under 0.7 mV at every process and condition, 0.5 x 0.15 um with 0.42 x 0.5 um keeps the most
+sigma with the least current; its ratio of drift to sigma is 3.7 % against 8.3 % now. That is the choice for the
+cell, with the difference sigma of 17.5 mV below the plan's 20 mV as its cost. The cell is not resized yet: the
+resize, with the settling, power, response and offset rows run again on it, is the next step.

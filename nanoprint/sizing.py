@@ -387,6 +387,76 @@ def size_row_driver():
     raise ValueError("no inverter meets the row-line edge")
 
 
+# CELL DRIFT
+
+CELL_DEVICES = {"pdio": "pfet_01v8", "ndio": "nfet_01v8", "psw": "pfet_01v8", "nsw": "nfet_01v8"}
+REFERENCE_CONDITION = (1.8, 27.0)
+
+
+def cell_sigmas_mv(p_size, n_size):
+    sizes_um = {"pdio": p_size, "ndio": n_size, "psw": (1.0, 0.5), "nsw": (1.0, 0.15)}
+    return {device: mismatch_mv(CELL_DEVICES[device], *sizes_um[device]) for device in CELL_DEVICES}
+
+
+def diode_table(rows=None):
+    """For each pair of diode sizes: difference sigma, currents, weights and the drift they give.
+
+    An adjacent difference holds two cells, so each sigma is the root of twice the sum of each device's weight
+    times its threshold sigma squared. The drift of a difference between a condition and the same process at
+    1.8 V and 27 C takes the change of each weight in place of the weight.
+    """
+    rows = reader.cell_weights() if rows is None else rows
+    table = {}
+    for row in rows:
+        size = ((row["p_w"], row["p_l"]), (row["n_w"], row["n_l"]))
+        table.setdefault(size, {})[(row["process"], row["vdd"], row["temp"])] = row
+    result = []
+    for (p_size, n_size), points in table.items():
+        sigmas = cell_sigmas_mv(p_size, n_size)
+
+        def spread(weights):
+            return math.sqrt(2 * sum((weights[device] * sigmas[device]) ** 2 for device in CELL_DEVICES))
+
+        reference = {process: points[(process, *REFERENCE_CONDITION)] for process in ("tt", "ss", "ff")}
+        drift = {}
+        for (process, vdd, temp), row in points.items():
+            if (vdd, temp) != REFERENCE_CONDITION:
+                drift[(process, vdd, temp)] = spread({device: row[f"w_{device}"] - reference[process][f"w_{device}"]
+                                                      for device in CELL_DEVICES})
+        result.append({
+            "p_size": p_size, "n_size": n_size,
+            "sigma_mv": spread({device: reference["tt"][f"w_{device}"] for device in CELL_DEVICES}),
+            "sigma_min_mv": min(spread({device: row[f"w_{device}"] for device in CELL_DEVICES})
+                                for row in points.values()),
+            "current_tt_a": reference["tt"]["current_a"],
+            "current_ss_cold_a": points[("ss", 1.62, -20.0)]["current_a"],
+            "weights": {key: (row["w_pdio"], row["w_ndio"]) for key, row in points.items()},
+            "drift_mv": drift, "drift_max_mv": max(drift.values()),
+        })
+    return result
+
+
+def print_diode_table():
+    print("np_cell diodes: difference sigma, currents and drift of an adjacent difference against the same process"
+          " at 1.8 V 27 C (weight table, mismatch off)")
+    print(f"  {'pfet W x L':>12}{'nfet W x L':>12}{'sigma tt':>10}{'least':>8}{'I tt uA':>9}{'I ss_cold':>10}"
+          f"{'drift tt':>10}{'drift ss':>10}{'drift ff':>10}")
+    for entry in diode_table():
+        worst = {process: max(value for (name, _, _), value in entry["drift_mv"].items() if name == process)
+                 for process in ("tt", "ss", "ff")}
+        print(f"  {'%g x %g' % entry['p_size']:>12}{'%g x %g' % entry['n_size']:>12}{entry['sigma_mv']:10.1f}"
+              f"{entry['sigma_min_mv']:8.1f}{entry['current_tt_a'] * 1e6:9.2f}{entry['current_ss_cold_a'] * 1e6:10.2f}"
+              + "".join(f"{worst[process]:10.2f}" for process in ("tt", "ss", "ff")))
+    print("  weights dVbl/dVt of the pBlock and nBlock diodes, at 1.8 V 27 C and the four ends (V, C):")
+    for entry in diode_table():
+        cells = []
+        for process in ("tt", "ss", "ff"):
+            for (name, vdd, temp), (w_p, w_n) in sorted(entry["weights"].items()):
+                if name == process:
+                    cells.append(f"{process} {vdd:g}/{temp:g} {w_p:+.3f} {w_n:+.3f}")
+        print(f"  {'%g x %g' % entry['p_size']} / {'%g x %g' % entry['n_size']}: " + "; ".join(cells))
+
+
 def sizes():
     cell, divider_figures = size_cell()
     mux, mux_figures = size_mux(cell["ndio_l"], cell["pdio_l"])
@@ -452,6 +522,7 @@ def main():
     row = figures["row"]
     print(f"  {values['row_cell']}, PWL {row['load_ff']['pwl']:.1f} fF, NWL {row['load_ff']['nwl']:.1f} fF, "
           f"slowest row-line edge {row['edge_ns']:.2f} ns")
+    print_diode_table()
     return 0
 
 

@@ -5,7 +5,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from tables import delay, gmid, sim
+from tables import delay, diodes, gmid, sim
 
 
 def write_csv(path, columns, lines):
@@ -34,6 +34,7 @@ def main():
                      for device in gmid.DEVICES for corner in sim.CORNERS}
         delay_jobs = {corner.name: pool.submit(delay.run, corner, work / f"delay_{corner.name}")
                       for corner in sim.CORNERS}
+        diode_jobs = [pool.submit(diodes.run, process, work / f"diodes_{process}") for process in diodes.PROCESSES]
 
     # GM/ID AND THRESHOLD
     threshold_lines = []
@@ -48,6 +49,10 @@ def main():
     for corner_name, job in delay_jobs.items():
         write_csv(out / f"delay_{corner_name}.csv", delay.COLUMNS,
                   [delay.format_row(row) for row in job.result()])
+
+    # CELL WEIGHTS
+    write_csv(out / "diodes.csv", diodes.COLUMNS,
+              [diodes.format_row(row) for job in diode_jobs for row in job.result()])
 
     # The threshold file is the make target, so it is written last.
     write_csv(out / "vth.csv", ("device", "corner", "l_um", "vth"), threshold_lines)

@@ -118,3 +118,15 @@ def delay(cell, corner, load_ff, edge, directory=None):
             fraction = (load_ff - low[0]) / (high[0] - low[0])
             return (_blend(low[1], high[1], fraction, False), _blend(low[2], high[2], fraction, False))
     raise ValueError(f"load {load_ff} fF is outside {points[0][0]} to {points[-1][0]} fF")
+
+
+@lru_cache(maxsize=None)
+def _cell_weights(directory):
+    with open(directory / "diodes.csv", newline="") as handle:
+        return [{key: (value if key == "process" else float(value)) for key, value in row.items()}
+                for row in csv.DictReader(handle)]
+
+
+def cell_weights(directory=None):
+    """Rows of the cell's weight table: process, condition, diode sizes, bitline, current and each dVbl / dVt."""
+    return _cell_weights(_directory(directory))

@@ -120,3 +120,40 @@ def test_budget_carries_cell_sizes():
     assert device("np_comparator", "Xlp1") == (sizing.LATCH_P_W_UM, sizing.LATCH_P_L_UM)
     assert device("np_comparator", "Xrp1") == (sizing.RESET_INT_W_UM, sizing.RESET_L_UM)
     assert device("np_comparator", "Xrp3") == (sizing.RESET_OUT_W_UM, sizing.RESET_L_UM)
+
+
+# CELL WEIGHT TABLE
+
+def weight_rows(weights_by_condition):
+    """Rows of one candidate at every process and condition of the weight table."""
+    from tables import diodes
+    rows = []
+    for process in diodes.PROCESSES:
+        for vdd, temp in diodes.CONDITIONS:
+            w_pdio, w_ndio = weights_by_condition(process, vdd, temp)
+            rows.append({"process": process, "vdd": vdd, "temp": temp, "p_w": 0.42, "p_l": 0.15, "n_w": 0.42,
+                         "n_l": 0.35, "bitline_v": 0.8, "current_a": 5e-6, "w_pdio": w_pdio, "w_ndio": w_ndio,
+                         "w_psw": 0.0, "w_nsw": 0.0})
+    return rows
+
+
+def test_diode_table_sigma_and_drift():
+    sigmas = sizing.cell_sigmas_mv((0.42, 0.15), (0.42, 0.35))
+    [steady] = sizing.diode_table(weight_rows(lambda process, vdd, temp: (-0.33, 0.64)))
+    expected = math.sqrt(2 * ((0.33 * sigmas["pdio"]) ** 2 + (0.64 * sigmas["ndio"]) ** 2))
+    assert steady["sigma_mv"] == pytest.approx(expected)
+    assert steady["drift_max_mv"] == pytest.approx(0.0)
+    # a pBlock weight 0.03 larger at 1.62 V and -20 C of ss alone drifts by the root of 2 times its sigma share
+    [cold] = sizing.diode_table(weight_rows(
+        lambda process, vdd, temp: (-0.36 if (process, vdd, temp) == ("ss", 1.62, -20.0) else -0.33, 0.64)))
+    assert cold["drift_mv"][("ss", 1.62, -20.0)] == pytest.approx(math.sqrt(2) * 0.03 * sigmas["pdio"])
+    assert cold["drift_max_mv"] == pytest.approx(math.sqrt(2) * 0.03 * sigmas["pdio"])
+
+
+def test_diode_table_parses_the_log():
+    from tables import diodes
+    log = ("condition 1.8 27\n v(bl_c0_none) = 8.0e-01\n i(vs_c0_none) = -5.0e-06\n"
+           "condition 1.62 -20\n v(bl_c0_pdio) = 7.9e-01\n")
+    values = diodes.parse(log)
+    assert values[(1.8, 27.0)]["c0_none"] == {"v": 0.8, "i": -5e-6}
+    assert values[(1.62, -20.0)]["c0_pdio"] == {"v": 0.79}

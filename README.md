@@ -18,7 +18,7 @@ nanoprint-id is a physically unclonable identity macro for a battery power-manag
                  np_ctrl (rtl/np_ctrl.sv): trim search, mux steering, ready, sat
 ```
 
-np_cell and np_core (both muxes, the front end, the comparator and both trim arrays) are the leaf blocks. np_analog holds the array, the row drivers and the core. Every block is one SPICE subcircuit under `cells/`, with the reason for each size beside the device. `nanoprint/sizing.py` derives the sizes from the gm/ID and delay tables that `make tables` simulates in ngspice.
+np_cell and np_core (both muxes, the front end, the comparator and both trim arrays) are the leaf blocks. np_analog holds the array, the row drivers and the core. Every block is one SPICE subcircuit under `cells/`, with the reason for each size beside the device. `nanoprint/sizing.py` derives the sizes from the gm/ID and delay tables and the cell's weight table that `make tables` simulates in ngspice.
 
 np_core is drawn by `layout/np_core.py` (`make layout`): Magic's generators draw each device and the script places and wires them as one block mirrored about the comparator's axis, with common-centroid input pairs and a ring of dummy MIM units around each trim array. It measures 119.4 x 148.5 um. Every row that involves np_core is judged on its extracted netlist.
 
@@ -26,7 +26,7 @@ np_core is drawn by `layout/np_core.py` (`make layout`): Magic's generators draw
 
 ## Results
 
-The figures come from the `.ci/run` run of 2026-12-24 on a clean clone of commit 3a0da2c on this machine, unless a row says otherwise. That run failed: 3 of the 120 offset runs (tt) and 9 of the 36 stable runs (tt) hit the benches' 10-minute limit while 16 benches shared the 8 cores with another job, and both configurations ended SIGNOFF FAIL on those rows. Every run that finished met its row. The limit is now 30 minutes (commit after 3a0da2c, no circuit or bench change), and the tt figures of those two benches come from `signoff sim` runs of the same code, the offset bench on all 40 seeds and the stable bench on all 12 tt runs. No other row moved between the two. In the rows of np_core's configuration (marked extracted core) the whole core is its extracted layout. In the other rows (marked macro) np_core is extracted and the array, the row drivers and the controller's output cells are schematic. Rows marked unmet are on `signoff/pending` with their reason.
+The figures come from the `.ci/run` run of 2026-12-25 on a clean clone of commit 6b304d3 on this machine, with an empty HOME, unless a row says otherwise. It ended SIGNOFF PASS on the macro's configuration and SIGNOFF OPEN on the core's, whose two failing rows stand on `signoff/pending`. In the rows of np_core's configuration (marked extracted core) the whole core is its extracted layout. In the other rows (marked macro) np_core is extracted and the array, the row drivers and the controller's output cells are schematic. Rows marked unmet are on `signoff/pending` with their reason.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
@@ -42,14 +42,14 @@ The figures come from the `.ci/run` run of 2026-12-24 on a clean clone of commit
 | powerdown (stretch) | 100 nA | 136 nA | ff_hot, 85 C | macro | unmet |
 | offset_after_trim | 2 mV | 0.79 mV | ss_cold, 40 seeds | extracted core | met |
 | offset_before_trim (reported) | none | 5.11 mV | ss_cold, 40 seeds | extracted core | reported |
-| trim_range_margin (own) | at least 0 mV | 2.68 mV | ff_hot, 40 seeds | extracted core | met |
+| trim_range_margin (own) | at least 0 mV | 2.75 mV | ff_hot, 40 seeds | extracted core | met |
 | trim_step (own) | at most 1.0 mV | 0.90 mV | ss_cold, 40 seeds | extracted core | met |
-| trim_step_smallest (own) | at least 0.6 mV | 0.565 mV | ff_hot, 40 seeds | extracted core | unmet |
-| trim_step_largest (own) | at most 1.0 mV | 0.996 mV | ss_cold, 40 seeds | extracted core | met |
-| decision_time (own) | 25 ns | 14.4 ns | ss_cold, 40 seeds | extracted core | met |
+| trim_step_smallest (own) | at least 0.6 mV | 0.571 mV | ff_hot, 40 seeds | extracted core | unmet |
+| trim_step_largest (own) | at most 1.0 mV | 1.0025 mV | ss_cold, 40 seeds | extracted core | unmet |
+| decision_time (own) | 25 ns | 14.5 ns | ss_cold, 40 seeds | extracted core | met |
 | undecided_reads (own) | 0 reads | 0 reads | every corner, 40 seeds | extracted core | met |
 | decision_memory (own) | 0.1 mV | 0.05 mV | ss_cold, 40 seeds | extracted core | met |
-| pair_change (own) | 0.1 mV | 0.022 mV | ss_cold, 40 seeds | extracted core | met |
+| pair_change (own) | 0.1 mV | 0.03 mV | ss_cold, 40 seeds | extracted core | met |
 | response_late (own) | 0 bits | 0 bits | every corner, 2 seeds | macro | met |
 | startup_late (own) | 8 us | 3.80 us | every corner, 2 seeds | macro | met |
 | uniformity | 45 to 55 % | 50.2 % | every corner, 64 instances | model | met |
@@ -61,14 +61,14 @@ The figures come from the `.ci/run` run of 2026-12-24 on a clean clone of commit
 | flow_slack_slow | at least 0 ns | 0.828 ns | slow Liberty, 5 % derate | np_ctrl, OpenROAD flow | met |
 | flow_slack_fast | at least 0 ns | 0.217 ns | fast Liberty, 5 % derate | np_ctrl, OpenROAD flow | met |
 
-Every locked row is met at every corner, and so is the stable stretch row. One stretch row and one own row are not:
+Every locked row is met at every corner, and so is the stable stretch row. Two own rows and one stretch row are not:
 
-- The smallest single trim step is 0.565 mV at ff_hot, against at least 0.6 mV. The mean step at ss_cold is about 1.25 times the one at ff_hot, because the front end's gain follows the supply and the MIM units follow the cap corner, and the first step of a sign is about 1.2 times its last (design failures notes, Trim step window at the two ends of the corners).
+- The smallest single trim step is 0.571 mV at ff_hot, against at least 0.6 mV; 15 of the 40 ff_hot seeds and one tt seed (0.5996 mV) read under 0.6 mV. The largest is 1.0025 mV, the first step of a sign at ss_cold on seed 33, against at most 1.0 mV; the other 119 runs read at most 1.0 mV. The mean step at ss_cold is about 1.25 times the one at ff_hot, because the front end's gain follows the supply and the MIM units follow the cap corner, and the first step of a sign is about 1.2 times its last (design failures notes, Trim step window at the two ends of the corners). The steps are read to 0.005 mV: at 0.02 mV the largest step had read 0.996 mV in the CI run of 2026-12-24 on commit 3a0da2c and 1.01 mV in the one of 2026-12-25 on commit 427ad0e.
 - The powered-down current reaches 136 nA at ff_hot and 85 C, drawn by the array and the row drivers.
 
-A read holds its pair for two cycles. At the first rising edge after a pair change the difference the latch compares is still up to 2.5 mV from its settled value at ss_cold (referred to the front end's input), and at the second under 0.01 mV at every corner (settle_pairs bench). The offset bench's read after a pair change from an earlier pair at its bitlines' real levels moves the flip point by at most 0.022 mV. The worst raw offset of 40 seeds is 4.9 to 5.1 mV at the three corners, after the latch's cross-coupled nfets went from 1 x 0.15 to 2 x 0.5 um on an offset budget that counts every front-end and latch device (`make sizing`).
+A read holds its pair for two cycles. At the first rising edge after a pair change the difference the latch compares is still up to 2.5 mV from its settled value at ss_cold (referred to the front end's input), and at the second under 0.01 mV at every corner (settle_pairs bench). The offset bench's read after a pair change from an earlier pair at its bitlines' real levels moves the flip point by at most 0.03 mV, read in bisection steps of 0.02 mV. The worst raw offset of 40 seeds is 4.9 to 5.1 mV at the three corners, after the latch's cross-coupled nfets went from 1 x 0.15 to 2 x 0.5 um on an offset budget that counts every front-end and latch device (`make sizing`). The resized latch was looked at in its waveforms at ss_cold on seed 2 of the offset deck (extracted core, driven by hand on 2026-12-25) through the controller's search, reads at 0.1 mV either side of the trimmed flip point and a pair change from bitline 2 and back, with the clock running: the latch decides and its outputs return to vdd in every period, the integrating nodes reset within the low phase, and the front end's output is back at its level before the next rising edge after the kick of each falling edge and of each select's edge.
 
-The comparator's input noise, an estimate from .noise, is 0.37 to 0.41 mV for the core and 0.50 to 0.57 mV with the two bitlines over the three corners (noise bench, extracted core, signoff sim of 2026-12-24, before the latch's nfets changed), above the plan's budget of 0.3 mV. It is on the pending list too. doc/datasheet.rst has the figures with their plots, the controller's current from the flow's power report, and the model's flip share against the transistors'.
+The comparator's input noise, an estimate from .noise, is 0.37 to 0.41 mV for the core and 0.50 to 0.57 mV with the two bitlines over the three corners (noise bench, extracted core, signoff sim of 2026-12-25 on commit 6b304d3 by `make datasheet`, with the latch's nfets at 2 x 0.5 um), above the plan's budget of 0.3 mV. It is on the pending list too. doc/datasheet.rst has the figures with their plots, the controller's current from the flow's power report, and the model's flip share against the transistors'.
 
 The crossings of the ranges were run once outside CI, before the changes above, and are recorded in doc/crossings.rst. No block stopped working there.
 
@@ -106,7 +106,7 @@ The project needs `signoff`, the group's sign-off tool, which judges every row o
 
 The model (`model/np_model.sv`) runs in Icarus. Its benches fit it at their corner: `benches/agree.py` compares it with the transistor array of the same sample, and `benches/stats.py` draws 64 instances for the statistics rows. The planted model fault ties the nBlock diode's gate to its source, and the agreement row catches it. `benches/ctrl.py` runs the controller's bench around the model and its reset test, and `flow/run.sh` takes np_ctrl through the stock OpenROAD flow for sky130hd into the run folder.
 
-`.ci/run` took 69 minutes 11 seconds on the 8 cores of this machine (439 minutes of CPU) on a clean clone of commit 3a0da2c, with another job holding 4 cores for its first 25 minutes, against 27 minutes 27 seconds (195 minutes of CPU) on commit cf23295. That is about twice the plan's 30 minutes. The reads as in use cost it: the three-column deck's whole columns make each evaluation of the offset and stable benches 1.8 times as long, each trim search takes 35 evaluations, the offset bench reads two pair changes, and the macro benches read two cycles a bit. A 4 ns largest step in the trim benches bought back about a quarter of their time, and no other saving was found that leaves the reads as the chip makes them (design failures notes, CI time with the reads as in use). `make check` runs the two configurations side by side; an offset run takes 1.5 to 2 minutes alone, and the benches' limit of 30 minutes leaves room for the cores being shared.
+`.ci/run` took 47 minutes 46 seconds on the 8 cores of this machine (365 minutes of CPU) on a clean clone of commit 6b304d3, against 54 minutes 6 seconds (418 minutes of CPU) on commit 427ad0e, 69 minutes (439 minutes of CPU, with another job on 4 of the cores for a while) on commit 3a0da2c, and 27 minutes 27 seconds (195 minutes of CPU) on commit cf23295, before the reads as in use. That is still over the plan's 30 minutes. The reads as in use cost it: the three-column deck's whole columns make each evaluation of the offset and stable benches 1.8 times as long (their 45 idle cells carry half of the deck's transistors), each trim search takes 35 evaluations, the offset bench reads two pair changes, and the macro benches read two cycles a bit. Two savings bought part of it back: a 4 ns largest step in the trim benches, and first strides sized to each guess so that an offset run takes 115 to 124 evaluations in place of 127 to 130 while its steps are read four times as finely. Looser solver tolerances (trtol 20 or reltol 3e-5) would save another quarter of the time but move the flip points twice as far from a fine reference, and were not taken while the largest trim step stands at its limit (design failures notes, CI time with the reads as in use). `make check` runs the two configurations side by side; an offset run takes 1.2 to 1.5 minutes alone, and the benches' limit of 30 minutes leaves room for the cores being shared.
 
 ## Layout of the repository
 
