@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SETUP_STAMP := build/setup.stamp
 
-.PHONY: all setup decks layout layout-png sizing test response crossings datasheet check clean
+.PHONY: all setup decks layout layout-png sizing drift test response crossings datasheet check clean
 
 all: tables rtl model decks layout
 
@@ -52,6 +52,11 @@ layout-png: layout
 
 sizing: setup tables
 	$(PYTHON) -m nanoprint.sizing
+
+# Cells with the kit's mismatch on for the diode pairs that the weight table leaves, at the three processes;
+# one ngspice deck a pair and process, three at a time; run outside CI like the crossings.
+drift: setup tables
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m nanoprint.sizing --drift
 
 test: setup all
 	$(PYTHON) -m pytest -q tests

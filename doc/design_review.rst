@@ -350,8 +350,11 @@ None of these cases is built yet.
      - A sizing table of the two diodes (difference sigma, currents, weights, drift) before the cell
        changes.
      - table built: tables/diodes.py simulates the weights and `make sizing` prints the table; no pair of
-       sizes in it holds both 20 mV and 0.7 mV (design failures notes, Cell drift: the diode table). The
-       cell is not resized yet, stage 5.
+       sizes in it holds both 20 mV and 0.7 mV, and a trial of its best pair halved the measured drift
+       but left it at 1.1 mV at ss, 1.62 V, -20 C, because the nominal weights leave out each cell's own
+       bias point. `make drift` takes the drift from cells with the kit's mismatch on instead: its best
+       pair under 0.7 mV has a difference sigma of 14.8 mV (design failures notes, Cell drift: the diode
+       table). The cell is not resized yet, stage 5.
    * - 33
      - A margin read is the first evaluation after a code move, where a unit just switched off still weighs
        about 0.16 of a unit, so a move of 3 codes shifts the flip point by 1.7 to 2.0 steps.

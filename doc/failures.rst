@@ -477,6 +477,47 @@ No pair in the table holds both the plan's difference sigma of at least 20 mV an
 the drift falls as the nfet lengthens or the pfet widens toward equal inversion coefficients, and so does the
 sigma, because the pfet is already at its smallest area and the nfet's draw shrinks with its area. Of the pairs
 with a drift under 0.7 mV at every process and condition, 0.5 x 0.15 um with 0.42 x 0.5 um keeps the most
-sigma with the least current; its ratio of drift to sigma is 3.7 % against 8.3 % now. That is the choice for the
-cell, with the difference sigma of 17.5 mV below the plan's 20 mV as its cost. The cell is not resized yet: the
-resize, with the settling, power, response and offset rows run again on it, is the next step.
+sigma with the least current; its ratio of drift to sigma is 3.7 % against 8.3 % now.
+
+That pair was tried in a scratch copy of the project, not committed (np_cell resized alone, the stable bench by
+`signoff sim` at ss_cold, 1.62 V, -20 C, seeds 1 and 2, and the adjacent differences of the same array decks
+read by hand at that condition and at 1.8 V 27 C, 2026-12-25, schematic cell). The drift sigma of 200
+differences came out 1.07 and 1.16 mV, against the table's 0.64 mV, and 2.33 and 2.46 mV for the present cell
+on the same seeds (CI run of 2026-12-25 on commit 6b304d3), against the table's 1.88 mV. The bitlines alone
+flipped 2.0 and 4.0 % of the 200 bits, against 3.0 and 2.5 % with the present cell, and the plain figure read
+3.0 and 4.5 %. So the resize halves the drift, but the table misses a part of it that does not shrink as
+fast: each cell sits at its own bias point, up to two sigma of threshold away from the nominal one, so its
+devices' inversion levels and weights are its own, and their change with supply and temperature spreads from
+cell to cell. The nominal weights see none of that. The cell is not resized: the table is to take the drift
+from cells with the kit's mismatch on, many to a pair of sizes, before the choice is made.
+
+A deck of 200 such cells for each of four pairs, with the kit's mismatch on (ss, seed 1, each cell on its own
+supply, operating points at 1.62 V -20 C and at 1.8 V 27 C with the draws kept, run by hand on 2026-12-25)
+reads a drift sigma of a difference of 2.34 mV for the present cell, 0.99 mV for 0.5 x 0.15 with 0.42 x 0.5 um,
+0.99 mV for 0.63 x 0.15 with 0.42 x 0.45 um and 0.58 mV for 0.84 x 0.15 with 0.42 x 0.5 um, with difference
+sigmas of 20.3, 17.6, 17.2 and 15.7 mV. The first two agree with the arrays measured above, so cells with
+mismatch on predict the drift where the nominal weights do not. Of these four only the last stays under
+0.7 mV at that condition, at a difference sigma of about 16 mV.
+
+`make drift` now runs that for every pair of the weight table with a nominal drift under 1 mV and a
+difference sigma over 14 mV: 100 cells a pair, seed 1, at tt, ss and ff, at 1.8 V 27 C and the four ends, one
+deck a pair and process. A first form put every pair in one deck: with the kit's mismatch each device took
+about 0.7 MB in ngspice, the deck 6.5 GB, and one of the three was stopped for lack of memory; one deck a pair
+runs in 7.5 minutes on 3 cores. Its table (run of 2026-12-25, schematic cell), worst of the four ends:
+
+=====================  ========================  =========================
+pfet / nfet, W x L um  sigma at tt, ss, ff       drift at tt, ss, ff
+=====================  ========================  =========================
+0.42x0.15 / 0.42x0.35  19.9, 20.2, 19.7 mV       1.94, 2.42, 1.33 mV
+0.5x0.15 / 0.42x0.5    15.7, 16.2, 15.2 mV       1.06, 1.17, 0.84 mV
+0.42x0.15 / 0.42x1     16.1, 16.6, 15.3 mV       0.63, 0.74, 0.62 mV
+0.5x0.15 / 0.42x1      14.8, 15.2, 14.0 mV       0.49, 0.64, 0.56 mV
+0.63x0.15 / 0.42x0.7   13.5, 13.9, 12.8 mV       0.63, 0.50, 0.66 mV
+0.84x0.25 / 0.42x0.5   13.6, 13.6, 13.5 mV       0.52, 0.33, 0.59 mV
+=====================  ========================  =========================
+
+The first two rows agree with the arrays measured above. Four pairs hold 0.7 mV at every process and end; the
+one with the most sigma is 0.5 x 0.15 um with 0.42 x 1 um, at 14.8 mV, a ratio of drift to sigma of 4.3 %
+against 12 % for the present cell, with 100 cells a pair known to about 7 %. No pair holds the plan's 20 mV
+with it, so the resize trades the difference sigma against the drift, and that choice is made with the
+response, offset and noise rows run on the resized cell.

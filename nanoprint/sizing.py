@@ -2,8 +2,10 @@
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
-from tables import reader
+from tables import diodes, reader
 
 CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
 GRID_UM = 0.05
@@ -457,6 +459,80 @@ def print_diode_table():
         print(f"  {'%g x %g' % entry['p_size']} / {'%g x %g' % entry['n_size']}: " + "; ".join(cells))
 
 
+# Pairs whose nominal drift leaves a chance of meeting the budget with mismatch on, which reads higher, and whose
+# difference sigma is not far under the plan's 20 mV
+DRIFT_NOMINAL_MAX_MV = 1.0
+DRIFT_SIGMA_FLOOR_MV = 14.0
+DRIFT_JOBS = 3
+DRIFT_MAX_MV = 0.7
+PRESENT_CELL = ((0.42, 0.15), (0.42, 0.35))
+
+
+def drift_pairs(table=None):
+    table = diode_table() if table is None else table
+    chosen = [(entry["p_size"], entry["n_size"]) for entry in table
+              if entry["drift_max_mv"] <= DRIFT_NOMINAL_MAX_MV and entry["sigma_mv"] >= DRIFT_SIGMA_FLOOR_MV]
+    return [PRESENT_CELL] + [pair for pair in chosen if pair != PRESENT_CELL]
+
+
+def run_drift(out=Path("build/tables")):
+    """Cells with the kit's mismatch on for each chosen pair at the three processes; writes drift.csv."""
+    # One deck a pair and process: with the kit's mismatch each device takes about 0.7 MB in ngspice, and one deck
+    # of every pair (2200 cells) took 6.5 GB and was stopped for lack of memory.
+    pairs = drift_pairs()
+    with ThreadPoolExecutor(max_workers=DRIFT_JOBS) as pool:
+        jobs = [pool.submit(diodes.run_drift, process, out / "run" / f"drift_{process}_{index}", [pair])
+                for process in diodes.PROCESSES for index, pair in enumerate(pairs)]
+    lines = [diodes.format_drift_row(row) for job in jobs for row in job.result()]
+    (out / "drift.csv").write_text(",".join(diodes.DRIFT_COLUMNS) + "\n" + "".join(line + "\n" for line in lines))
+
+
+def drift_table(path=Path("build/tables/drift.csv")):
+    """For each pair: difference sigma at 1.8 V 27 C and the drift sigma of a difference at every condition.
+
+    A difference holds two independent cells, so both sigmas are the root of 2 times the cells' own.
+    """
+    import csv
+    cells = {}
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            pair = ((float(row["p_w"]), float(row["p_l"])), (float(row["n_w"]), float(row["n_l"])))
+            key = (row["process"], float(row["vdd"]), float(row["temp"]))
+            cells.setdefault(pair, {}).setdefault(key, {})[int(row["cell"])] = float(row["bitline_v"])
+    result = []
+    for pair, points in cells.items():
+        sigma, drift = {}, {}
+        for process in diodes.PROCESSES:
+            reference = points[(process, *REFERENCE_CONDITION)]
+            sigma[process] = _spread(list(reference.values()))
+            for (name, vdd, temp), bitlines in points.items():
+                if name == process and (vdd, temp) != REFERENCE_CONDITION:
+                    drift[(name, vdd, temp)] = _spread([bitlines[cell] - reference[cell] for cell in reference])
+        result.append({"pair": pair, "sigma_mv": sigma, "drift_mv": drift, "drift_max_mv": max(drift.values())})
+    return result
+
+
+def _spread(values_v):
+    mean = sum(values_v) / len(values_v)
+    return math.sqrt(2 * sum((value - mean) ** 2 for value in values_v) / (len(values_v) - 1)) * 1e3
+
+
+def print_drift_table(path=Path("build/tables/drift.csv")):
+    if not path.exists():
+        print("np_cell drift with mismatch on: not run (make drift)")
+        return
+    print(f"np_cell drift with mismatch on: {diodes.CELLS_PER_PAIR} cells a pair, seed {diodes.DRIFT_SEED}, sigma of a"
+          " difference at 1.8 V 27 C and its drift against that, worst of the four ends, mV")
+    print(f"  {'pfet W x L':>12}{'nfet W x L':>12}" + "".join(f"{'sigma ' + p:>10}" for p in diodes.PROCESSES)
+          + "".join(f"{'drift ' + p:>10}" for p in diodes.PROCESSES))
+    for entry in drift_table(path):
+        worst = {p: max(v for (name, _, _), v in entry["drift_mv"].items() if name == p) for p in diodes.PROCESSES}
+        mark = "" if entry["drift_max_mv"] <= DRIFT_MAX_MV else "  over " + f"{DRIFT_MAX_MV:g}"
+        print(f"  {'%g x %g' % entry['pair'][0]:>12}{'%g x %g' % entry['pair'][1]:>12}"
+              + "".join(f"{entry['sigma_mv'][p]:10.1f}" for p in diodes.PROCESSES)
+              + "".join(f"{worst[p]:10.2f}" for p in diodes.PROCESSES) + mark)
+
+
 def sizes():
     cell, divider_figures = size_cell()
     mux, mux_figures = size_mux(cell["ndio_l"], cell["pdio_l"])
@@ -523,8 +599,11 @@ def main():
     print(f"  {values['row_cell']}, PWL {row['load_ff']['pwl']:.1f} fF, NWL {row['load_ff']['nwl']:.1f} fF, "
           f"slowest row-line edge {row['edge_ns']:.2f} ns")
     print_diode_table()
+    print_drift_table()
     return 0
 
 
 if __name__ == "__main__":
+    if sys.argv[1:] == ["--drift"]:
+        run_drift()
     sys.exit(main())

@@ -78,7 +78,7 @@ def deck(process):
 
 
 def parse(log):
-    """Bitline voltage and supply current of every copy, for each condition in order."""
+    """Bitline voltage, and supply current where printed, of every copy, for each condition in order."""
     values, condition = {}, None
     for line in log.splitlines():
         found = re.match(r"condition (\S+) (\S+)", line.strip())
@@ -111,3 +111,49 @@ def run(process, folder):
 def format_row(row):
     return ",".join(f"{row[column]}" if isinstance(row[column], str) else f"{row[column]:.6g}"
                     for column in COLUMNS)
+
+
+# DRIFT WITH MISMATCH ON
+# The weights above are those of a cell at its nominal bias. A drawn cell sits up to two sigma of threshold away
+# from it, with inversion levels and weights of its own, so the drift of a difference takes cells with the kit's
+# mismatch on: CELLS_PER_PAIR cells of each pair of sizes, each on its own supply, with the draws kept from one
+# condition to the next. Only the pairs whose nominal drift leaves a chance are run.
+CELLS_PER_PAIR = 100
+DRIFT_SEED = 1
+DRIFT_COLUMNS = ("process", "vdd", "temp", "p_w", "p_l", "n_w", "n_l", "cell", "bitline_v")
+
+
+def drift_deck(process, pairs, cells=CELLS_PER_PAIR, seed=DRIFT_SEED):
+    lines = [f"cell drift with mismatch, {process}", f'.lib "{sim.model_library()}" {process}_mm',
+             f".option seed={seed}", ".param vdd=1.8", ".option reltol=1e-6 vntol=1e-9"]
+    names = []
+    for index, (p_size, n_size) in enumerate(pairs):
+        for cell in range(cells):
+            name = f"c{index}_{cell}"
+            names.append(name)
+            lines += cell_lines(name, p_size, n_size, None)
+    lines += [".control", "set num_threads=1"]
+    for vdd, temp in CONDITIONS:
+        lines += [f"alterparam vdd={vdd:g}", "reset", f"option temp={temp:g}", "op", f"echo condition {vdd:g} {temp:g}"]
+        lines += ["print " + " ".join(f"v(bl_{name})" for name in names[start:start + 50])
+                  for start in range(0, len(names), 50)]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_drift(process, folder, pairs, cells=CELLS_PER_PAIR):
+    values = parse(sim.run(folder, drift_deck(process, pairs, cells), timeout=3600))
+    rows = []
+    for vdd, temp in CONDITIONS:
+        table = values.get((vdd, temp))
+        if table is None or len(table) != len(pairs) * cells:
+            raise RuntimeError(f"bitlines missing at {vdd} V {temp} C for {process}, see {folder}/deck.log")
+        for index, ((p_w, p_l), (n_w, n_l)) in enumerate(pairs):
+            rows += [{"process": process, "vdd": vdd, "temp": temp, "p_w": p_w, "p_l": p_l, "n_w": n_w, "n_l": n_l,
+                      "cell": cell, "bitline_v": table[f"c{index}_{cell}"]["v"]} for cell in range(cells)]
+    return rows
+
+
+def format_drift_row(row):
+    return ",".join(f"{row[column]}" if isinstance(row[column], str) else f"{row[column]:.9g}"
+                    for column in DRIFT_COLUMNS)

@@ -157,3 +157,31 @@ def test_diode_table_parses_the_log():
     values = diodes.parse(log)
     assert values[(1.8, 27.0)]["c0_none"] == {"v": 0.8, "i": -5e-6}
     assert values[(1.62, -20.0)]["c0_pdio"] == {"v": 0.79}
+
+
+def test_drift_table_from_cells(tmp_path):
+    """Two cells whose bitlines part by 2 mV more at one end give a drift of a difference of 2 mV there."""
+    from tables import diodes
+    rows = []
+    for process in diodes.PROCESSES:
+        for vdd, temp in diodes.CONDITIONS:
+            moved = (process, vdd, temp) == ("ss", 1.62, -20.0)
+            for cell, level in enumerate((0.80, 0.82)):
+                shift = (0.001 if cell else -0.001) if moved else 0.0
+                rows.append({"process": process, "vdd": vdd, "temp": temp, "p_w": 0.5, "p_l": 0.15, "n_w": 0.42,
+                             "n_l": 0.5, "cell": cell, "bitline_v": level + shift})
+    path = tmp_path / "drift.csv"
+    path.write_text(",".join(diodes.DRIFT_COLUMNS) + "\n"
+                    + "".join(diodes.format_drift_row(row) + "\n" for row in rows))
+    [entry] = sizing.drift_table(path)
+    # two cells 20 mV apart: sample sigma 14.1 mV, times the root of 2 for a difference
+    assert entry["sigma_mv"]["tt"] == pytest.approx(20.0)
+    assert entry["drift_mv"][("ss", 1.62, -20.0)] == pytest.approx(2.0)
+    assert entry["drift_mv"][("tt", 1.62, -20.0)] == pytest.approx(0.0)
+
+
+def test_drift_deck_draws_mismatch():
+    from tables import diodes
+    text = diodes.drift_deck("ss", [((0.5, 0.15), (0.42, 0.5))], cells=2)
+    assert "ss_mm" in text and ".option seed=" in text
+    assert text.count("sky130_fd_pr__pfet_01v8 W=0.5 L=0.15") == 2
