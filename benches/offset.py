@@ -17,7 +17,6 @@ from nanoprint.spice import Spice, SpiceError  # noqa: E402
 from nanoprint.sar import FULL_SCALE  # noqa: E402
 from nanoprint.trim import TrimBench, deck, environment, latch_prefix  # noqa: E402
 
-STEP_CODES = (1, FULL_SCALE, FULL_SCALE - 1)  # magnitudes of sign 1 beside code 0, for the bottom and top steps
 # A single step is the difference of two flip points, so each is read to 0.005 mV. Read to 0.02 mV, a step is
 # known to 0.02 mV either way: the largest step read 0.996 mV in the CI run of 2026-12-24 on commit 3a0da2c
 # and 1.01 mV in the one of 2026-12-25 on commit 427ad0e, on other bisection grids of the same circuit.
@@ -27,9 +26,8 @@ AFTER_RESOLUTION_MV = 0.02
 GUESS_LSB_MV = 0.8
 # Guesses and first strides of the step flip points. Each stride covers the spread of its guess's error over the
 # corners, so the first stride brackets the flip point, and is the resolution times a power of two, so bisection
-# ends on the resolution. The first step
-# is about 1.15 times the mean and the last about 0.9 times; the two signs' arrays are drawn alike, so the full
-# scales of the two signs sit about equally far from code 0.
+# ends on the resolution. The first step is about 1.15 times the mean and the last about 0.9 times; the two
+# signs' arrays are drawn alike, so the full scales of the two signs sit about equally far from code 0.
 FIRST_STEP_STRIDE_MV = 0.32
 FIRST_STEP_RATIO = 1.15
 BOTTOM_STRIDE_MV = 1.0

@@ -1,5 +1,6 @@
 """Device sizes of the analog blocks, from the gm/ID and delay tables and the budgets of the plan."""
 
+import csv
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -396,7 +397,7 @@ REFERENCE_CONDITION = (1.8, 27.0)
 
 
 def cell_sigmas_mv(p_size, n_size):
-    sizes_um = {"pdio": p_size, "ndio": n_size, "psw": (1.0, 0.5), "nsw": (1.0, 0.15)}
+    sizes_um = {"pdio": p_size, "ndio": n_size, "psw": diodes.P_SWITCH, "nsw": diodes.N_SWITCH}
     return {device: mismatch_mv(CELL_DEVICES[device], *sizes_um[device]) for device in CELL_DEVICES}
 
 
@@ -419,7 +420,7 @@ def diode_table(rows=None):
         def spread(weights):
             return math.sqrt(2 * sum((weights[device] * sigmas[device]) ** 2 for device in CELL_DEVICES))
 
-        reference = {process: points[(process, *REFERENCE_CONDITION)] for process in ("tt", "ss", "ff")}
+        reference = {process: points[(process, *REFERENCE_CONDITION)] for process in diodes.PROCESSES}
         drift = {}
         for (process, vdd, temp), row in points.items():
             if (vdd, temp) != REFERENCE_CONDITION:
@@ -438,21 +439,27 @@ def diode_table(rows=None):
     return result
 
 
+def worst_by_process(drift_mv):
+    """Worst drift of each process over its conditions."""
+    return {process: max(value for (name, _, _), value in drift_mv.items() if name == process)
+            for process in diodes.PROCESSES}
+
+
 def print_diode_table():
+    table = diode_table()
     print("np_cell diodes: difference sigma, currents and drift of an adjacent difference against the same process"
           " at 1.8 V 27 C (weight table, mismatch off)")
     print(f"  {'pfet W x L':>12}{'nfet W x L':>12}{'sigma tt':>10}{'least':>8}{'I tt uA':>9}{'I ss_cold':>10}"
           f"{'drift tt':>10}{'drift ss':>10}{'drift ff':>10}")
-    for entry in diode_table():
-        worst = {process: max(value for (name, _, _), value in entry["drift_mv"].items() if name == process)
-                 for process in ("tt", "ss", "ff")}
+    for entry in table:
+        worst = worst_by_process(entry["drift_mv"])
         print(f"  {'%g x %g' % entry['p_size']:>12}{'%g x %g' % entry['n_size']:>12}{entry['sigma_mv']:10.1f}"
               f"{entry['sigma_min_mv']:8.1f}{entry['current_tt_a'] * 1e6:9.2f}{entry['current_ss_cold_a'] * 1e6:10.2f}"
-              + "".join(f"{worst[process]:10.2f}" for process in ("tt", "ss", "ff")))
+              + "".join(f"{worst[process]:10.2f}" for process in diodes.PROCESSES))
     print("  weights dVbl/dVt of the pBlock and nBlock diodes, at 1.8 V 27 C and the four ends (V, C):")
-    for entry in diode_table():
+    for entry in table:
         cells = []
-        for process in ("tt", "ss", "ff"):
+        for process in diodes.PROCESSES:
             for (name, vdd, temp), (w_p, w_n) in sorted(entry["weights"].items()):
                 if name == process:
                     cells.append(f"{process} {vdd:g}/{temp:g} {w_p:+.3f} {w_n:+.3f}")
@@ -492,7 +499,6 @@ def drift_table(path=Path("build/tables/drift.csv")):
 
     A difference holds two independent cells, so both sigmas are the root of 2 times the cells' own.
     """
-    import csv
     cells = {}
     with open(path, newline="") as handle:
         for row in csv.DictReader(handle):
@@ -526,7 +532,7 @@ def print_drift_table(path=Path("build/tables/drift.csv")):
     print(f"  {'pfet W x L':>12}{'nfet W x L':>12}" + "".join(f"{'sigma ' + p:>10}" for p in diodes.PROCESSES)
           + "".join(f"{'drift ' + p:>10}" for p in diodes.PROCESSES))
     for entry in drift_table(path):
-        worst = {p: max(v for (name, _, _), v in entry["drift_mv"].items() if name == p) for p in diodes.PROCESSES}
+        worst = worst_by_process(entry["drift_mv"])
         mark = "" if entry["drift_max_mv"] <= DRIFT_MAX_MV else "  over " + f"{DRIFT_MAX_MV:g}"
         print(f"  {'%g x %g' % entry['pair'][0]:>12}{'%g x %g' % entry['pair'][1]:>12}"
               + "".join(f"{entry['sigma_mv'][p]:10.1f}" for p in diodes.PROCESSES)
