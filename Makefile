@@ -54,7 +54,8 @@ sizing: setup tables
 	$(PYTHON) -m nanoprint.sizing
 
 # Cells with the kit's mismatch on for the diode pairs that the weight table leaves, at the three processes;
-# one ngspice deck a pair and process, three at a time; run outside CI like the crossings.
+# one ngspice deck a pair and process, five at a time; run outside CI like the crossings. It rewrites the
+# committed cell drift table, tables/cell_drift.csv, from which the sizing takes np_cell's diodes.
 drift: setup tables
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -m nanoprint.sizing --drift
 

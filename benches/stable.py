@@ -5,6 +5,9 @@ The reference is the same mismatch sample (same seed) at tt, 1.8 V and 27 C, sim
 models. The array's settled bitlines come from one deck and the comparator's trimmed offset from a second, smaller
 one. Each deck keeps its own mismatch draws while the supply and temperature move, which gives the same process
 at 1.8 V and 27 C as a second reference.
+
+Beside the noiseless figures, the core's input noise from .noise at each end gives an estimate of how often a read
+at this condition differs from the reference read, from each bit's distance to its flip point.
 """
 
 import sys
@@ -38,10 +41,17 @@ def signature(spice):
 
 
 def trimmed_offset_mv(bench):
-    """Input difference at which a trimmed read changes, taken as the comparator's offset."""
+    """Input difference at which a trimmed read changes, taken as the comparator's offset, the trim code, and
+    the input noise there (an estimate from .noise)."""
     bench.set_challenge(0)
     sign, magnitude = bench.search()
-    return bench.flip_point(0.0, 1.0), sign * 16 + magnitude
+    flip_mv = bench.flip_point(0.0, 1.0)
+    bench.set_inputs(calibrate=False, difference_mv=flip_mv)
+    return flip_mv, sign * 16 + magnitude, bench.input_noise_mv()
+
+
+def margins_mv(rows, flip_mv):
+    return [value * 1e3 - flip_mv for row in rows for value in measure.differences(row)][:BITS]
 
 
 def flat_bits(rows, flip_mv=None):
@@ -85,12 +95,12 @@ def main():
         latch = latch_prefix(netlist)
         with Spice(decks["core"], folder, "core.log") as spice:
             core = TrimBench(spice, vdd, bitline_count=3, latch=latch)
-            flip_mv, code = trimmed_offset_mv(core)
+            flip_mv, code, noise_mv = trimmed_offset_mv(core)
             core.set_condition(*REFERENCE)
-            same_flip_mv, same_code = trimmed_offset_mv(core)
+            same_flip_mv, same_code, same_noise_mv = trimmed_offset_mv(core)
         with Spice(decks["typical_core"], folder, "typical_core.log") as spice:
-            typical_flip_mv, typical_code = trimmed_offset_mv(TrimBench(spice, REFERENCE[0], bitline_count=3,
-                                                                        latch=latch))
+            typical_core = TrimBench(spice, REFERENCE[0], bitline_count=3, latch=latch)
+            typical_flip_mv, typical_code, typical_noise_mv = trimmed_offset_mv(typical_core)
     except SpiceError as error:
         print(f"stable bench failed: {error}")
         return 1
@@ -115,9 +125,22 @@ def main():
     print(f"same_process_residual_mv = {same_flip_mv:.3f}")
     print(f"smallest_difference_mv = {smallest * 1e3:.3f}")
     print(f"ones_pct = {measure.uniformity_pct(typical):.1f}")
+    print(f"drift_mv = {measure.drift_mv(same_bitlines, bitlines, BITS):.3f}")
+    print(f"drift_typical_mv = {measure.drift_mv(typical_bitlines, bitlines, BITS):.3f}")
     print(f"flip_bitlines_pct = {measure.flip_rate_pct(flat_bits(same_bitlines), flat_bits(bitlines)):.2f}")
     print(f"flip_same_process_pct = {measure.flip_rate_pct(same, bits):.2f}")
     print(f"flip_pct = {measure.flip_rate_pct(typical, bits):.2f}")
+
+    # NOISE ESTIMATE
+    margins = margins_mv(bitlines, flip_mv)
+    same_margins = margins_mv(same_bitlines, same_flip_mv)
+    typical_margins = margins_mv(typical_bitlines, typical_flip_mv)
+    print(f"noise_mv = {noise_mv:.3f}")
+    print(f"same_process_noise_mv = {same_noise_mv:.3f}")
+    print(f"typical_noise_mv = {typical_noise_mv:.3f}")
+    print(f"noisy_flip_same_process_pct = "
+          f"{measure.noisy_flip_pct(same_margins, same_noise_mv, margins, noise_mv):.2f}")
+    print(f"noisy_flip_pct = {measure.noisy_flip_pct(typical_margins, typical_noise_mv, margins, noise_mv):.2f}")
     return 0
 
 

@@ -1,3 +1,4 @@
+import math
 import re
 from itertools import combinations
 from pathlib import Path
@@ -88,6 +89,41 @@ def flip_rate_pct(reference_bits, bits):
     measured = _bit_array(bits)
     _same_shape(reference, measured, "flip_rate_pct")
     return 100.0 * np.count_nonzero(reference != measured) / reference.size
+
+
+def drift_mv(reference_bitlines, bitlines, count):
+    """Rms change of the first count adjacent differences from the reference to bitlines, in mV.
+
+    The change is taken about zero, so a shift common to every pair counts as drift.
+    """
+    reference = differences(reference_bitlines).ravel()
+    measured = differences(bitlines).ravel()
+    _same_shape(reference, measured, "drift_mv")
+    if not 0 < count <= reference.size:
+        raise ValueError(f"drift_mv: {count} differences asked of {reference.size}")
+    change = (measured - reference)[:count]
+    return float(np.sqrt(np.mean(change ** 2)) * 1e3)
+
+
+def noisy_flip_pct(reference_margins_mv, reference_noise_mv, margins_mv, noise_mv):
+    """Mean probability, in percent, that a noisy read differs from a noisy reference read of the same bit.
+
+    A margin is the bit's distance above its flip point; a read gives 1 with probability Phi(margin / noise),
+    and two reads differ with Pr (1 - P) + (1 - Pr) P.
+    """
+    reference = np.asarray(reference_margins_mv, dtype=float)
+    measured = np.asarray(margins_mv, dtype=float)
+    _same_shape(reference, measured, "noisy_flip_pct")
+    if reference.size == 0 or not np.all(np.isfinite(reference)) or not np.all(np.isfinite(measured)):
+        raise ValueError("noisy_flip_pct: margins are empty or not finite")
+    if not (reference_noise_mv > 0 and noise_mv > 0):
+        raise ValueError(f"noisy_flip_pct: noise {reference_noise_mv} and {noise_mv} mV must be positive")
+
+    def ones(margins, noise):
+        return 0.5 * (1.0 + np.vectorize(math.erf)(margins / (noise * math.sqrt(2.0))))
+
+    first, second = ones(reference, reference_noise_mv), ones(measured, noise_mv)
+    return float(100.0 * np.mean(first * (1 - second) + (1 - first) * second))
 
 
 def uniformity_pct(bits):

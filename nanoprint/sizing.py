@@ -13,8 +13,9 @@ GRID_UM = 0.05
 
 # BUDGETS
 CELL_CURRENT_MAX_A = 8e-6  # at tt
-CELL_CURRENT_MIN_A = 0.3e-6  # at ss_cold
-CELL_CURRENT_MARGIN = 1.5
+# At ss_cold a cell of 0.24 uA left 0.19 mV at a read after a pair change, against 0.007 mV at 0.53 uA, and the
+# error falls about as exp(-12 I / uA), so 0.35 uA leaves it near a third of its 0.1 mV row.
+CELL_CURRENT_MIN_A = 0.35e-6  # at ss_cold
 DIFFERENCE_SIGMA_MIN_MV = 20.0
 SIGMA_MARGIN = 1.1
 LSB_MAX_MV = 1.0
@@ -153,25 +154,21 @@ def bitline_mismatch(corner, n_length, n_width=0.42, p_length=0.15, p_width=0.42
     return n_part / (n_part + p_part), math.sqrt(2 * (n_part ** 2 + p_part ** 2))
 
 
-def size_cell():
-    # pBlock diode at minimum width: the longest table length that still feeds the ss_cold bitline,
-    # checked against the longest nBlock candidate, which draws the least current
-    p_length = max(length for length in reader.lengths("pfet_01v8", "ss_cold")
-                   if divider("ss_cold", 0.5, p_length=length)[1] >= CELL_CURRENT_MIN_A * CELL_CURRENT_MARGIN)
-
-    # nBlock diode: closest to half of the mismatch, keeping the difference sigma above its budget
-    candidates = []
-    length = 0.15
-    while length <= 0.5 + 1e-9:
-        shares = [bitline_mismatch(corner, length, p_length=p_length) for corner in CORNERS]
-        if min(sigma for _, sigma in shares) >= DIFFERENCE_SIGMA_MIN_MV * SIGMA_MARGIN:
-            candidates.append((abs(shares[0][0] - 0.5), round(length, 2)))
-        length += GRID_UM
-    n_length = min(candidates)[1]
-    figures = {corner: divider(corner, n_length, p_length=p_length) for corner in CORNERS}
-    if figures["tt"][1] > CELL_CURRENT_MAX_A:
-        raise ValueError(f"bitline current {figures['tt'][1] * 1e6:.2f} uA at tt exceeds its budget")
-    return {"pdio_w": 0.42, "pdio_l": p_length, "ndio_w": 0.42, "ndio_l": n_length}, figures
+def size_cell(path=None):
+    """Diode sizes from the cell drift table: of the pairs whose drift against the same process holds its
+    budget at every process and end, and whose ss_cold current holds the settling floor, the one with the least
+    drift against typical for its difference sigma."""
+    entries = cell_drift(path)
+    fitting = [entry for entry in entries
+               if entry["drift_mv"] <= DRIFT_MAX_MV and entry["current_ss_cold_a"] >= CELL_CURRENT_MIN_A]
+    if not fitting:
+        raise ValueError(f"no pair of the cell drift table holds {DRIFT_MAX_MV} mV of drift with "
+                         f"{CELL_CURRENT_MIN_A * 1e6:.2f} uA at ss_cold")
+    best = min(fitting, key=lambda entry: entry["drift_typical_mv"] / entry["sigma_mv"])
+    (p_width, p_length), (n_width, n_length) = best["pair"]
+    if best["current_tt_a"] > CELL_CURRENT_MAX_A:
+        raise ValueError(f"bitline current {best['current_tt_a'] * 1e6:.2f} uA at tt exceeds its budget")
+    return {"pdio_w": p_width, "pdio_l": p_length, "ndio_w": n_width, "ndio_l": n_length}, best
 
 
 # NP_MUX8
@@ -183,16 +180,20 @@ def switch_resistance(corner, width_um, bitline_v):
     return overdrive / (2 * saturation)
 
 
-def bitline_resistance(corner, n_length, p_length):
-    vdd = CORNERS[corner]
-    bitline, _ = divider(corner, n_length, p_length=p_length)
-    return 1 / (diode_conductance("nfet_01v8", corner, n_length, bitline, 0.42)
-                + diode_conductance("pfet_01v8", corner, p_length, vdd - bitline, 0.42)), bitline
+def bitline_resistance(cell, rows=None):
+    """Resistance and voltage of a bitline at ss, 1.62 V and -20 C, simulated in the cell's weight table."""
+    rows = reader.cell_weights() if rows is None else rows
+    for row in rows:
+        if ((row["process"], row["vdd"], row["temp"]) == ("ss", 1.62, -20.0)
+                and (row["p_w"], row["p_l"], row["n_w"], row["n_l"])
+                == (cell["pdio_w"], cell["pdio_l"], cell["ndio_w"], cell["ndio_l"])):
+            return row["bitline_ohm"], row["bitline_v"]
+    raise ValueError(f"the cell's weight table holds no ss_cold row for {cell}")
 
 
-def size_mux(n_length, p_length):
+def size_mux(cell):
     # the bitline's own resistance at ss_cold nearly fills the time constant, so the switch gets a tenth of it
-    source, bitline = bitline_resistance("ss_cold", n_length, p_length)
+    source, bitline = bitline_resistance(cell)
     allowed = source * MUX_SHARE
     width = 0.42
     while switch_resistance("ss_cold", width, bitline) > allowed:
@@ -466,36 +467,56 @@ def print_diode_table():
         print(f"  {'%g x %g' % entry['p_size']} / {'%g x %g' % entry['n_size']}: " + "; ".join(cells))
 
 
-# Pairs whose nominal drift leaves a chance of meeting the budget with mismatch on, which reads higher, and whose
-# difference sigma is not far under the plan's 20 mV
+# Pairs whose nominal drift leaves a chance of meeting the budget with mismatch on, which reads higher, whose
+# difference sigma is not far under the plan's 20 mV, and whose ss_cold current is near the settling floor
 DRIFT_NOMINAL_MAX_MV = 1.0
-DRIFT_SIGMA_FLOOR_MV = 14.0
-DRIFT_JOBS = 3
+DRIFT_SIGMA_FLOOR_MV = 11.0
+DRIFT_CURRENT_FLOOR_A = 0.25e-6
+DRIFT_JOBS = 5
 DRIFT_MAX_MV = 0.7
-PRESENT_CELL = ((0.42, 0.15), (0.42, 0.35))
+CELL_DRIFT = Path(__file__).resolve().parent.parent / "tables" / "cell_drift.csv"
+CELL_DRIFT_COLUMNS = ("p_w", "p_l", "n_w", "n_l", "process", "sigma_mv", "drift_mv", "drift_typical_mv",
+                      "current_tt_a", "current_ss_cold_a")
 
 
 def drift_pairs(table=None):
     table = diode_table() if table is None else table
-    chosen = [(entry["p_size"], entry["n_size"]) for entry in table
-              if entry["drift_max_mv"] <= DRIFT_NOMINAL_MAX_MV and entry["sigma_mv"] >= DRIFT_SIGMA_FLOOR_MV]
-    return [PRESENT_CELL] + [pair for pair in chosen if pair != PRESENT_CELL]
+    return [entry for entry in table
+            if entry["drift_max_mv"] <= DRIFT_NOMINAL_MAX_MV and entry["sigma_mv"] >= DRIFT_SIGMA_FLOOR_MV
+            and entry["current_ss_cold_a"] >= DRIFT_CURRENT_FLOOR_A]
 
 
-def run_drift(out=Path("build/tables")):
-    """Cells with the kit's mismatch on for each chosen pair at the three processes; writes drift.csv."""
+def run_drift(out=Path("build/tables"), summary=CELL_DRIFT):
+    """Cells with the kit's mismatch on for each chosen pair at the three processes; writes drift.csv and the
+    committed cell drift table."""
     # One deck a pair and process: with the kit's mismatch each device takes about 0.7 MB in ngspice, and one deck
     # of every pair (2200 cells) took 6.5 GB and was stopped for lack of memory.
-    pairs = drift_pairs()
+    entries = drift_pairs()
     with ThreadPoolExecutor(max_workers=DRIFT_JOBS) as pool:
-        jobs = [pool.submit(diodes.run_drift, process, out / "run" / f"drift_{process}_{index}", [pair])
-                for process in diodes.PROCESSES for index, pair in enumerate(pairs)]
+        jobs = [pool.submit(diodes.run_drift, process, out / "run" / f"drift_{process}_{index}",
+                            [(entry["p_size"], entry["n_size"])])
+                for process in diodes.PROCESSES for index, entry in enumerate(entries)]
     lines = [diodes.format_drift_row(row) for job in jobs for row in job.result()]
     (out / "drift.csv").write_text(",".join(diodes.DRIFT_COLUMNS) + "\n" + "".join(line + "\n" for line in lines))
+    currents = {(entry["p_size"], entry["n_size"]): entry for entry in entries}
+    rows = []
+    for entry in drift_table(out / "drift.csv"):
+        nominal = currents[entry["pair"]]
+        for process in diodes.PROCESSES:
+            rows.append([*entry["pair"][0], *entry["pair"][1], process, f"{entry['sigma_mv'][process]:.3f}",
+                         f"{entry['drift_by_process_mv'][process]:.3f}",
+                         f"{entry['drift_typical_by_process_mv'][process]:.3f}",
+                         f"{nominal['current_tt_a']:.4g}", f"{nominal['current_ss_cold_a']:.4g}"])
+    summary.write_text(
+        f"# generated by make drift (python -m nanoprint.sizing --drift): {diodes.CELLS_PER_PAIR} cells a pair, "
+        f"seed {diodes.DRIFT_SEED}, schematic cell; mV of a difference, worst of the four ends\n"
+        + ",".join(CELL_DRIFT_COLUMNS) + "\n" + "".join(",".join(f"{value:g}" if isinstance(value, float) else value
+                                                               for value in row) + "\n" for row in rows))
 
 
 def drift_table(path=Path("build/tables/drift.csv")):
-    """For each pair: difference sigma at 1.8 V 27 C and the drift sigma of a difference at every condition.
+    """For each pair: difference sigma at 1.8 V 27 C and the drift sigma of a difference at every condition, against
+    the same process at 1.8 V 27 C and against tt there (the same seed draws the same mismatch at every process).
 
     A difference holds two independent cells, so both sigmas are the root of 2 times the cells' own.
     """
@@ -507,14 +528,20 @@ def drift_table(path=Path("build/tables/drift.csv")):
             cells.setdefault(pair, {}).setdefault(key, {})[int(row["cell"])] = float(row["bitline_v"])
     result = []
     for pair, points in cells.items():
-        sigma, drift = {}, {}
+        sigma, drift, typical = {}, {}, {}
         for process in diodes.PROCESSES:
             reference = points[(process, *REFERENCE_CONDITION)]
             sigma[process] = _spread(list(reference.values()))
             for (name, vdd, temp), bitlines in points.items():
                 if name == process and (vdd, temp) != REFERENCE_CONDITION:
                     drift[(name, vdd, temp)] = _spread([bitlines[cell] - reference[cell] for cell in reference])
-        result.append({"pair": pair, "sigma_mv": sigma, "drift_mv": drift, "drift_max_mv": max(drift.values())})
+        base = points[("tt", *REFERENCE_CONDITION)]
+        for key, bitlines in points.items():
+            if key != ("tt", *REFERENCE_CONDITION):
+                typical[key] = _spread([bitlines[cell] - base[cell] for cell in base])
+        result.append({"pair": pair, "sigma_mv": sigma, "drift_mv": drift, "drift_max_mv": max(drift.values()),
+                       "drift_by_process_mv": worst_by_process(drift),
+                       "drift_typical_by_process_mv": worst_by_process(typical)})
     return result
 
 
@@ -523,25 +550,53 @@ def _spread(values_v):
     return math.sqrt(2 * sum((value - mean) ** 2 for value in values_v) / (len(values_v) - 1)) * 1e3
 
 
-def print_drift_table(path=Path("build/tables/drift.csv")):
-    if not path.exists():
-        print("np_cell drift with mismatch on: not run (make drift)")
-        return
-    print(f"np_cell drift with mismatch on: {diodes.CELLS_PER_PAIR} cells a pair, seed {diodes.DRIFT_SEED}, sigma of a"
-          " difference at 1.8 V 27 C and its drift against that, worst of the four ends, mV")
-    print(f"  {'pfet W x L':>12}{'nfet W x L':>12}" + "".join(f"{'sigma ' + p:>10}" for p in diodes.PROCESSES)
-          + "".join(f"{'drift ' + p:>10}" for p in diodes.PROCESSES))
-    for entry in drift_table(path):
-        worst = worst_by_process(entry["drift_mv"])
-        mark = "" if entry["drift_max_mv"] <= DRIFT_MAX_MV else "  over " + f"{DRIFT_MAX_MV:g}"
-        print(f"  {'%g x %g' % entry['pair'][0]:>12}{'%g x %g' % entry['pair'][1]:>12}"
-              + "".join(f"{entry['sigma_mv'][p]:10.1f}" for p in diodes.PROCESSES)
-              + "".join(f"{worst[p]:10.2f}" for p in diodes.PROCESSES) + mark)
+def cell_drift(path=None):
+    """The committed cell drift table: for each pair its least sigma and worst drifts over the processes."""
+    path = CELL_DRIFT if path is None else Path(path)
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if not rows or set(rows[0]) != set(CELL_DRIFT_COLUMNS):
+        raise ValueError(f"{path} holds no cell drift table with columns {', '.join(CELL_DRIFT_COLUMNS)}")
+    pairs = {}
+    for row in rows:
+        pair = ((float(row["p_w"]), float(row["p_l"])), (float(row["n_w"]), float(row["n_l"])))
+        pairs.setdefault(pair, {})[row["process"]] = {column: float(row[column]) for column in CELL_DRIFT_COLUMNS[5:]}
+    entries = []
+    for pair, processes in pairs.items():
+        if set(processes) != set(diodes.PROCESSES):
+            raise ValueError(f"{path} holds {sorted(processes)} for {pair}, not {', '.join(diodes.PROCESSES)}")
+        values = list(processes.values())
+        entries.append({
+            "pair": pair, "by_process": processes,
+            "sigma_mv": min(value["sigma_mv"] for value in values),
+            "drift_mv": max(value["drift_mv"] for value in values),
+            "drift_typical_mv": max(value["drift_typical_mv"] for value in values),
+            "current_tt_a": values[0]["current_tt_a"], "current_ss_cold_a": values[0]["current_ss_cold_a"],
+        })
+    return entries
+
+
+def print_cell_drift(path=None):
+    entries = cell_drift(path)
+    print("np_cell drift with mismatch on (cell drift table): least sigma of a difference at 1.8 V 27 C, worst drift"
+          " against the same process and against tt there, mV, and the nominal currents")
+    print(f"  {'pfet W x L':>12}{'nfet W x L':>12}{'sigma':>8}{'drift':>8}{'vs tt':>8}{'ratio %':>9}"
+          f"{'I tt uA':>9}{'I ss_cold':>10}")
+    for entry in sorted(entries, key=lambda entry: entry["drift_typical_mv"] / entry["sigma_mv"]):
+        notes = []
+        if entry["drift_mv"] > DRIFT_MAX_MV:
+            notes.append(f"drift over {DRIFT_MAX_MV:g}")
+        if entry["current_ss_cold_a"] < CELL_CURRENT_MIN_A:
+            notes.append(f"under {CELL_CURRENT_MIN_A * 1e6:g} uA")
+        print(f"  {'%g x %g' % entry['pair'][0]:>12}{'%g x %g' % entry['pair'][1]:>12}{entry['sigma_mv']:8.1f}"
+              f"{entry['drift_mv']:8.2f}{entry['drift_typical_mv']:8.2f}"
+              f"{100 * entry['drift_typical_mv'] / entry['sigma_mv']:9.1f}{entry['current_tt_a'] * 1e6:9.2f}"
+              f"{entry['current_ss_cold_a'] * 1e6:10.3f}  " + ", ".join(notes))
 
 
 def sizes():
-    cell, divider_figures = size_cell()
-    mux, mux_figures = size_mux(cell["ndio_l"], cell["pdio_l"])
+    cell, drift_figures = size_cell()
+    mux, mux_figures = size_mux(cell)
     preamp, preamp_figures = size_preamp()
     pair, pair_sigma = size_pair(preamp_figures["sigma_mv"], min(preamp_figures["gain"].values()))
     trim, steps = size_trim(pair["in_w"], preamp_figures["gain"])
@@ -549,22 +604,25 @@ def sizes():
     driver, row = size_row_driver()
     values = {**cell, **mux, **preamp, **pair, **latch, **trim, **driver}
     return values, {
-        "divider": divider_figures, "mux": mux_figures, "preamp": preamp_figures, "pair_sigma_mv": pair_sigma,
+        "cell": drift_figures, "mux": mux_figures, "preamp": preamp_figures, "pair_sigma_mv": pair_sigma,
         "lsb_mv": steps, "row": row, "offset": offset_figures(values),
-        "difference_sigma_mv": {corner: bitline_mismatch(corner, cell["ndio_l"], p_length=cell["pdio_l"])[1]
-                                for corner in CORNERS},
+        "difference_sigma_mv": {corner: bitline_mismatch(corner, cell["ndio_l"], cell["ndio_w"], cell["pdio_l"],
+                                                         cell["pdio_w"])[1] for corner in CORNERS},
     }
 
 
 def main():
     values, figures = sizes()
     print("np_cell")
-    print(f"  pBlock diode pfet_01v8 W={values['pdio_w']} L={values['pdio_l']}, "
-          f"the longest table length with {CELL_CURRENT_MIN_A * CELL_CURRENT_MARGIN * 1e6:.2f} uA at ss_cold")
-    print(f"  nBlock diode nfet_01v8 W={values['ndio_w']} L={values['ndio_l']}, nBlock share nearest half")
-    for corner, (bitline, current) in figures["divider"].items():
-        print(f"    {corner}: bitline {bitline:.3f} V, {current * 1e6:.2f} uA, "
-              f"difference sigma {figures['difference_sigma_mv'][corner]:.1f} mV")
+    cell = figures["cell"]
+    print(f"  pBlock diode pfet_01v8 W={values['pdio_w']:g} L={values['pdio_l']:g}, nBlock diode nfet_01v8 "
+          f"W={values['ndio_w']:g} L={values['ndio_l']:g}: least drift against tt per sigma of the cell drift table "
+          f"with at most {DRIFT_MAX_MV:g} mV against the same process and {CELL_CURRENT_MIN_A * 1e6:g} uA at ss_cold")
+    print(f"    sigma {cell['sigma_mv']:.1f} mV, drift {cell['drift_mv']:.2f} mV, against tt "
+          f"{cell['drift_typical_mv']:.2f} mV, {cell['current_tt_a'] * 1e6:.2f} uA at tt and "
+          f"{cell['current_ss_cold_a'] * 1e6:.3f} uA at ss_cold (mismatch on, schematic)")
+    for corner in CORNERS:
+        print(f"    {corner}: difference sigma {figures['difference_sigma_mv'][corner]:.1f} mV from the gm/ID tables")
     mux = figures["mux"]
     print("np_mux8")
     print(f"  switch nfet_01v8_lvt W={values['mux_w']:g} L=0.15, {mux['switch_ohm'] / 1e3:.1f} kohm at ss_cold "
@@ -605,7 +663,7 @@ def main():
     print(f"  {values['row_cell']}, PWL {row['load_ff']['pwl']:.1f} fF, NWL {row['load_ff']['nwl']:.1f} fF, "
           f"slowest row-line edge {row['edge_ns']:.2f} ns")
     print_diode_table()
-    print_drift_table()
+    print_cell_drift()
     return 0
 
 

@@ -26,6 +26,9 @@ INPUT_SOURCES = ("vdiff", "vprev")
 SEARCH_BOUND_MV = 30.0
 READ_WAIT = READ_PERIODS - 1  # evaluations between a pair change and its read, as the host reads
 RESOLUTION_MV = 0.05
+NOISE_OUTPUTS = ("xcore.fep", "xcore.fen")
+NOISE_BAND_HZ = (1e3, 10e9)
+NOISE_POINTS_PER_DECADE = 20
 
 
 def environment(name):
@@ -329,6 +332,33 @@ class TrimBench:
             self.running = True
         if PAUSED not in output:
             raise SpiceError(f"the transient did not pause at {pause_ns:g} ns")
+
+    def input_noise_mv(self):
+        """Rms noise at the front end's input with the read's lines and code, latch in reset, from .noise.
+
+        The output noise between the front end's outputs is integrated over 1 kHz to 10 GHz, the band the latch
+        integrates in, and divided by the gain at 1 kHz. ngspice's devices are silent in transient, so this is
+        an estimate. KLU leaves .noise without results in ngspice 45, so the solver is switched for it.
+        """
+        self._stop()
+        self._apply()
+        spice = self.spice
+        spice.command("alter @vdiff[acmag]=1")
+        spice.command("option sparse")
+        try:
+            spice.analysis(f"ac dec {NOISE_POINTS_PER_DECADE} {NOISE_BAND_HZ[0]:g} {NOISE_BAND_HZ[1]:g}")
+            gain = spice.value(f"mag(v({NOISE_OUTPUTS[0]})-v({NOISE_OUTPUTS[1]}))[0]")
+            spice.command("destroy all")
+            spice.analysis(f"noise v({NOISE_OUTPUTS[0]}, {NOISE_OUTPUTS[1]}) vdiff dec {NOISE_POINTS_PER_DECADE} "
+                           f"{NOISE_BAND_HZ[0]:g} {NOISE_BAND_HZ[1]:g} 1")
+            output = spice.value("onoise_total")
+        finally:
+            spice.command("destroy all")
+            spice.command("option klu")
+            spice.command("alter @vdiff[acmag]=0")
+        if not gain > 0 or not output > 0:
+            raise SpiceError(f"no noise figure: gain {gain:g}, output noise {output:g} V")
+        return output / gain * 1e3
 
     def bitlines(self):
         self._stop()

@@ -14,16 +14,19 @@ PROCESSES = ("tt", "ss", "ff")
 # (vdd, temp): the reference first, then the four ends of the ranges
 CONDITIONS = ((1.8, 27.0), (1.62, -20.0), (1.62, 85.0), (1.98, -20.0), (1.98, 85.0))
 SHIFT_V = 0.005
+# A copy with this current into its bitline gives the bitline's resistance, which sets the mux's share.
+INJECT_A = 1e-9
 # Candidate diode sizes, W and L in um. The pBlock pfet runs near 3.5 times the nBlock nfet's W/L for equal
-# inversion coefficients (n_n beta_n = n_p beta_p), so the sweep widens the pfet and lengthens the nfet from the
-# sizes np_cell holds (pfet 0.42 x 0.15, nfet 0.42 x 0.35).
-P_SIZES = ((0.42, 0.15), (0.5, 0.15), (0.63, 0.15), (0.84, 0.15), (1.26, 0.15), (0.84, 0.25))
-N_SIZES = ((0.42, 0.35), (0.42, 0.4), (0.42, 0.45), (0.42, 0.5), (0.42, 0.7), (0.42, 1.0), (0.84, 0.5))
+# inversion coefficients (n_n beta_n = n_p beta_p), so the sweep widens the pfet and lengthens the nfet. A pfet of
+# L = 0.15 um moves with the process corner where the longer bins do not, and one of L = 0.25 um carries too little
+# current at ss_cold.
+P_SIZES = ((0.42, 0.15), (0.84, 0.15), (1.26, 0.2), (1.68, 0.2), (0.84, 0.25), (1.26, 0.25), (1.68, 0.25))
+N_SIZES = ((0.42, 0.35), (0.42, 0.45), (0.42, 0.5), (0.42, 0.6), (0.42, 0.7), (0.42, 1.0))
 # the switches as np_cell holds them
 P_SWITCH = (1.0, 0.5)
 N_SWITCH = (1.0, 0.15)
 DEVICES = ("pdio", "ndio", "psw", "nsw")
-COLUMNS = ("process", "vdd", "temp", "p_w", "p_l", "n_w", "n_l", "bitline_v", "current_a",
+COLUMNS = ("process", "vdd", "temp", "p_w", "p_l", "n_w", "n_l", "bitline_v", "current_a", "bitline_ohm",
            "w_pdio", "w_ndio", "w_psw", "w_nsw")
 
 
@@ -37,10 +40,12 @@ def junctions(width):
 
 
 def cell_lines(name, p_size, n_size, shifted):
-    """One cell on its own supply and bitline; shifted names the device whose gate source is set."""
+    """One cell on its own supply and bitline; shifted names the device whose gate source is set, or "inject" for
+    the copy with a current into its bitline."""
     shift = {device: (SHIFT_V if device == shifted else 0.0) for device in DEVICES}
     (p_w, p_l), (n_w, n_l) = p_size, n_size
-    return [
+    lines = [f"Iinject_{name} 0 bl_{name} {INJECT_A:g}"] if shifted == "inject" else []
+    return lines + [
         f"Vs_{name} vdd_{name} 0 {{vdd}}",
         # a pfet's threshold grows with its gate raised, an nfet's with its gate lowered
         f"Vgpsw_{name} gpsw_{name} 0 {shift['psw']:g}",
@@ -63,7 +68,7 @@ def deck(process):
              ".option reltol=1e-6 vntol=1e-9"]
     names = []
     for index, (p_size, n_size) in enumerate(candidates()):
-        for shifted in (None,) + DEVICES:
+        for shifted in (None, "inject") + DEVICES:
             name = f"c{index}_{shifted or 'none'}"
             names.append(name)
             lines += cell_lines(name, p_size, n_size, shifted)
@@ -104,6 +109,7 @@ def run(process, folder):
             weights = [(table[f"c{index}_{device}"]["v"] - base["v"]) / SHIFT_V for device in DEVICES]
             rows.append({"process": process, "vdd": vdd, "temp": temp, "p_w": p_w, "p_l": p_l, "n_w": n_w,
                          "n_l": n_l, "bitline_v": base["v"], "current_a": -base["i"],
+                         "bitline_ohm": (table[f"c{index}_inject"]["v"] - base["v"]) / INJECT_A,
                          **{f"w_{device}": weight for device, weight in zip(DEVICES, weights)}})
     return rows
 

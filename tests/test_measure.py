@@ -186,6 +186,59 @@ def test_flip_rate_shape_mismatch():
         measure.flip_rate_pct([0, 1, 0], [0, 1])
 
 
+def test_drift_known_value():
+    reference = np.zeros((2, 8))
+    moved = reference.copy()
+    moved[0, 0] = 0.002  # first difference up 2 mV
+    moved[1, 7] = 0.001  # last difference up 1 mV
+    assert measure.drift_mv(reference, moved, 14) == pytest.approx(np.sqrt(5 / 14))
+    assert measure.drift_mv(moved, reference, 14) == pytest.approx(np.sqrt(5 / 14))
+    assert measure.drift_mv(reference, moved, 7) == pytest.approx(np.sqrt(4 / 7))
+    assert measure.drift_mv(reference, reference, 14) == 0.0
+
+
+def test_drift_counts_a_common_shift():
+    reference = np.zeros((1, 8))
+    assert measure.drift_mv(reference, reference + [0.001 * k for k in range(8)], 7) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("count", [0, 15])
+def test_drift_rejects_count(count):
+    with pytest.raises(ValueError):
+        measure.drift_mv(np.zeros((2, 8)), np.zeros((2, 8)), count)
+
+
+def test_drift_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        measure.drift_mv(np.zeros((2, 8)), np.zeros((1, 8)), 7)
+    with pytest.raises(ValueError):
+        measure.drift_mv(np.zeros((1, 8)), [[0.0] * 7 + [float("nan")]], 7)
+
+
+def test_noisy_flip_known_values():
+    # a bit on its flip point reads either way; one far from it never differs
+    assert measure.noisy_flip_pct([0.0], 0.5, [0.0], 0.5) == pytest.approx(50.0)
+    assert measure.noisy_flip_pct([20.0], 0.5, [20.0], 0.5) == pytest.approx(0.0, abs=1e-9)
+    assert measure.noisy_flip_pct([20.0], 0.5, [-20.0], 0.5) == pytest.approx(100.0)
+    # one sigma from the flip point at both ends: 2 x 0.8413 x 0.1587
+    assert measure.noisy_flip_pct([1.0], 1.0, [0.5], 0.5) == pytest.approx(26.70, abs=0.01)
+    # the mean over bits, in both orders
+    assert measure.noisy_flip_pct([0.0, 20.0], 0.5, [0.0, 20.0], 0.5) == pytest.approx(25.0)
+    assert measure.noisy_flip_pct([1.0, 0.0], 1.0, [0.5, 0.0], 0.5) == \
+        measure.noisy_flip_pct([0.5, 0.0], 0.5, [1.0, 0.0], 1.0)
+
+
+def test_noisy_flip_scales_with_noise():
+    assert measure.noisy_flip_pct([1.0], 0.5, [1.0], 0.5) < measure.noisy_flip_pct([1.0], 1.0, [1.0], 1.0)
+
+
+@pytest.mark.parametrize("arguments", [([1.0], 0.0, [1.0], 0.5), ([1.0], 0.5, [1.0, 2.0], 0.5),
+                                       ([], 0.5, [], 0.5), ([float("nan")], 0.5, [1.0], 0.5)])
+def test_noisy_flip_rejects_bad_input(arguments):
+    with pytest.raises(ValueError):
+        measure.noisy_flip_pct(*arguments)
+
+
 def test_hamming_distance():
     assert measure.hamming_distance(EXPECTED_BITS[0], EXPECTED_BITS[3]) == 2
     assert measure.hamming_distance(EXPECTED_BITS[1], EXPECTED_BITS[2]) == 7

@@ -178,6 +178,60 @@ def test_drift_table_from_cells(tmp_path):
     assert entry["sigma_mv"]["tt"] == pytest.approx(20.0)
     assert entry["drift_mv"][("ss", 1.62, -20.0)] == pytest.approx(2.0)
     assert entry["drift_mv"][("tt", 1.62, -20.0)] == pytest.approx(0.0)
+    # against tt at 1.8 V 27 C only ss at 1.62 V -20 C moves
+    assert entry["drift_typical_by_process_mv"] == pytest.approx({"tt": 0.0, "ss": 2.0, "ff": 0.0})
+    assert entry["drift_by_process_mv"] == pytest.approx({"tt": 0.0, "ss": 2.0, "ff": 0.0})
+
+
+# CELL DRIFT TABLE
+
+def write_cell_drift(path, pairs, processes=("tt", "ss", "ff")):
+    """pairs: (p size, n size, sigma, drift, drift against tt, ss_cold current), the same at every process."""
+    lines = ["# a test table", ",".join(sizing.CELL_DRIFT_COLUMNS)]
+    for (p_w, p_l), (n_w, n_l), sigma, drift, typical, current in pairs:
+        for process in processes:
+            lines.append(f"{p_w},{p_l},{n_w},{n_l},{process},{sigma},{drift},{typical},4e-06,{current}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+GOOD = ((1.26, 0.2), (0.42, 0.5), 12.0, 0.5, 0.6, 0.4e-6)  # 5 % of sigma against tt
+BETTER = ((1.68, 0.2), (0.42, 0.5), 12.0, 0.5, 0.48, 0.4e-6)  # 4 %
+DRIFTING = ((0.42, 0.15), (0.42, 0.35), 20.0, 2.4, 0.2, 0.5e-6)  # least ratio, drift over its budget
+STARVED = ((0.84, 0.25), (0.42, 0.7), 12.0, 0.3, 0.3, 0.24e-6)  # least ratio, current under its floor
+
+
+def test_cell_choice_takes_least_drift_per_sigma(tmp_path):
+    for order in ((GOOD, BETTER, DRIFTING, STARVED), (STARVED, DRIFTING, BETTER, GOOD)):
+        cell, figures = sizing.size_cell(write_cell_drift(tmp_path / "table.csv", order))
+        assert (cell["pdio_w"], cell["pdio_l"], cell["ndio_w"], cell["ndio_l"]) == (1.68, 0.2, 0.42, 0.5)
+        assert figures["drift_typical_mv"] == pytest.approx(0.48)
+
+
+def test_cell_choice_takes_worst_process(tmp_path):
+    path = write_cell_drift(tmp_path / "table.csv", [GOOD, BETTER])
+    text = path.read_text().replace("1.68,0.2,0.42,0.5,ff,12.0,0.5,0.48", "1.68,0.2,0.42,0.5,ff,12.0,0.8,0.48")
+    path.write_text(text)
+    [better] = [entry for entry in sizing.cell_drift(path) if entry["pair"][0] == (1.68, 0.2)]
+    assert better["drift_mv"] == pytest.approx(0.8)
+    cell, _ = sizing.size_cell(path)
+    assert cell["pdio_w"] == 1.26
+
+
+def test_cell_choice_fails_without_a_fitting_pair(tmp_path):
+    with pytest.raises(ValueError):
+        sizing.size_cell(write_cell_drift(tmp_path / "table.csv", [DRIFTING, STARVED]))
+
+
+def test_cell_drift_rejects_bad_tables(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        sizing.cell_drift(tmp_path / "missing.csv")
+    with pytest.raises(ValueError):
+        sizing.cell_drift(write_cell_drift(tmp_path / "short.csv", [GOOD], processes=("tt", "ss")))
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("p_w,p_l,sigma\n0.42,0.15,20\n")
+    with pytest.raises(ValueError):
+        sizing.cell_drift(garbled)
 
 
 def test_drift_deck_draws_mismatch():

@@ -102,7 +102,7 @@ Both first make the project's own Python environment in `build/venv` with `pytho
 
 The project needs `signoff`, the group's sign-off tool, which judges every row of the specification from the benches under `benches/`. Its configurations are `signoff/nanoprint.toml` (the whole macro) and `signoff/np_core.toml` (the drawn core, with the residual offset rows, DRC, LVS and the planted layout fault), each of which includes its locked limits. `make check` runs both. Only a run that ends in SIGNOFF PASS is signed off. At present the macro's run ends in SIGNOFF PASS and the core's in SIGNOFF OPEN, with every failing item on `signoff/pending`.
 
-`make sizing` prints the sizes with the cell's weight table, and `make drift` runs cells of the chosen diode pairs with the kit's mismatch on at the three processes (outside CI) so that `make sizing` prints their drift too. `make layout` draws np_core, `make layout-png` renews its picture, and `make crossings` runs the crossings of the ranges (about 25 minutes on 8 cores). `make datasheet RUN="..."` runs the fit and noise benches, which judge no row, at every corner with `signoff sim`, and renews the datasheet's plots from them and from the signoff run in `build/signoff`, with RUN naming that run on each plot.
+`make sizing` prints the sizes with the cell's weight table. `make drift` runs 100 cells of each diode pair that the weight table leaves, with the kit's mismatch on, at the three processes (outside CI, about 3 minutes on 5 cores), and writes the committed cell drift table `tables/cell_drift.csv`, from which the sizing chooses np_cell's diodes. `make layout` draws np_core, `make layout-png` renews its picture, and `make crossings` runs the crossings of the ranges (about 25 minutes on 8 cores). `make datasheet RUN="..."` runs the fit and noise benches, which judge no row, at every corner with `signoff sim`, and renews the datasheet's plots from them and from the signoff run in `build/signoff`, with RUN naming that run on each plot.
 
 The model (`model/np_model.sv`) runs in Icarus. Its benches fit it at their corner: `benches/agree.py` compares it with the transistor array of the same sample, and `benches/stats.py` draws 64 instances for the statistics rows. The planted model fault ties the nBlock diode's gate to its source, and the agreement row catches it. `benches/ctrl.py` runs the controller's bench around the model and its reset test, and `flow/run.sh` takes np_ctrl through the stock OpenROAD flow for sky130hd into the run folder.
 
