@@ -456,7 +456,7 @@ further from weak inversion than the nBlock nfet. `make tables` now simulates on
 each of 42 pairs of diode sizes at tt, ss and ff, at 1.8 V 27 C and at the four ends of the ranges, with each
 device's threshold moved 5 mV by a source at its gate (tables/diodes.py), and `make sizing` prints the
 difference sigma, the currents and the drift of an adjacent difference against the same process at 1.8 V and
-27 C. For the sizes np_cell holds (pfet 0.42 x 0.15, nfet 0.42 x 0.35 um) it reads weights of -0.331 and 0.637
+27 C. For the sizes np_cell held then (pfet 0.42 x 0.15, nfet 0.42 x 0.35 um) it reads weights of -0.331 and 0.637
 at tt 1.8 V 27 C and -0.392 and 0.585 at ss 1.62 V -20 C, as measured by hand before, and a drift sigma of
 1.36, 1.88 and 0.73 mV at tt, ss and ff.
 
@@ -521,3 +521,37 @@ one with the most sigma is 0.5 x 0.15 um with 0.42 x 1 um, at 14.8 mV, a ratio o
 against 12 % for the present cell, with 100 cells a pair known to about 7 %. No pair holds the plan's 20 mV
 with it, so the resize trades the difference sigma against the drift, and that choice is made with the
 response, offset and noise rows run on the resized cell.
+
+Cell drift: the resize
+----------------------
+
+Three pairs were carried into the schematic before one was kept (schematic cell, `signoff sim` of
+2026-12-25 unless said otherwise).
+
+1. The pair with the most sigma under 0.7 mV, pfet 0.5 x 0.15 um with nfet 0.42 x 1 um, was dropped before a
+   bench: the drift table also reads each cell against tt at 1.8 V 27 C (the same seed draws the same
+   mismatch at every process), which is what the stable response counts, and every pfet of L = 0.15 um moves
+   with the process corner by 1.3 to 1.4 mV at ff, whatever the nfet. That pair reads 1.28 mV against tt, a
+   ratio to its sigma of 9 %, where the present cell read 18 %.
+2. The pfet of L = 0.25 um follows the process best (ratios of 2.8 to 4 %, for example 0.84 x 0.25 um with
+   0.42 x 0.7 um at 11.6 mV sigma, 0.31 mV drift and 0.32 mV against tt), but carries 0.22 to 0.29 uA at
+   ss_cold against 0.53 uA before. With 0.84 x 0.25 um and 0.42 x 0.7 um the settle bench read 0.85 mV
+   against its 1 mV row and the pair-settling row 0.10 and 0.19 mV against 0.1 mV at ss_cold (two seeds):
+   the bitline recovers from the latch's kickback more slowly. Against 0.007 mV at 0.53 uA that error falls
+   about as exp(-12 I / uA), so the sizing now asks 0.35 uA at ss_cold, taken from the weight table.
+3. Kept: pfet 1.68 x 0.2 um with nfet 0.42 x 0.5 um, the least drift against tt per sigma among the pairs
+   with 0.35 uA and 0.7 mV (`make drift`, 100 cells, seed 1): sigma 12.2 mV, drift 0.47 mV, 0.67 mV against
+   tt, 0.39 uA at ss_cold and 4.37 uA at tt. On the schematic at ss_cold the settle bench reads 0.14 and 0.21
+   mV, pair settling 0.008 and 0.010 mV, and the supply current at tt is 52.1 uA. The stable bench at ss_cold,
+   1.62 V, -20 C (three seeds) reads a drift of the 200 differences of 0.52 to 0.57 mV against the table's
+   0.47 mV, the bitlines alone flip 0.5 to 1.5 % against 2.0 to 3.0 % before, and the stable response 0.5 to
+   1 % against typical, where it read 4.5 % before.
+
+The difference sigma is 12.2 mV, short of the plan's 20 mV: no pair in the table holds both, and the sigma of
+a pfet of L = 0.2 um at 1.68 um width is what the process tracking and the ss_cold current leave. The simulated
+bitline resistance at ss_cold is 67.9 kohm (54.1 kohm before), so the bitline and mux time constant with
+160 fF is 11.3 ns against the plan's 7 ns estimate, which the gm/ID tables had put at 5 ns for the old cell;
+the settling rows, which measure it, hold. The mux is now sized on the weight table's simulated bitline
+resistance, and stays at 1 um. A smaller sigma weighs the comparator's residual and noise more: at 0.46 to
+0.50 mV rms the noise estimate of the stable bench puts the share of reads that differ from the reference read
+at 1.6 to 2.4 % at that condition, above the noiseless figure.
