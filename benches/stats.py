@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 """Statistics bench: uniformity and uniqueness of 64 np_model instances over every challenge.
 
-The block curves come from one np_cell swept with the mismatch off, at 1.8 V and 27 C and at the stable bench's
-four conditions of supply and temperature. The trim table comes from np_core on three columns. Each instance draws
-its own device shifts with a fixed seed from the kit's mismatch formulas. Each also draws its comparator offset from
-the input pair's formula, so its trimmed code and residual are its own.
+The block curves and draw maps come from one np_cell swept with the mismatch off, at 1.8 V and 27 C and at the
+stable bench's four conditions of supply and temperature. The trim table comes from np_core on three columns. Each
+instance draws the threshold of every diode and switch with a fixed seed from the kit's mismatch formula, and the
+model maps the same draws at every condition. Each also draws its comparator offset from the input pair's formula,
+so its trimmed code and residual are its own.
 """
 
-import re
 import sys
 from pathlib import Path
 
@@ -15,12 +15,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from nanoprint import fit, measure, sizing  # noqa: E402
+from nanoprint import draws, fit, measure, sizing  # noqa: E402
 from nanoprint.macro import challenge_rows  # noqa: E402
 from nanoprint.spice import SpiceError  # noqa: E402
 from nanoprint.trim import environment  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 INSTANCES = 64
 FIRST_SEED = 1
 REFERENCE = (1.8, 27.0)
@@ -28,22 +27,6 @@ CONDITIONS = [(1.62, -20.0), (1.62, 85.0), (1.98, -20.0), (1.98, 85.0)]
 STABLE_CHALLENGES = 29
 STABLE_BITS = 200
 SMALL_DIFFERENCE_V = 0.005
-DIODES = {"p": ("Xpdio", "pfet_01v8"), "n": ("Xndio", "nfet_01v8")}
-
-
-def diode_sigmas_v():
-    """Threshold sigma of each block's diode, from its size in cells/np_cell.spice and the kit's formula.
-
-    The switches' own draws move the bitline far less and are left out, and the kit draws no current factor.
-    """
-    text = (ROOT / "cells" / "np_cell.spice").read_text()
-    sigmas = {}
-    for kind, (name, device) in DIODES.items():
-        found = re.search(rf"^{name}\s.*sky130_fd_pr__{device}\s+W=(\S+)\s+L=(\S+)", text, re.MULTILINE)
-        if found is None:
-            raise fit.FitError(f"np_cell holds no {device} named {name}")
-        sigmas[kind] = sizing.mismatch_mv(device, float(found.group(1)), float(found.group(2))) * 1e-3
-    return sigmas
 
 
 def comparator_sigma_mv():
@@ -52,19 +35,13 @@ def comparator_sigma_mv():
 
 
 def write_instance(folder, instance, sigmas, table, offset_sigma_mv):
-    """Shift and comparator files of one instance, drawn from its own seed."""
+    """Draw and comparator files of one instance, drawn from its own seed."""
     generator = np.random.default_rng(FIRST_SEED + instance)
-    shifts = {}
-    for kind in fit.KINDS:
-        draws = generator.normal(0.0, sigmas[kind], size=(fit.COLUMNS, fit.ROWS))
-        for column in range(fit.COLUMNS):
-            for row in range(fit.ROWS):
-                shifts[kind, column, row] = (float(draws[column, row]), 0.0)
-    shift_path = folder / f"instance{instance}_shifts.txt"
-    fit.write_shifts(shift_path, shifts)
+    draw_path = folder / f"instance{instance}_draws.txt"
+    draws.write_draws(draw_path, draws.draw_array(generator, sigmas))
     comparator_path = folder / f"instance{instance}_comparator.txt"
     fit.write_comparator(comparator_path, table, float(generator.normal(0.0, offset_sigma_mv)))
-    return shift_path, comparator_path
+    return draw_path, comparator_path
 
 
 def main():
@@ -72,28 +49,28 @@ def main():
     vdd = float(environment("SIGNOFF_VDD"))
     header_path, netlist = Path(environment("SIGNOFF_HEADER")), environment("SIGNOFF_NETLIST")
     try:
+        sigmas = draws.sigmas_v()
         condition_paths = {}
-        for condition, curves in zip([REFERENCE] + CONDITIONS,
-                                     fit.block_curves(folder, header_path, netlist, [REFERENCE] + CONDITIONS)):
+        fits = fit.block_curves(folder, header_path, netlist, [REFERENCE] + CONDITIONS, sigmas)[0]
+        for condition, curves in zip([REFERENCE] + CONDITIONS, fits):
             condition_paths[condition] = folder / f"condition_{fit.condition_label(*condition)}.txt"
             fit.write_condition(condition_paths[condition], curves)
         table = fit.core_trim_table(folder, header_path, netlist, vdd)
 
         # INSTANCES
-        sigmas = diode_sigmas_v()
         every = [(p_row, n_row) for p_row in range(fit.ROWS) for n_row in range(fit.ROWS)]
         stable = [challenge_rows(challenge) for challenge in range(STABLE_CHALLENGES)]
         jobs = []
         for instance in range(INSTANCES):
-            shift_path, comparator_path = write_instance(folder, instance, sigmas, table, comparator_sigma_mv())
-            jobs += [f"label {instance}", f"load {condition_paths[REFERENCE]}", f"load {shift_path}",
+            draw_path, comparator_path = write_instance(folder, instance, sigmas, table, comparator_sigma_mv())
+            jobs += [f"label {instance}", f"load {condition_paths[REFERENCE]}", f"load {draw_path}",
                      f"load {comparator_path}", "calibrate"]
             jobs += ["response {} {}".format(*rows) for rows in every]
             for condition in CONDITIONS:
                 jobs += [f"load {condition_paths[condition]}", "calibrate"]
                 jobs += ["response {} {}".format(*rows) for rows in stable]
         lines = fit.run_model(folder, jobs)
-    except (SpiceError, fit.FitError) as error:
+    except (SpiceError, fit.FitError, draws.DrawError) as error:
         print(f"stats bench failed: {error}")
         return 1
 
@@ -130,8 +107,10 @@ def main():
     np.savetxt(folder / "differences_mv.txt", np.array(differences) * 1e3, fmt="%.4f",
                header="adjacent bitline differences of every instance and challenge, mV (model)")
     uniformity = [measure.uniformity_pct(response) for response in responses]
-    print(f"diode_sigma_p_mv = {sigmas['p'] * 1e3:.2f}")
-    print(f"diode_sigma_n_mv = {sigmas['n'] * 1e3:.2f}")
+    for kind in fit.KINDS:
+        for role in draws.ROLES:
+            print(f"{role}_sigma_{kind}_mv = {sigmas[kind, role] * 1e3:.2f}")
+    print(f"map_fit_error_mv = {max(curves['map_error'] for curves in fits) * 1e3:.3f}")
     print(f"difference_sigma_mv = {np.std(np.array(differences)) * 1e3:.2f}")
     print(f"under_5mv_pct = {100.0 * np.mean(differences_mv < SMALL_DIFFERENCE_V * 1e3):.2f}")
     print(f"trim_step_mv = {(table[1, 15] - table[0, 15]) / 30:.4f}")

@@ -22,6 +22,8 @@ module np_model (
   localparam real HIGHEST_AMPS = 1e-3;
   localparam real LOG_RESOLUTION = 1e-8;
   localparam real DECISION_NS = 15.0;  // latch decision after the rising edge, inside the plan's 25 ns
+  localparam int TERMS = 9;
+  localparam int VT = 0, BETA = 1, SERIES = 2;  // the shifts that a map gives
 
   // CONDITION
   real vdd;
@@ -33,10 +35,21 @@ module np_model (
   real vt[2], slope[2], specific[2], series[2];
 
   // DEVICE SHIFTS
-  // Each block moves its curve by a threshold shift along v, and its current scales by a current-factor shift:
-  //   v(i) = dvt + v_nominal(i / (1 + dbeta))
+  // Each block moves its curve by a threshold shift along v, its current scales by a current-factor shift, and
+  // its series resistance changes by a resistance shift:
+  //   v(i) = vt + dvt + 2 slope ut ln(exp(sqrt(i' / is)) - 1) + (r + dr) i',  i' = i / (1 + dbeta)
+  // A device's shifts are given as they are (shift) or follow from its draws through the condition's map (draw).
   real dvt[2][COLUMNS][ROWS];
   real dbeta[2][COLUMNS][ROWS];
+  real dr[2][COLUMNS][ROWS];
+
+  // DRAWS AND MAP
+  // The kit draws one threshold term (delvto) for each transistor: d for a block's diode, s for its switch. Each
+  // of dvt, ln(1 + dbeta) and dr is a polynomial in them, with the terms d, d^2, d^3, s, s^2, s^3, d s, d^2 s
+  // and d s^2 and the condition's coefficients.
+  real diode_draw[2][COLUMNS][ROWS];
+  real switch_draw[2][COLUMNS][ROWS];
+  real map[2][3][TERMS];
 
   // COMPARATOR
   // A read gives 1 when v(a) - v(b) lies above the flip point, offset_mv plus the entry of the trim code.
@@ -53,6 +66,9 @@ module np_model (
   bit solved;
   bit loaded_condition, loaded_block[2], loaded_comparator;
   bit loaded_shift[2][COLUMNS][ROWS];
+  bit loaded_draw[2][COLUMNS][ROWS];
+  bit loaded_map[2][3];
+  bit mapped;
   bit loaded_trim[2][16];
 
   // A parent may load parameters at time 0, so the state starts in its declarations, not in an initial block.
@@ -60,7 +76,9 @@ module np_model (
 
   // PARAMETERS
   // One parameter a line: "condition vdd temp", "block p|n vt slope is r", "shift p|n column row dvt dbeta",
-  // "offset mv", "trim p|n magnitude mv". A file may hold any of them; later lines replace earlier ones.
+  // "draw p|n column row d s", "map p|n vt|beta|series" and its nine coefficients, "offset mv",
+  // "trim p|n magnitude mv". A file may hold any of them; later lines replace earlier ones, and a device's shift
+  // and draw replace each other.
   function automatic int kind_of(input string name);
     if (name == "p") return P;
     if (name == "n") return N;
@@ -68,10 +86,30 @@ module np_model (
     return -1;
   endfunction
 
+  function automatic int mapped_shift(input string name);
+    if (name == "vt") return VT;
+    if (name == "beta") return BETA;
+    if (name == "series") return SERIES;
+    $fatal(1, "np_model: map of '%s', which is none of vt, beta and series", name);
+    return -1;
+  endfunction
+
+  function automatic string shift_name(input int shift);
+    if (shift == VT) return "vt";
+    if (shift == BETA) return "beta";
+    return "series";
+  endfunction
+
+  function automatic void check_device(input string path, input int column, input int row);
+    if (column < 0 || column >= COLUMNS || row < 0 || row >= ROWS)
+      $fatal(1, "np_model: %s: no device at column %0d, row %0d", path, column, row);
+  endfunction
+
   task automatic load(input string path);
-    int file, found, kind, column, row, magnitude;
-    string key, name;
+    int file, found, kind, column, row, magnitude, shift;
+    string key, name, term;
     real a, b, c, d;
+    real coefficients[TERMS];
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "np_model: cannot open %s", path);
     while ($fscanf(file, "%s", key) == 1) begin
@@ -96,12 +134,30 @@ module np_model (
         found = $fscanf(file, "%s %d %d %f %f", name, column, row, a, b);
         if (found != 5) $fatal(1, "np_model: %s: shift needs a kind, column, row and two numbers", path);
         kind = kind_of(name);
-        if (column < 0 || column >= COLUMNS || row < 0 || row >= ROWS)
-          $fatal(1, "np_model: %s: no device at column %0d, row %0d", path, column, row);
+        check_device(path, column, row);
         if (!(b > -1.0)) $fatal(1, "np_model: %s: current factor shift %g", path, b);
         dvt[kind][column][row] = a;
         dbeta[kind][column][row] = b;
+        dr[kind][column][row] = 0.0;
         loaded_shift[kind][column][row] = 1;
+        loaded_draw[kind][column][row] = 0;
+      end else if (key == "draw") begin
+        found = $fscanf(file, "%s %d %d %f %f", name, column, row, a, b);
+        if (found != 5) $fatal(1, "np_model: %s: draw needs a kind, column, row and two numbers", path);
+        kind = kind_of(name);
+        check_device(path, column, row);
+        diode_draw[kind][column][row] = a;
+        switch_draw[kind][column][row] = b;
+        loaded_draw[kind][column][row] = 1;
+        loaded_shift[kind][column][row] = 0;
+      end else if (key == "map") begin
+        found = $fscanf(file, "%s %s", name, term);
+        for (int k = 0; k < TERMS; k++) found += $fscanf(file, "%f", coefficients[k]);
+        if (found != 2 + TERMS) $fatal(1, "np_model: %s: map needs a kind, a shift and %0d numbers", path, TERMS);
+        kind = kind_of(name);
+        shift = mapped_shift(term);
+        for (int k = 0; k < TERMS; k++) map[kind][shift][k] = coefficients[k];
+        loaded_map[kind][shift] = 1;
       end else if (key == "offset") begin
         found = $fscanf(file, "%f", a);
         if (found != 1) $fatal(1, "np_model: %s: offset needs one number", path);
@@ -120,14 +176,55 @@ module np_model (
     if (!$feof(file)) $fatal(1, "np_model: %s: unreadable line after key '%s'", path, key);
     $fclose(file);
     solved = 0;
+    mapped = 0;
   endtask
+
+  // MAPPED SHIFTS
+  function automatic real draw_term(input int k, input real d, input real s);
+    case (k)
+      0: return d;
+      1: return d * d;
+      2: return d * d * d;
+      3: return s;
+      4: return s * s;
+      5: return s * s * s;
+      6: return d * s;
+      7: return d * d * s;
+      default: return d * s * s;
+    endcase
+  endfunction
+
+  function automatic real polynomial(input int kind, input int shift, input real d, input real s);
+    real sum = 0.0;
+    for (int k = 0; k < TERMS; k++) sum += map[kind][shift][k] * draw_term(k, d, s);
+    return sum;
+  endfunction
+
+  // Shifts of the devices given by their draws, again after every load, since the map is the condition's own.
+  function automatic void apply_map();
+    real d, s;
+    foreach (loaded_draw[kind, column, row])
+      if (loaded_draw[kind][column][row]) begin
+        for (int shift = 0; shift < 3; shift++)
+          if (!loaded_map[kind][shift])
+            $fatal(1, "np_model: the %s block's map of %s is missing", kind == P ? "p" : "n", shift_name(shift));
+        d = diode_draw[kind][column][row];
+        s = switch_draw[kind][column][row];
+        dvt[kind][column][row] = polynomial(kind, VT, d, s);
+        dbeta[kind][column][row] = $exp(polynomial(kind, BETA, d, s)) - 1.0;
+        dr[kind][column][row] = polynomial(kind, SERIES, d, s);
+      end
+    mapped = 1;
+  endfunction
 
   function automatic void require_array();
     if (!loaded_condition || !loaded_block[P] || !loaded_block[N])
       $fatal(1, "np_model: the condition or a block curve is missing");
     foreach (loaded_shift[kind, column, row])
-      if (!loaded_shift[kind][column][row])
-        $fatal(1, "np_model: no shift for the %s block at column %0d, row %0d", kind == P ? "p" : "n", column, row);
+      if (!loaded_shift[kind][column][row] && !loaded_draw[kind][column][row])
+        $fatal(1, "np_model: no shift or draw for the %s block at column %0d, row %0d", kind == P ? "p" : "n",
+               column, row);
+    if (!mapped) apply_map();
   endfunction
 
   function automatic void require_comparator();
@@ -154,7 +251,7 @@ module np_model (
     nominal_amps = amps / (1.0 + dbeta[kind][column][row]);
     return vt[kind] + dvt[kind][column][row]
         + 2.0 * slope[kind] * thermal_volts() * log_expm1($sqrt(nominal_amps / specific[kind]))
-        + series[kind] * nominal_amps;
+        + (series[kind] + dr[kind][column][row]) * nominal_amps;
   endfunction
 
   // BITLINE

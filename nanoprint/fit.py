@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from nanoprint import draws
 from nanoprint.spice import Spice, SpiceError
 from nanoprint.trim import TrimBench, deck, latch_prefix
 
@@ -25,14 +26,14 @@ FIT_POINTS_MIN = 8
 FIT_ITERATIONS = 400
 # the model's bisection range, which the nominal bitline current must lie in
 MODEL_CURRENT_A = (1e-21, 1e-3)
-# Each device is read at two bitline voltages, this far either side of the nominal bitline, and both inside the
-# supply by a margin.
-BIAS_STEP_V = 0.04
-FORCE_OPEN_OHMS = 1e12
-FORCE_SHORT_OHMS = 1e-3
-BIAS_MARGIN_V = 0.1
-DIODES = {"p": ("xpdio", "pfet_01v8"), "n": ("xndio", "nfet_01v8")}
-BETA_LOG_BOUND = 1.5
+# The draw map is fitted on a grid of diode and switch draws, in sigmas of the kit's formula, wide enough for the
+# largest draws of 64 instances. Its shifts are fitted to the blocks' voltages between half and twice the nominal
+# current, where the bitlines of mismatched blocks settle.
+MAP_GRID_SIGMAS = (-4, -2, 0, 2, 4)
+MAP_CURRENT_SPAN = (0.5, 2.0)
+MAP_POINTS = 25
+MAP_ITERATIONS = 40
+MAP_SHIFTS = ("vt", "beta", "series")
 TRIM_RESOLUTION_MV = 0.05
 TRIM_GUESS_STEP_MV = 0.8
 # Each code is guessed one step, as large as the last, past its neighbour; a first stride of four times the
@@ -127,6 +128,26 @@ def sweep_blocks(spice, folder, vdd, temp, label):
     return volts, p_amps - off_amps, off_amps - n_amps
 
 
+def sweep_moved(spice, folder, vdd, temp, alters):
+    """Currents of the pBlock and the nBlock against the bitline voltage, after the alter lines given.
+
+    The lines follow the reset, which drops earlier ones. No leakage sweep: a map takes differences of these
+    sweeps, and with both switches off the floating block nodes failed to converge near the rails at ss_cold.
+    """
+    spice.command(f"alterparam vdd={vdd:g}")
+    spice.command("reset")
+    spice.command(f"option temp={temp:g}")
+    for line in alters:
+        spice.command(line)
+    spice.command("alter vpwl dc=0")
+    spice.command("alter vnwl dc=0")
+    volts, p_amps = _sweep(spice, folder, "map_p", vdd)
+    spice.command(f"alter vpwl dc={vdd:g}")
+    spice.command(f"alter vnwl dc={vdd:g}")
+    _, n_amps = _sweep(spice, folder, "map_n", vdd)
+    return volts, p_amps, -n_amps
+
+
 def crossing(volts, p_amps, n_amps):
     """Bitline voltage and current where the two blocks carry the same current, from the sweep itself."""
     excess = p_amps - n_amps
@@ -219,15 +240,25 @@ def fit_condition(spice, folder, vdd, temp, label):
             "fit_error": max(p_error, n_error)}
 
 
-def block_curves(folder, header_path, netlist, conditions):
-    """Block curves at each (vdd, temp) of conditions, from one np_cell under the header with the mismatch off."""
+def block_curves(folder, header_path, netlist, conditions, sigmas=None):
+    """Block curves and draw maps at each (vdd, temp) of conditions, from one np_cell under the header with the
+    mismatch off, and the cell's nominal delvto by (kind, role)."""
     folder = Path(folder)
+    sigmas = draws.sigmas_v() if sigmas is None else sigmas
     nominal_path = folder / "nominal.spice"
     nominal_path.write_text(nominal_header(Path(header_path).read_text()))
     cell_path = folder / "fit_cell.sp"
     cell_path.write_text(cell_deck(nominal_path, netlist))
     with Spice(cell_path, folder, "fit_cell.log") as spice:
-        return [fit_condition(spice, folder, vdd, temp, condition_label(vdd, temp)) for vdd, temp in conditions]
+        spice.analysis("op")
+        nominal = draws.cell_delvto(spice)
+        spice.command("destroy all")
+        found = []
+        for vdd, temp in conditions:
+            curves = fit_condition(spice, folder, vdd, temp, condition_label(vdd, temp))
+            curves["maps"], curves["map_error"] = condition_maps(spice, folder, curves, sigmas, nominal)
+            found.append(curves)
+    return found, nominal
 
 
 def condition_label(vdd, temp):
@@ -239,104 +270,117 @@ def write_condition(path, fit):
     for kind in KINDS:
         vt, slope, specific, series = fit[kind]
         lines.append(f"block {kind} {vt:.12g} {slope:.12g} {specific:.12g} {series:.12g}")
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
-# DEVICE SHIFTS
-
-def device_shift(parameters, temp, points):
-    """Threshold and current-factor shift of one block from its current at two block voltages, and how far the
-    shifted curve passes from the points (V).
-
-    The block's current scales by b = 1 + dbeta at a voltage moved by dvt, so v(i) = dvt + v_nominal(i / b). The
-    difference of the two points fixes b alone; b is bisected on a log scale and dvt follows. Where no b within
-    the bound fits, the two points cannot tell a current factor from a threshold shift, as in weak inversion. The
-    kit draws thresholds only, so the block then keeps b = 1 and takes the threshold shift midway between the
-    points, and the distance left is returned.
-    """
-    (va, ia), (vb, ib) = points
-    if ia <= 0 or ib <= 0 or ia == ib:
-        raise FitError(f"currents {ia:.4g} and {ib:.4g} A do not make two bias points")
-
-    def gap(log_b):
-        b = math.exp(log_b)
-        return float(block_volts(parameters, ia / b, temp) - block_volts(parameters, ib / b, temp)) - (va - vb)
-
-    low, high = -BETA_LOG_BOUND, BETA_LOG_BOUND
-    if gap(low) * gap(high) > 0:
-        dvt = (va - float(block_volts(parameters, ia, temp)) + vb - float(block_volts(parameters, ib, temp))) / 2
-        return dvt, 0.0, abs(gap(0.0)) / 2
-    for _ in range(60):
-        middle = (low + high) / 2
-        if gap(low) * gap(middle) <= 0:
-            high = middle
-        else:
-            low = middle
-    b = math.exp((low + high) / 2)
-    dvt = va - float(block_volts(parameters, ia / b, temp))
-    return dvt, b - 1.0, 0.0
-
-
-def set_rows(spice, vdd, kind):
-    """Every row of one kind on, every row of the other kind off."""
-    for row in range(ROWS):
-        spice.command(f"alter vpwl{row} dc={0 if kind == 'p' else vdd:g}")
-        spice.command(f"alter vnwl{row} dc={vdd if kind == 'n' else 0:g}")
-
-
-def device_currents(spice, volts, kind):
-    """Drain current of every diode of one kind, in A, with every bitline held at volts.
-
-    ngspice gives a pfet's drain current as the current from source to drain, so both kinds read positive.
-    """
-    name, device = DIODES[kind]
-    for column in range(COLUMNS):
-        spice.command(f"alter vforce{column} dc={volts:.9g}")
-    spice.analysis("op")
-    amps = {(column, row): spice.value(f"@m.xarr.xcol{column}.xcell{row}.{name}.msky130_fd_pr__{device}[id]")
-            for column in range(COLUMNS) for row in range(ROWS)}
-    spice.command("destroy all")
-    return amps
-
-
-def bias_points(fit):
-    """Two bitline voltages for the device reads: either side of the nominal bitline, inside the supply."""
-    middle = min(max(fit["bitline"], BIAS_MARGIN_V), fit["vdd"] - BIAS_MARGIN_V)
-    return middle - BIAS_STEP_V, middle + BIAS_STEP_V
-
-
-def array_shifts(spice, fit):
-    """Every array device's shifts, each read from its own drain current at two bitline voltages.
-
-    The deck's forcing sources sit behind open resistors while the bitlines settle; here they hold every bitline,
-    with every block of one kind on, so each block sees the voltage it would at that bitline.
-    """
-    vdd, temp = fit["vdd"], fit["temp"]
-    bias = bias_points(fit)
-    for column in range(COLUMNS):
-        spice.command(f"alter rforce{column} r={FORCE_SHORT_OHMS:g}")
-    shifts = {}
     for kind in KINDS:
-        set_rows(spice, vdd, kind)
-        reads = [device_currents(spice, volts, kind) for volts in bias]
-        block_v = [vdd - volts if kind == "p" else volts for volts in bias]
-        for column in range(COLUMNS):
-            for row in range(ROWS):
-                own = [read[column, row] for read in reads]
-                if not all(math.isfinite(amps) and MODEL_CURRENT_A[0] <= amps <= MODEL_CURRENT_A[1]
-                           for amps in own):
-                    raise FitError(f"the {kind}Block at column {column}, row {row} carries {own[0]:.4g} and "
-                                   f"{own[1]:.4g} A, outside the model's range")
-                shifts[kind, column, row] = device_shift(fit[kind], temp, list(zip(block_v, own)))
-    for column in range(COLUMNS):
-        spice.command(f"alter rforce{column} r={FORCE_OPEN_OHMS:g}")
-    return shifts
-
-
-def write_shifts(path, shifts):
-    lines = [f"shift {kind} {column} {row} {shift[0]:.12g} {shift[1]:.12g}"
-             for (kind, column, row), shift in sorted(shifts.items())]
+        for index, shift in enumerate(MAP_SHIFTS):
+            lines.append(f"map {kind} {shift} " + " ".join(f"{value:.12g}" for value in fit["maps"][kind][:, index]))
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+# DRAW MAP
+
+def draw_terms(diode, switch):
+    """The map's polynomial terms of a diode draw and a switch draw, in np_model's order."""
+    d, s = diode, switch
+    return np.array([d, d * d, d ** 3, s, s * s, s ** 3, d * s, d * d * s, d * s * s])
+
+
+def shifted_volts(parameters, amps, temp, dvt, log_beta, dr):
+    """Block voltage with a device's shifts, as np_model has it: v(i) = dvt + v_nominal(i') + dr i'."""
+    nominal_amps = np.asarray(amps, dtype=float) / math.exp(log_beta)
+    return dvt + block_volts(parameters, nominal_amps, temp) + dr * nominal_amps
+
+
+def volts_at(volts, amps, at_amps):
+    """Block voltage at the currents at_amps, interpolated on a log scale in a sweep of one block.
+
+    Only the sweep's points within a factor of two of the wanted currents are used, where the current must rise
+    along the sweep.
+    """
+    volts, amps = np.asarray(volts, dtype=float), np.asarray(amps, dtype=float)
+    low, high = float(np.min(at_amps)), float(np.max(at_amps))
+    near = (amps >= low / 2) & (amps <= 2 * high)
+    order = np.argsort(volts[near])
+    log_amps = np.log(amps[near][order])
+    if len(log_amps) < 2 or np.any(np.diff(log_amps) <= 0):
+        raise FitError(f"the block's current does not rise along its sweep between {low / 2:.4g} and "
+                       f"{2 * high:.4g} A")
+    if log_amps[0] > math.log(low) or log_amps[-1] < math.log(high):
+        raise FitError(f"the block's sweep does not reach from {low:.4g} to {high:.4g} A")
+    return np.interp(np.log(np.asarray(at_amps, dtype=float)), log_amps, volts[near][order])
+
+
+def fit_map(parameters, temp, amps, terms, targets):
+    """Coefficients of dvt, ln(1 + dbeta) and dr in the draw terms, one column each, and the largest error (V).
+
+    Each row of terms belongs to one draw of the grid, and the same row of targets holds that block's voltages at
+    amps. The coefficients are fitted to the voltages together by Gauss-Newton, since the three shifts trade off
+    against each other and only the voltage they give is well defined.
+    """
+    terms, targets = np.asarray(terms, dtype=float), np.asarray(targets, dtype=float)
+    if terms.ndim != 2 or targets.shape != (terms.shape[0], len(amps)):
+        raise FitError(f"a map fit needs one row of voltages a draw, got {terms.shape} and {targets.shape}")
+    steps = (1e-6, 1e-6, 1e-2)  # finite-difference steps of dvt (V), ln(1 + dbeta) and dr (ohm)
+    coefficients = np.zeros((terms.shape[1], 3))
+
+    def voltages(shifts):
+        return np.array([shifted_volts(parameters, amps, temp, *row) for row in shifts])
+
+    for _ in range(MAP_ITERATIONS):
+        shifts = terms @ coefficients
+        present = voltages(shifts)
+        jacobian = np.empty((targets.size, coefficients.size))
+        for k, step in enumerate(steps):
+            moved = shifts.copy()
+            moved[:, k] += step
+            slope = (voltages(moved) - present) / step
+            for term in range(terms.shape[1]):
+                jacobian[:, term * 3 + k] = (slope * terms[:, term:term + 1]).ravel()
+        change = np.linalg.lstsq(jacobian, (targets - present).ravel(), rcond=None)[0].reshape(coefficients.shape)
+        coefficients += change
+        if np.max(np.abs(jacobian @ change.ravel())) < 1e-9:
+            break
+    error = voltages(terms @ coefficients) - targets
+    if not np.all(np.isfinite(error)):
+        raise FitError("the draw map's fit did not converge")
+    return coefficients, float(np.max(np.abs(error)))
+
+
+def condition_maps(spice, folder, curves, sigmas, nominal):
+    """Draw maps of both blocks at the fit's condition, from the cell with its transistors' delvto moved.
+
+    Each point of the grid moves the diode and the switch of both blocks at once, since the pBlock's sweep holds
+    the nBlock off and the other way round. The shifts are fitted to what the draw adds to the swept voltage, so
+    the curve's own fit error stays out of the map. Returns the coefficients by kind and the largest error (V).
+    """
+    vdd, temp = curves["vdd"], curves["temp"]
+    low, high = MAP_CURRENT_SPAN
+    amps = curves["amps"] * np.exp(np.linspace(math.log(low), math.log(high), MAP_POINTS))
+    grid = [(a, b) for a in MAP_GRID_SIGMAS for b in MAP_GRID_SIGMAS]
+    swept = {}
+    for diode, switch in grid:
+        moves = {(kind, "diode"): diode * sigmas[kind, "diode"] for kind in KINDS}
+        moves.update({(kind, "switch"): switch * sigmas[kind, "switch"] for kind in KINDS})
+        alters = [f"alter {draws.instance_path(draws.CELL_PATH, kind, role)} delvto={nominal[kind, role] + move:.12g}"
+                  for (kind, role), move in moves.items()]
+        volts, p_amps, n_amps = sweep_moved(spice, folder, vdd, temp, alters)
+        swept[diode, switch] = {"p": volts_at(vdd - volts, p_amps, amps), "n": volts_at(volts, n_amps, amps)}
+    maps, worst = {}, 0.0
+    for kind in KINDS:
+        rows, targets = [], []
+        for diode, switch in grid:
+            if (diode, switch) == (0, 0):
+                continue
+            rows.append(draw_terms(diode * sigmas[kind, "diode"], switch * sigmas[kind, "switch"]))
+            added = swept[diode, switch][kind] - swept[0, 0][kind]
+            targets.append(block_volts(curves[kind], amps, temp) + added)
+        maps[kind], error = fit_map(curves[kind], temp, amps, rows, targets)
+        worst = max(worst, error)
+    return maps, worst
+
+
+def map_shifts(maps, draw_pairs):
+    """dvt, ln(1 + dbeta) and dr of each device from its (diode, switch) draws, as np_model maps them."""
+    return {key: draw_terms(*pair) @ maps[key[0]] for key, pair in draw_pairs.items()}
 
 
 # TRIM TABLE

@@ -29,15 +29,18 @@ def shift_lines(shifts=None, skip=None):
         for column in range(fit.COLUMNS):
             for row in range(fit.ROWS):
                 if (kind, column, row) != skip:
-                    dvt, dbeta = shifts.get((kind, column, row), (0.0, 0.0, 0.0))[:2]
+                    dvt, dbeta = shifts.get((kind, column, row), (0.0, 0.0))
                     lines.append(f"shift {kind} {column} {row} {dvt} {dbeta}")
     return "\n".join(lines) + "\n"
 
 
 def python_bitline(vdd, p_shift, n_shift):
-    """The bitline by bisection in Python, with the same block equations as the model."""
+    """The bitline by bisection in Python, with the same block equations as the model; a shift is (dvt, dbeta)
+    or (dvt, ln(1 + dbeta), dr) as a map gives it."""
     def volts(parameters, shift, amps):
-        dvt, dbeta = shift[:2]
+        if len(shift) == 3:
+            return float(fit.shifted_volts(parameters, amps, TEMP, *shift))
+        dvt, dbeta = shift
         return dvt + float(fit.block_volts(parameters, amps / (1 + dbeta), TEMP))
 
     low, high = math.log(1e-21), math.log(1e-3)
@@ -53,7 +56,7 @@ def python_bitline(vdd, p_shift, n_shift):
 @pytest.fixture()
 def parameters(tmp_path):
     path = tmp_path / "parameters.txt"
-    shifts = {("p", 1, 0): (0.020, 0.0, 0.0), ("n", 2, 0): (0.0, 0.10, 0.0), ("p", 3, 4): (-0.030, -0.05, 0.0)}
+    shifts = {("p", 1, 0): (0.020, 0.0), ("n", 2, 0): (0.0, 0.10), ("p", 3, 4): (-0.030, -0.05)}
     path.write_text(condition_text() + shift_lines(shifts))
     return path, shifts
 
@@ -95,35 +98,106 @@ def test_crossing_refuses_two_crossings():
         fit.crossing(volts, np.cos(6 * volts) + 0.2, np.zeros_like(volts))
 
 
-# DEVICE SHIFTS
+# DRAW MAP
 
-@pytest.mark.parametrize("dvt, dbeta", [(0.035, 0.0), (-0.050, 0.08), (0.012, -0.12)])
-def test_device_shift_known_answer(dvt, dbeta):
-    points = []
-    for amps in (3e-6, 6e-6):
-        points.append((dvt + float(fit.block_volts(P_BLOCK, amps / (1 + dbeta), TEMP)), amps))
-    found_dvt, found_dbeta, distance = fit.device_shift(P_BLOCK, TEMP, points)
-    assert found_dvt == pytest.approx(dvt, abs=1e-7)
-    assert found_dbeta == pytest.approx(dbeta, abs=1e-6)
-    assert distance == 0.0
-    # the two points in the other order give the same device
-    assert fit.device_shift(P_BLOCK, TEMP, points[::-1]) == pytest.approx((found_dvt, found_dbeta, 0.0), abs=1e-7)
-
-
-def test_device_shift_keeps_the_factor_where_no_factor_fits():
-    # 100 mV between two almost equal currents: no current factor gives that slope
-    points = [(0.80, 5e-6), (0.70, 5.001e-6)]
-    nominal = [float(fit.block_volts(P_BLOCK, amps, TEMP)) for _, amps in points]
-    dvt, dbeta, distance = fit.device_shift(P_BLOCK, TEMP, points)
-    assert dbeta == 0.0
-    assert dvt == pytest.approx((0.80 - nominal[0] + 0.70 - nominal[1]) / 2, abs=1e-9)
-    assert distance == pytest.approx(abs((0.80 - nominal[0]) - (0.70 - nominal[1])) / 2, abs=1e-9)
-    assert distance > 0.04
+# a map of the kind that tt gives at 1.8 V and 27 C, rounded: columns dvt, ln(1 + dbeta), dr
+KNOWN_MAP = np.array([
+    [-1.0, -2.0, -42000.0],
+    [0.0, -0.6, 39000.0],
+    [-0.05, 0.3, -17000.0],
+    [-0.07, -1.0, -39000.0],
+    [0.2, 3.0, 120000.0],
+    [0.6, 7.6, -14000.0],
+    [0.07, 1.4, 110000.0],
+    [0.13, 1.7, -89000.0],
+    [0.5, 6.5, -150000.0],
+])
+SIGMAS = {"diode": 0.0214, "switch": 0.0083}
 
 
-def test_device_shift_refuses_one_point_twice():
-    with pytest.raises(fit.FitError, match="two bias points"):
-        fit.device_shift(P_BLOCK, TEMP, [(0.8, 5e-6), (0.9, 5e-6)])
+def map_grid():
+    grid = [(a * SIGMAS["diode"], b * SIGMAS["switch"]) for a in fit.MAP_GRID_SIGMAS for b in fit.MAP_GRID_SIGMAS]
+    return np.array([fit.draw_terms(*pair) for pair in grid if pair != (0, 0)])
+
+
+def test_draw_terms_order():
+    assert fit.draw_terms(2.0, 3.0) == pytest.approx([2, 4, 8, 3, 9, 27, 6, 12, 18])
+
+
+def test_shifted_volts_known_answer():
+    amps = np.array([2e-6, 4e-6])
+    nominal = fit.block_volts(P_BLOCK, amps / 1.1, TEMP)
+    expected = 0.02 + nominal + 500.0 * amps / 1.1
+    assert fit.shifted_volts(P_BLOCK, amps, TEMP, 0.02, math.log(1.1), 500.0) == pytest.approx(expected, abs=1e-12)
+
+
+def test_fit_map_recovers_a_known_map():
+    amps = 4e-6 * np.exp(np.linspace(math.log(0.5), math.log(2.0), fit.MAP_POINTS))
+    terms = map_grid()
+    targets = np.array([fit.shifted_volts(P_BLOCK, amps, TEMP, *row) for row in terms @ KNOWN_MAP])
+    coefficients, error = fit.fit_map(P_BLOCK, TEMP, amps, terms, targets)
+    assert error < 1e-6
+    # the voltages, which are what the map must give, at draws off the grid
+    for pair in [(0.031, -0.012), (-0.05, 0.02), (0.0, 0.0)]:
+        found = fit.shifted_volts(P_BLOCK, amps, TEMP, *(fit.draw_terms(*pair) @ coefficients))
+        wanted = fit.shifted_volts(P_BLOCK, amps, TEMP, *(fit.draw_terms(*pair) @ KNOWN_MAP))
+        assert np.max(np.abs(found - wanted)) < 2e-6
+    # the threshold's first-order term: a sign or a factor of two would show
+    assert coefficients[0, 0] == pytest.approx(-1.0, abs=0.05)
+
+
+def test_fit_map_reports_voltages_it_cannot_follow():
+    amps = 4e-6 * np.exp(np.linspace(math.log(0.5), math.log(2.0), fit.MAP_POINTS))
+    terms = map_grid()
+    targets = np.array([fit.shifted_volts(P_BLOCK, amps, TEMP, *row) for row in terms @ KNOWN_MAP])
+    targets[5] += 0.002 * np.sin(np.linspace(0, 9, len(amps)))
+    _, error = fit.fit_map(P_BLOCK, TEMP, amps, terms, targets)
+    assert 0.0005 < error < 0.003
+
+
+def test_fit_map_refuses_mismatched_rows():
+    amps = np.array([1e-6, 2e-6, 3e-6])
+    with pytest.raises(fit.FitError, match="one row of voltages a draw"):
+        fit.fit_map(P_BLOCK, TEMP, amps, map_grid(), np.zeros((3, 3)))
+
+
+def test_volts_at_known_answer_in_either_sweep_direction():
+    volts = np.linspace(0.3, 0.9, 301)
+    amps = 1e-6 * np.exp((volts - 0.6) / 0.05)
+    wanted = np.array([5e-7, 1e-6, 2e-6])
+    expected = 0.6 + 0.05 * np.log(wanted / 1e-6)
+    assert fit.volts_at(volts, amps, wanted) == pytest.approx(expected, abs=1e-4)
+    # a pBlock's voltage falls as the bitline rises
+    assert fit.volts_at(volts[::-1], amps[::-1], wanted) == pytest.approx(expected, abs=1e-4)
+
+
+def test_volts_at_refuses_currents_outside_the_sweep_or_not_rising():
+    volts = np.linspace(0.3, 0.9, 301)
+    amps = 1e-6 * np.exp((volts - 0.6) / 0.05)
+    with pytest.raises(fit.FitError, match="does not reach"):
+        fit.volts_at(volts, amps, [1e-6, 1e-3])
+    bumpy = amps.copy()
+    bumpy[150] = bumpy[152]
+    with pytest.raises(fit.FitError, match="does not rise"):
+        fit.volts_at(volts, bumpy, [5e-7, 2e-6])
+
+
+def test_map_shifts_follow_each_device_draws():
+    maps = {"p": KNOWN_MAP, "n": -KNOWN_MAP}
+    shifts = fit.map_shifts(maps, {("p", 0, 1): (0.01, 0.0), ("n", 3, 2): (0.01, 0.0)})
+    assert shifts["p", 0, 1][0] == pytest.approx(-0.01 - 0.05e-6, abs=1e-12)
+    assert shifts["n", 3, 2][0] == pytest.approx(0.01 + 0.05e-6, abs=1e-12)
+
+
+def test_write_condition_holds_the_maps(tmp_path):
+    curves = {"vdd": 1.8, "temp": 27.0, "p": P_BLOCK, "n": N_BLOCK, "maps": {"p": KNOWN_MAP, "n": -KNOWN_MAP}}
+    path = tmp_path / "condition.txt"
+    fit.write_condition(path, curves)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "condition 1.8 27"
+    assert lines[3].split()[:3] == ["map", "p", "vt"] and float(lines[3].split()[3]) == -1.0
+    assert lines[8].split()[:3] == ["map", "n", "series"] and float(lines[8].split()[3]) == 42000.0
+    assert len(lines) == 9 and all(len(line.split()) == 3 + fit.draw_terms(0, 0).size for line in lines[3:])
 
 
 # TRIM TABLE
@@ -197,10 +271,99 @@ def test_model_bitlines_match_the_equations(tmp_path, parameters):
     assert first[0] == pytest.approx(second[0], abs=1e-9)
 
 
+def draw_lines(pairs, skip=None):
+    lines = []
+    for kind in fit.KINDS:
+        for column in range(fit.COLUMNS):
+            for row in range(fit.ROWS):
+                if (kind, column, row) != skip:
+                    diode, switch = pairs.get((kind, column, row), (0.0, 0.0))
+                    lines.append(f"draw {kind} {column} {row} {diode} {switch}")
+    return "\n".join(lines) + "\n"
+
+
+def map_text(maps):
+    lines = []
+    for kind in fit.KINDS:
+        for index, shift in enumerate(fit.MAP_SHIFTS):
+            lines.append(f"map {kind} {shift} " + " ".join(repr(float(value)) for value in maps[kind][:, index]))
+    return "\n".join(lines) + "\n"
+
+
+DRAWS = {("p", 0, 0): (0.04, -0.01), ("n", 1, 0): (-0.02, 0.03), ("p", 2, 0): (-0.06, 0.015),
+         ("n", 2, 0): (0.01, -0.02)}
+
+
+def test_model_maps_draws_as_the_fit_does(tmp_path):
+    maps = {"p": KNOWN_MAP, "n": -0.5 * KNOWN_MAP}
+    condition = tmp_path / "condition.txt"
+    condition.write_text(condition_text() + map_text(maps))
+    draw_path = tmp_path / "draws.txt"
+    draw_path.write_text(draw_lines(DRAWS))
+    lines = fit.run_model(tmp_path, [f"load {condition}", f"load {draw_path}", "bitlines 0 0"])
+    bitlines = fit.parse_bitlines(lines[0])[2]
+    shifts = fit.map_shifts(maps, {key: DRAWS.get(key, (0.0, 0.0)) for key in
+                                   [(kind, column, 0) for kind in fit.KINDS for column in range(fit.COLUMNS)]})
+    for column in range(fit.COLUMNS):
+        expected = python_bitline(1.8, shifts["p", column, 0], shifts["n", column, 0])
+        assert bitlines[column] == pytest.approx(expected, abs=2e-6)
+    # a pBlock draw up lowers its block voltage and raises its bitline; column 3 has no draw
+    assert bitlines[0] > bitlines[3] + 0.01 and bitlines[2] < bitlines[3] - 0.01
+
+
+def test_model_maps_again_at_another_condition(tmp_path):
+    first, second = tmp_path / "first.txt", tmp_path / "second.txt"
+    first.write_text(condition_text() + map_text({"p": KNOWN_MAP, "n": -KNOWN_MAP}))
+    second.write_text(condition_text() + map_text({"p": 2 * KNOWN_MAP, "n": -KNOWN_MAP}))
+    draw_path = tmp_path / "draws.txt"
+    draw_path.write_text(draw_lines(DRAWS))
+    lines = fit.run_model(tmp_path, [f"load {first}", f"load {draw_path}", "bitlines 0 0", f"load {second}",
+                                     "bitlines 0 0"])
+    before, after = (fit.parse_bitlines(line)[2] for line in lines)
+    shifts = fit.map_shifts({"p": 2 * KNOWN_MAP, "n": -KNOWN_MAP}, {("p", 0, 0): DRAWS["p", 0, 0],
+                                                                  ("n", 0, 0): (0.0, 0.0)})
+    assert after[0] == pytest.approx(python_bitline(1.8, shifts["p", 0, 0], shifts["n", 0, 0]), abs=2e-6)
+    assert abs(after[0] - before[0]) > 0.01 and after[3] == pytest.approx(before[3], abs=1e-9)
+
+
+def test_model_shift_replaces_a_draw(tmp_path):
+    condition = tmp_path / "condition.txt"
+    condition.write_text(condition_text() + map_text({"p": KNOWN_MAP, "n": -KNOWN_MAP}))
+    draw_path, shift_path = tmp_path / "draws.txt", tmp_path / "shift.txt"
+    draw_path.write_text(draw_lines(DRAWS))
+    shift_path.write_text("shift p 0 0 0.0 0.0\n")
+    lines = fit.run_model(tmp_path, [f"load {condition}", f"load {draw_path}", "bitlines 0 0", f"load {shift_path}",
+                                     "bitlines 0 0"])
+    before, after = (fit.parse_bitlines(line)[2] for line in lines)
+    assert after[0] == pytest.approx(after[3], abs=1e-9) and abs(before[0] - after[0]) > 0.01
+
+
+def test_model_refuses_draws_without_a_map(tmp_path):
+    path = tmp_path / "parameters.txt"
+    text = condition_text() + map_text({"p": KNOWN_MAP, "n": -KNOWN_MAP})
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("map n beta")) + "\n"
+                    + draw_lines(DRAWS))
+    with pytest.raises(fit.FitError, match="the n block's map of beta is missing"):
+        fit.run_model(tmp_path, [f"load {path}", "bitlines 0 0"])
+
+
+@pytest.mark.parametrize("line, message", [
+    ("map p vt 1 2 3\n", "map needs a kind, a shift and 9 numbers"),
+    ("map p slope 1 0 0 0 0 0 0 0 0\n", "map of 'slope'"),
+    ("draw p 8 0 0.01 0.0\n", "no device at column 8, row 0"),
+    ("draw n 0 0 0.01\n", "draw needs a kind, column, row and two numbers"),
+])
+def test_model_refuses_garbled_draw_lines(tmp_path, line, message):
+    path = tmp_path / "parameters.txt"
+    path.write_text(condition_text() + line)
+    with pytest.raises(fit.FitError, match=message):
+        fit.run_model(tmp_path, [f"load {path}"])
+
+
 def test_model_refuses_missing_shift(tmp_path):
     path = tmp_path / "parameters.txt"
     path.write_text(condition_text() + shift_lines(skip=("n", 5, 9)))
-    with pytest.raises(fit.FitError, match="no shift for the n block at column 5, row 9"):
+    with pytest.raises(fit.FitError, match="no shift or draw for the n block at column 5, row 9"):
         fit.run_model(tmp_path, [f"load {path}", "bitlines 0 0"])
 
 

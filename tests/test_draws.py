@@ -1,0 +1,98 @@
+import math
+
+import numpy as np
+import pytest
+
+from nanoprint import draws
+
+CELL = """.subckt np_cell bl pwl nwl vdd vss
+Xpsw pmid pwl vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch
+Xpdio bl bl pmid vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ diode
+Xnsw nmid nwl vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch
+Xndio bl bl nmid vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ diode
+.ends np_cell
+"""
+
+
+class FakeSpice:
+    """Answers @device[delvto] from a table, as ngspice prints it."""
+
+    def __init__(self, values):
+        self.values = values
+        self.asked = []
+
+    def value(self, expression):
+        self.asked.append(expression)
+        return self.values[expression]
+
+
+def test_sigmas_known_answer():
+    sigmas = draws.sigmas_v(CELL)
+    # pfet: 5.856 mV um / sqrt(W L); nfet: 3.356 mV um / sqrt(W L) times the kit's geometry factor
+    assert sigmas["p", "diode"] == pytest.approx(5.856e-3 / math.sqrt(0.075), rel=1e-6)
+    assert sigmas["p", "switch"] == pytest.approx(5.856e-3 / math.sqrt(0.5), rel=1e-6)
+    factor = (0.064 / 1 + 0.992) * (0.245 / 0.42 + 0.965) * (0.056 / 0.42 + 0.999)
+    assert sigmas["n", "diode"] == pytest.approx(3.356e-3 / math.sqrt(0.42) * factor, rel=1e-6)
+    assert sigmas["n", "diode"] == pytest.approx(9.587e-3, abs=1e-6)
+
+
+def test_cell_sizes_refuse_a_missing_or_doubled_device():
+    with pytest.raises(draws.DrawError, match="0 nfet_01v8 named Xndio"):
+        draws.cell_sizes(CELL.replace("Xndio", "Xnd"))
+    doubled = CELL.replace(".ends", CELL.splitlines()[2] + "\n.ends")
+    with pytest.raises(draws.DrawError, match="2 pfet_01v8 named Xpdio"):
+        draws.cell_sizes(doubled)
+
+
+def test_instance_path_of_an_array_device():
+    path = draws.instance_path(draws.array_cell(3, 11), "n", "switch")
+    assert path == "m.xarr.xcol3.xcell11.xnsw.msky130_fd_pr__nfet_01v8"
+
+
+def test_read_array_takes_the_nominal_delvto_away():
+    nominal = {("p", "diode"): 0.010, ("p", "switch"): -0.002, ("n", "diode"): 0.004, ("n", "switch"): 0.0}
+    values = {}
+    for kind in draws.KINDS:
+        for column in range(draws.COLUMNS):
+            for row in range(draws.ROWS):
+                for role in draws.ROLES:
+                    own = 0.001 * column + 0.0001 * row + (0.05 if role == "switch" else 0.0)
+                    values[f"@{draws.instance_path(draws.array_cell(column, row), kind, role)}[delvto]"] = \
+                        nominal[kind, role] + own
+    found = draws.read_array(FakeSpice(values), nominal)
+    assert len(found) == 2 * draws.COLUMNS * draws.ROWS
+    assert found["p", 2, 5] == pytest.approx((0.0025, 0.0525), abs=1e-12)
+    assert found["n", 7, 0] == pytest.approx((0.007, 0.057), abs=1e-12)
+
+
+def test_check_same_finds_a_moved_draw():
+    first = {("p", 0, 0): (0.01, 0.002), ("n", 4, 9): (-0.02, 0.0)}
+    draws.check_same(first, dict(first))
+    moved = dict(first)
+    moved["n", 4, 9] = (-0.02, 1e-6)
+    with pytest.raises(draws.DrawError, match="nBlock at column 4, row 9 moved"):
+        draws.check_same(first, moved)
+    with pytest.raises(draws.DrawError, match="different devices"):
+        draws.check_same(first, {("p", 0, 0): (0.01, 0.002)})
+
+
+def test_draw_array_follows_the_sigmas_and_the_seed():
+    sigmas = {("p", "diode"): 0.02, ("p", "switch"): 0.001, ("n", "diode"): 0.01, ("n", "switch"): 0.005}
+    first = draws.draw_array(np.random.default_rng(3), sigmas)
+    assert first == draws.draw_array(np.random.default_rng(3), sigmas)
+    assert first != draws.draw_array(np.random.default_rng(4), sigmas)
+    spread = draws.spread(first, sigmas)
+    # 128 draws a kind and role: the sample sigma lies within a quarter of the formula's
+    for key, (sigma, largest) in spread.items():
+        assert sigma == pytest.approx(sigmas[key], rel=0.25)
+        assert 1.0 < largest < 5.0
+
+
+def test_write_draws_lines_and_refusal(tmp_path):
+    path = tmp_path / "draws.txt"
+    draws.write_draws(path, {("p", 1, 2): (0.01, -0.002), ("n", 0, 0): (-0.03, 0.0)})
+    assert path.read_text().splitlines() == ["draw n 0 0 -0.03 0", "draw p 1 2 0.01 -0.002"]
+    with pytest.raises(draws.DrawError, match="column 1, row 2"):
+        draws.write_draws(path, {("p", 1, 2): (float("nan"), 0.0)})
+    with pytest.raises(draws.DrawError, match="column 1, row 2"):
+        draws.write_draws(path, {("p", 1, 2): (0.01,)})
