@@ -19,6 +19,10 @@ COLUMNS = 8
 ROWS = 16
 
 SWEEP_STEP_V = 0.002
+# The sweeps stop short of the supply: with the pBlock's switch off and the draws moved, the operating point failed
+# to converge above 1.47 V at ss_cold and at 1.61 V at tt, both at 1.62 V and -20 C. The blocks' curves are fitted
+# within 0.15 V of the bitline, at most 0.97 V, and the maps up to twice the nominal current.
+SWEEP_TOP_MARGIN_V = 0.25
 # The curves are fitted where the bitlines can settle: the nominal bitline plus or minus some six sigma of one
 # bitline's mismatch. How well they fit is printed and left to the agreement row to judge.
 FIT_WINDOW_V = 0.15
@@ -97,7 +101,7 @@ def block_volts(parameters, amps, temp):
 
 def _sweep(spice, folder, name, vdd):
     path = folder / f"{name}.txt"
-    spice.analysis(f"dc vbl 0 {vdd:g} {SWEEP_STEP_V:g}")
+    spice.analysis(f"dc vbl 0 {vdd - SWEEP_TOP_MARGIN_V:g} {SWEEP_STEP_V:g}")
     spice.command(f"wrdata {path.name} i(vbl)")
     spice.command("destroy all")
     try:
