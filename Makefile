@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SETUP_STAMP := build/setup.stamp
 
-.PHONY: all setup decks layout layout-png sizing drift test response crossings datasheet check clean
+.PHONY: all setup decks layout layout-png sizing drift test response crossings reliability datasheet check clean
 
 all: tables rtl model decks layout
 
@@ -72,6 +72,12 @@ response: setup all
 # Each block's shortest bench at the crossings of the ranges, once and outside CI; doc/crossings.rst keeps the figures.
 crossings: setup all
 	PATH="$(BENCH_PATH)" $(SIGNOFF) run crossings/nanoprint_crossings.toml
+
+# RELIABILITY
+# Model figures over many instances at every corner (bit error rates with noise, full-scale searches), outside CI
+# like the crossings; the datasheet keeps them with the run that made them.
+reliability: setup all
+	PATH="$(BENCH_PATH)" $(SIGNOFF) sim $(CONFIG) reliability -j 3
 
 # DATASHEET
 # The plots in doc/ come from the signoff run in build/signoff, and RUN names that run on each of them. The fit

@@ -40,16 +40,6 @@ def signature(spice):
     return [value - values[0] for value in values[1:]]
 
 
-def trimmed_offset_mv(bench):
-    """Input difference at which a trimmed read changes, taken as the comparator's offset, the trim code, and
-    the input noise there (an estimate from .noise)."""
-    bench.set_challenge(0)
-    sign, magnitude = bench.search()
-    flip_mv = bench.flip_point(0.0, 1.0)
-    bench.set_inputs(calibrate=False, difference_mv=flip_mv)
-    return flip_mv, sign * 16 + magnitude, bench.input_noise_mv()
-
-
 def margins_mv(rows, flip_mv):
     return [value * 1e3 - flip_mv for row in rows for value in measure.differences(row)][:BITS]
 
@@ -95,12 +85,12 @@ def main():
         latch = latch_prefix(netlist)
         with Spice(decks["core"], folder, "core.log") as spice:
             core = TrimBench(spice, vdd, bitline_count=3, latch=latch)
-            flip_mv, code, noise_mv = trimmed_offset_mv(core)
+            flip_mv, code, noise_mv = core.trimmed_read()
             core.set_condition(*REFERENCE)
-            same_flip_mv, same_code, same_noise_mv = trimmed_offset_mv(core)
+            same_flip_mv, same_code, same_noise_mv = core.trimmed_read()
         with Spice(decks["typical_core"], folder, "typical_core.log") as spice:
             typical_core = TrimBench(spice, REFERENCE[0], bitline_count=3, latch=latch)
-            typical_flip_mv, typical_code, typical_noise_mv = trimmed_offset_mv(typical_core)
+            typical_flip_mv, typical_code, typical_noise_mv = typical_core.trimmed_read()
     except SpiceError as error:
         print(f"stable bench failed: {error}")
         return 1

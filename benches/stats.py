@@ -4,8 +4,9 @@
 The block curves and draw maps come from one np_cell swept with the mismatch off, at 1.8 V and 27 C and at the
 stable bench's four conditions of supply and temperature. The trim table comes from np_core on three columns. Each
 instance draws the threshold of every diode and switch with a fixed seed from the kit's mismatch formula, and the
-model maps the same draws at every condition. Each also draws its comparator offset from the input pair's formula,
-so its trimmed code and residual are its own.
+model maps the same draws at every condition. Each also draws every front-end and latch device from the kit's
+formula, weighted by its measured move of the flip point at the bench's corner, so its trimmed code and residual
+are its own.
 """
 
 import sys
@@ -29,18 +30,13 @@ STABLE_BITS = 200
 SMALL_DIFFERENCE_V = 0.005
 
 
-def comparator_sigma_mv():
-    """Offset sigma of the front end's input pair, the largest share of the comparator's."""
-    return np.sqrt(2) * sizing.mismatch_mv("nfet_01v8_lvt", sizing.FE_PAIR_W_UM, sizing.FE_PAIR_L_UM)
-
-
-def write_instance(folder, instance, sigmas, table, offset_sigma_mv):
+def write_instance(folder, instance, sigmas, table, spreads):
     """Draw and comparator files of one instance, drawn from its own seed."""
     generator = np.random.default_rng(FIRST_SEED + instance)
     draw_path = folder / f"instance{instance}_draws.txt"
     draws.write_draws(draw_path, draws.draw_array(generator, sigmas))
     comparator_path = folder / f"instance{instance}_comparator.txt"
-    fit.write_comparator(comparator_path, table, float(generator.normal(0.0, offset_sigma_mv)))
+    fit.write_comparator(comparator_path, table, draws.comparator_offset_mv(generator, spreads))
     return draw_path, comparator_path
 
 
@@ -56,13 +52,14 @@ def main():
             condition_paths[condition] = folder / f"condition_{fit.condition_label(*condition)}.txt"
             fit.write_condition(condition_paths[condition], curves)
         table = fit.core_trim_table(folder, header_path, netlist, vdd)
+        spreads = draws.comparator_spreads(sizing.sizes()[0], environment("SIGNOFF_CORNER"))
 
         # INSTANCES
         every = [(p_row, n_row) for p_row in range(fit.ROWS) for n_row in range(fit.ROWS)]
         stable = [challenge_rows(challenge) for challenge in range(STABLE_CHALLENGES)]
         jobs = []
         for instance in range(INSTANCES):
-            draw_path, comparator_path = write_instance(folder, instance, sigmas, table, comparator_sigma_mv())
+            draw_path, comparator_path = write_instance(folder, instance, sigmas, table, spreads)
             jobs += [f"label {instance}", f"load {condition_paths[REFERENCE]}", f"load {draw_path}",
                      f"load {comparator_path}", "calibrate"]
             jobs += ["response {} {}".format(*rows) for rows in every]
@@ -70,7 +67,7 @@ def main():
                 jobs += [f"load {condition_paths[condition]}", "calibrate"]
                 jobs += ["response {} {}".format(*rows) for rows in stable]
         lines = fit.run_model(folder, jobs)
-    except (SpiceError, fit.FitError, draws.DrawError) as error:
+    except (SpiceError, fit.FitError, draws.DrawError, ValueError) as error:
         print(f"stats bench failed: {error}")
         return 1
 
@@ -114,6 +111,7 @@ def main():
     print(f"difference_sigma_mv = {np.std(np.array(differences)) * 1e3:.2f}")
     print(f"under_5mv_pct = {100.0 * np.mean(differences_mv < SMALL_DIFFERENCE_V * 1e3):.2f}")
     print(f"trim_step_mv = {(table[1, 15] - table[0, 15]) / 30:.4f}")
+    print(f"comparator_sigma_mv = {np.sqrt(sum(2 * (weight * sigma) ** 2 for weight, sigma in spreads)):.3f}")
     print(f"saturated_codes = {sum(code.endswith(' 15') for code in codes)}")
     for condition in CONDITIONS:
         values = flips[condition]

@@ -284,16 +284,24 @@ cell of the next stage, and are not built yet.
      - The agreement figure is fitted on the data it judges. Fed the sample's own delvto, the model misses
        the transistors by 4.6 to 8.5 mV with 3 to 10 of 200 differences of the wrong sign.
      - high
-     - Not built yet, stage 5 (a model that predicts): the model takes the kit's draws and the agreement
-       row judges it that way at every corner and at the ends of the ranges.
-     - not built yet
+     - The model takes the kit's draws. The kit's models that signoff loads draw one delvto a transistor, so
+       each block carries its diode's and its switch's draw, and a map fitted on one nominal cell at each
+       condition (the draws of its four transistors moved over a grid of 4 sigma) turns them into the
+       block's threshold, current-factor and series shifts. The agreement bench reads the sample's draws and
+       judges the corner's own condition and the ends 1.62 V -20 C and 1.98 V 85 C with them.
+     - row agreement: 0.36 mV at tt and ss_cold, 0.23 mV at ff_hot, worst of the three conditions, with 0 or
+       1 of 200 differences of the wrong sign (signoff sim of 2026-12-25, schematic array); the planted
+       faults nblock_gate_tied and nblock_rows_swapped fail it.
    * - 27
      - The model's comparator draws its offset from the input pair alone, with one trim table for every
        condition, so its flips leave out the comparator's drift.
      - medium
-     - Not built yet, stage 5: the model's comparator takes every front-end and latch draw with the trim
-       table of its corner.
-     - not built yet
+     - The model's comparator draws every front-end and latch device from the kit's formula, weighted by its
+       measured move of the flip point at the bench's corner, with the trim table of that corner. One trim
+       table still serves every condition of a corner, so the model's residual does not move with supply and
+       temperature as the transistors' does, and the model's offset before trim is not yet set against the
+       offset bench's on the same seeds.
+     - stats bench (comparator_sigma_mv); partly built
    * - 28
      - Nothing tested the majority vote. With the vote replaced by the last decision alone, the controller
        bench read 0 failures.
@@ -314,8 +322,12 @@ cell of the next stage, and are not built yet.
      - No flip figure holds noise. At about 0.5 mV rms with the bitlines against a 23 mV difference sigma,
        about 1 % of bits differ between two reads under the same conditions.
      - medium
-     - Not built yet, stage 5 (noise in the flip figure).
-     - not built yet
+     - The stable bench runs .noise on its core deck at the condition, at the same process at 1.8 V 27 C and
+       at typical, and prints as an estimate the mean probability that a read at the condition differs from
+       the reference read, p = Pe (1 - Pc) + (1 - Pe) Pc with P = Phi(margin / noise). The noiseless figure
+       stays the row's.
+     - stable bench, noisy_flip_pct and noisy_flip_same_process_pct; the reliability bench (make reliability)
+       gives the model's bit error rates with the same noise
    * - 31
      - Records that the files contradicted: the base unit count, the powerdown deck's comment on the
        selects, the pending powerdown reason, the row-line load, the noise figures, step ratio and gains
@@ -331,7 +343,7 @@ Review of the plan beyond the specification
 
 The plan's later stages (cell drift, a model on the kit's draws, noise in the flip figure, screened reads,
 the drawn array with a header switch) were read by one reviewer with no part in them, with no simulation.
-None of these cases is built yet.
+Cases 32 and 37 are built, as their rows say; the others wait for their stages.
 
 .. list-table::
    :header-rows: 1
@@ -347,14 +359,13 @@ None of these cases is built yet.
        the measured weights the drift sigma is 1.4 mV at tt and 2.6 mV at ss, and holding the weights costs
        difference sigma or current.
      - high
-     - A sizing table of the two diodes (difference sigma, currents, weights, drift) before the cell
-       changes.
-     - table built: tables/diodes.py simulates the weights and `make sizing` prints the table; no pair of
-       sizes in it holds both 20 mV and 0.7 mV, and a trial of its best pair halved the measured drift
-       but left it at 1.1 mV at ss, 1.62 V, -20 C, because the nominal weights leave out each cell's own
-       bias point. `make drift` takes the drift from cells with the kit's mismatch on instead: its best
-       pair under 0.7 mV has a difference sigma of 14.8 mV (design failures notes, Cell drift: the diode
-       table). The cell is not resized yet, stage 5.
+     - A sizing table of the two diodes before the cell changes: the weight table (tables/diodes.py, mismatch
+       off) screens the pairs, and `make drift` takes the drift from 100 cells a pair with the kit's
+       mismatch on, against the same process and against tt, into the committed cell drift table. np_cell
+       now holds pfet 1.68 x 0.2 um and nfet 0.42 x 0.5 um: drift 0.47 mV and 0.67 mV against tt at a
+       difference sigma of 12.2 mV. No pair holds the plan's 20 mV with 0.7 mV and 0.35 uA at ss_cold.
+     - own row cell_drift (0.7 mV, every corner and end); the difference sigma stands on signoff/pending;
+       design failures notes, Cell drift: the resize
    * - 33
      - A margin read is the first evaluation after a code move, where a unit just switched off still weighs
        about 0.16 of a unit, so a move of 3 codes shifts the flip point by 1.7 to 2.0 steps.
@@ -386,4 +397,4 @@ None of these cases is built yet.
        differ about 1.0 % of the time.
      - low
      - 1.0 % quoted.
-     - not built yet, stage 5
+     - stable bench noise estimate (the formula above)

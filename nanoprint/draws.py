@@ -127,3 +127,30 @@ def spread(draws, sigmas):
             sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
             result[kind, role] = (sigma, max(abs(value) for value in values) / sigmas[kind, role])
     return result
+
+
+# COMPARATOR
+
+def comparator_spreads(values, corner):
+    """Weight and draw sigma of each device pair of the front end and the latch at a corner.
+
+    Each pair moves the flip point at the front end's input by its weight times the difference of its two draws,
+    in mV. The front end's loads move it through I/gm of its pair, and the trim base units through the step.
+    """
+    if corner not in sizing.CORNERS:
+        raise DrawError(f"no offset weights at corner {corner}")
+    spreads = [(sizing.OFFSET_WEIGHTS[name][corner], sizing.mismatch_mv(device, width, length))
+               for name, device, width, length in sizing.budget_devices(values)]
+    gm_id = sizing.front_end_pair(corner, values["bias_l"])[0]
+    spreads.append((1e3 / gm_id, sizing.poly_mismatch(values["load_l"], corner)))
+    gain = sizing.front_end_gain(corner, values["bias_l"], values["load_l"])[0]
+    step = sizing.trim_lsb_mv(corner, values["base_units"], values["in_w"], gain, values["in_l"])
+    spreads.append((1.0, step * math.sqrt(values["base_units"]) * sizing.MIM_MISMATCH_UM
+                    / (1 + sizing.MIM_DW_UM[corner])))
+    return spreads
+
+
+def comparator_offset_mv(generator, spreads):
+    """Raw offset in mV of one comparator, two draws a device pair."""
+    return float(sum(weight * (generator.normal(0.0, sigma) - generator.normal(0.0, sigma))
+                     for weight, sigma in spreads))

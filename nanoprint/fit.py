@@ -75,8 +75,10 @@ def cell_deck(header, netlist):
         "Vnwl nwl 0 0",
         "Xcell bl pwl nwl vdd vss np_cell",
         "",
-        "* The device reads take differences of currents, so the solver's tolerance sits well under them.",
-        ".option reltol=1e-7 abstol=1e-22",
+        "* The maps take differences of block voltages at equal currents, so the solver's tolerance sits well under",
+        "* them. At an abstol of 1e-22 A the sweep with the nBlock's switch off failed to converge at ss, 1.8 V, 27 C,",
+        "* where its floating source node carries femtoamperes.",
+        ".option reltol=1e-7 abstol=1e-18",
         ".end",
     ]) + "\n"
 

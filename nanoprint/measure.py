@@ -126,6 +126,26 @@ def noisy_flip_pct(reference_margins_mv, reference_noise_mv, margins_mv, noise_m
     return float(100.0 * np.mean(first * (1 - second) + (1 - first) * second))
 
 
+def read_error_rate(enrolled_margins_mv, margins_mv, noise_mv, reads=1):
+    """Mean probability that a bit read at a condition differs from its noiseless enrolled value.
+
+    Margins are distances above the flip point. A single read errs with p = Phi(-m / noise), where m is the
+    margin taken toward the enrolled sign; a majority of an odd count of reads errs when more than half do.
+    """
+    enrolled = np.asarray(enrolled_margins_mv, dtype=float)
+    measured = np.asarray(margins_mv, dtype=float)
+    _same_shape(enrolled, measured, "read_error_rate")
+    if enrolled.size == 0 or not np.all(np.isfinite(enrolled)) or not np.all(np.isfinite(measured)):
+        raise ValueError("read_error_rate: margins are empty or not finite")
+    if not noise_mv > 0 or reads < 1 or reads % 2 == 0:
+        raise ValueError(f"read_error_rate: noise {noise_mv} mV and {reads} reads, an odd count, are needed")
+    toward = np.where(enrolled > 0, measured, -measured)
+    single = 0.5 * np.vectorize(math.erfc)(toward / (noise_mv * math.sqrt(2.0)))
+    wrong = sum(math.comb(reads, count) * single ** count * (1 - single) ** (reads - count)
+                for count in range(reads // 2 + 1, reads + 1))
+    return float(np.mean(wrong))
+
+
 def uniformity_pct(bits):
     """Share of ones, in percent."""
     return 100.0 * float(np.mean(_bit_array(bits)))

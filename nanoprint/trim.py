@@ -438,6 +438,15 @@ class TrimBench:
         sign, magnitude, _ = sar.search(self.set_code, lambda: self.decide(settle=False))
         return sign, magnitude
 
+    def trimmed_read(self):
+        """The controller's search under challenge 0, then the input difference at which a read changes (the
+        trimmed offset, mV), the code as sign * 16 + magnitude, and the input noise there (an estimate, mV)."""
+        self.set_challenge(0)
+        sign, magnitude = self.search()
+        flip_mv = self.flip_point(0.0, 1.0)
+        self.set_inputs(calibrate=False, difference_mv=flip_mv)
+        return flip_mv, sign * 16 + magnitude, self.input_noise_mv()
+
     def flip_point(self, guess_mv=0.0, half_width_mv=SEARCH_BOUND_MV, resolution_mv=RESOLUTION_MV):
         """Input difference in mV at which dout changes at the present code.
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from nanoprint import draws
+from nanoprint import draws, sizing
 
 CELL = """.subckt np_cell bl pwl nwl vdd vss
 Xpsw pmid pwl vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ switch
@@ -96,3 +96,24 @@ def test_write_draws_lines_and_refusal(tmp_path):
         draws.write_draws(path, {("p", 1, 2): (float("nan"), 0.0)})
     with pytest.raises(draws.DrawError, match="column 1, row 2"):
         draws.write_draws(path, {("p", 1, 2): (0.01,)})
+
+
+# COMPARATOR
+
+@pytest.fixture(scope="module")
+def values():
+    return sizing.sizes()[0]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_comparator_offset_follows_the_budget(values, corner):
+    generator = np.random.default_rng(3)
+    spreads = draws.comparator_spreads(values, corner)
+    offsets = [draws.comparator_offset_mv(generator, spreads) for _ in range(20000)]
+    assert abs(np.mean(offsets)) < 0.05
+    assert np.std(offsets) == pytest.approx(sizing.offset_budget(values, corner)[1], rel=0.03)
+
+
+def test_comparator_offset_needs_a_corner(values):
+    with pytest.raises(draws.DrawError):
+        draws.comparator_spreads(values, "nokit_corner")

@@ -239,6 +239,31 @@ def test_noisy_flip_rejects_bad_input(arguments):
         measure.noisy_flip_pct(*arguments)
 
 
+def test_read_error_rate_known_values():
+    # one sigma past the flip point on the enrolled side: Phi(-1); on the other side: Phi(1)
+    assert measure.read_error_rate([5.0], [1.0], 1.0) == pytest.approx(0.158655, abs=1e-6)
+    assert measure.read_error_rate([5.0], [-1.0], 1.0) == pytest.approx(0.841345, abs=1e-6)
+    assert measure.read_error_rate([-5.0], [-1.0], 1.0) == pytest.approx(0.158655, abs=1e-6)
+    # majority of 5 at p = Phi(-1): 10 p^3 q^2 + 5 p^4 q + p^5
+    p = 0.158655254
+    expected = 10 * p ** 3 * (1 - p) ** 2 + 5 * p ** 4 * (1 - p) + p ** 5
+    assert measure.read_error_rate([5.0], [1.0], 1.0, reads=5) == pytest.approx(expected, rel=1e-6)
+    # the mean over bits, in both orders
+    assert measure.read_error_rate([5.0, 5.0], [1.0, 40.0], 1.0) == pytest.approx(0.158655 / 2, abs=1e-6)
+    assert measure.read_error_rate([5.0, 5.0], [40.0, 1.0], 1.0) == pytest.approx(0.158655 / 2, abs=1e-6)
+
+
+def test_read_error_rate_majority_helps():
+    assert measure.read_error_rate([5.0], [0.5], 1.0, reads=5) < measure.read_error_rate([5.0], [0.5], 1.0)
+
+
+@pytest.mark.parametrize("arguments", [([1.0], [1.0], 0.0, 1), ([1.0], [1.0], 1.0, 4), ([1.0], [1.0, 2.0], 1.0, 1),
+                                       ([], [], 1.0, 1), ([float("nan")], [1.0], 1.0, 1)])
+def test_read_error_rate_rejects_bad_input(arguments):
+    with pytest.raises(ValueError):
+        measure.read_error_rate(*arguments[:3], reads=arguments[3])
+
+
 def test_hamming_distance():
     assert measure.hamming_distance(EXPECTED_BITS[0], EXPECTED_BITS[3]) == 2
     assert measure.hamming_distance(EXPECTED_BITS[1], EXPECTED_BITS[2]) == 7
