@@ -555,3 +555,36 @@ the settling rows, which measure it, hold. The mux is now sized on the weight ta
 resistance, and stays at 1 um. A smaller sigma weighs the comparator's residual and noise more: at 0.46 to
 0.50 mV rms the noise estimate of the stable bench puts the share of reads that differ from the reference read
 at 1.6 to 2.4 % at that condition, above the noiseless figure.
+
+The model on the kit's draws
+----------------------------
+
+The agreement row had judged a model whose device shifts were solved from the same sample's currents. The
+model now takes the draws themselves, and the failures on the way were these (agree bench by `signoff sim`,
+schematic array, seeds 1 and 2, 2026-12-25).
+
+- The plan named the kit's draws of vth0, toxe, voff and nfactor, which the kit's ngspice mismatch files make.
+  The models that signoff's header loads (libs.tech/combined) draw one delvto a transistor instead, so the
+  model takes each block's diode draw and switch draw.
+- One threshold shift a draw missed the pBlock by up to 2 mV at 4 sigma over half to twice the nominal
+  current, a threshold and current-factor shift still by 0.3 to 0.6 mV. A series-resistance shift as well
+  brought it to 0.06 mV or less.
+- Fitting each grid point's three shifts and then a polynomial for each missed by 0.8 mV at 1.98 V 85 C,
+  because the three shifts trade against each other. The coefficients are now fitted to the block voltages
+  all at once (0.03 to 0.45 mV).
+- The delvto alters set before a reset were dropped by it; they now follow the reset.
+- A sweep window of 0.3 V about the bitline did not reach twice the nominal current of a pBlock drawn 4 sigma
+  weak at tt, 1.98 V, 85 C, so the map sweeps run from 0 V.
+- With the resized cell the sweeps to the supply failed to converge near it, above 1.47 V at ss_cold and at
+  1.61 V at tt, both at 1.62 V -20 C, with the pBlock's switch off and the draws moved. They now stop 0.25 V
+  under the supply, well above any bitline and any current the maps use.
+- With the resized cell the nominal sweep with the nBlock's switch off failed at 32 mV at ss, 1.8 V, 27 C: at
+  an abstol of 1e-22 A its floating source node could not settle. At 1e-18 A it does, and the agreement
+  figures stayed the same to 0.001 mV.
+- Icarus passes no unpacked array to a function and pads the operands of ?: on strings to equal width, so the
+  map's terms come from small functions and the shift's name from a function of its own.
+
+The planted fault that ties the nBlock diode's gate to its source now stops the agreement bench (the two
+blocks' currents no longer cross), which fails the row without a figure. A second circuit fault swaps the
+nBlock row lines of np_column's cells 3 and 4: the transistors still settle, the model holds the draw of the
+other cell, and the agreement figure reads 20 and 32 mV against 1.5 mV (tt, seeds 1 and 2).

@@ -22,16 +22,21 @@ def condition_text(vdd=1.8):
             f"block n {' '.join(map(str, N_BLOCK))}\n")
 
 
-def shift_lines(shifts=None, skip=None):
-    shifts = shifts or {}
+def block_lines(word, values=None, skip=None):
+    """One line a block of the array: the word, its place and its two values, 0 where none is given."""
+    values = values or {}
     lines = []
     for kind in fit.KINDS:
         for column in range(fit.COLUMNS):
             for row in range(fit.ROWS):
                 if (kind, column, row) != skip:
-                    dvt, dbeta = shifts.get((kind, column, row), (0.0, 0.0))
-                    lines.append(f"shift {kind} {column} {row} {dvt} {dbeta}")
+                    first, second = values.get((kind, column, row), (0.0, 0.0))
+                    lines.append(f"{word} {kind} {column} {row} {first} {second}")
     return "\n".join(lines) + "\n"
+
+
+def shift_lines(shifts=None, skip=None):
+    return block_lines("shift", shifts, skip)
 
 
 def python_bitline(vdd, p_shift, n_shift):
@@ -272,14 +277,7 @@ def test_model_bitlines_match_the_equations(tmp_path, parameters):
 
 
 def draw_lines(pairs, skip=None):
-    lines = []
-    for kind in fit.KINDS:
-        for column in range(fit.COLUMNS):
-            for row in range(fit.ROWS):
-                if (kind, column, row) != skip:
-                    diode, switch = pairs.get((kind, column, row), (0.0, 0.0))
-                    lines.append(f"draw {kind} {column} {row} {diode} {switch}")
-    return "\n".join(lines) + "\n"
+    return block_lines("draw", pairs, skip)
 
 
 def map_text(maps):
