@@ -246,12 +246,18 @@ module np_model (
     return $ln($exp(x) - 1.0);
   endfunction
 
+  // A map fitted over half to twice the nominal current may ask a negative series resistance far outside it,
+  // where the bisection brackets the current; a resistance holds at zero there.
+  function automatic real max_real(input real a, input real b);
+    return a > b ? a : b;
+  endfunction
+
   function automatic real block_volts(input int kind, input int column, input int row, input real amps);
     real nominal_amps;
     nominal_amps = amps / (1.0 + dbeta[kind][column][row]);
     return vt[kind] + dvt[kind][column][row]
         + 2.0 * slope[kind] * thermal_volts() * log_expm1($sqrt(nominal_amps / specific[kind]))
-        + (series[kind] + dr[kind][column][row]) * nominal_amps;
+        + max_real(series[kind] + dr[kind][column][row], 0.0) * nominal_amps;
   endfunction
 
   // BITLINE

@@ -37,6 +37,11 @@ MAP_GRID_SIGMAS = (-4, -2, 0, 2, 4)
 MAP_CURRENT_SPAN = (0.5, 2.0)
 MAP_POINTS = 25
 MAP_ITERATIONS = 40
+# Where a block runs in strong inversion its threshold, current-factor and series shifts move its voltage almost
+# alike over the map's span of currents, and an unweighted fit at ff_hot, 1.98 V, -20 C traded them into
+# coefficients of thousands that threw the model's bisection out of its bracket. Each step of the fit therefore
+# weighs every coefficient by this share of its column's norm, pulling it toward zero.
+MAP_RIDGE = 1e-3
 MAP_SHIFTS = ("vt", "beta", "series")
 TRIM_RESOLUTION_MV = 0.05
 TRIM_GUESS_STEP_MV = 0.8
@@ -291,9 +296,11 @@ def draw_terms(diode, switch):
 
 
 def shifted_volts(parameters, amps, temp, dvt, log_beta, dr):
-    """Block voltage with a device's shifts, as np_model has it: v(i) = dvt + v_nominal(i') + dr i'."""
+    """Block voltage with a device's shifts, as np_model has it: v(i) = dvt + v_nominal(i') + dr i', with the
+    series resistance and dr together held at zero or above."""
     nominal_amps = np.asarray(amps, dtype=float) / math.exp(log_beta)
-    return dvt + block_volts(parameters, nominal_amps, temp) + dr * nominal_amps
+    series = parameters[3]
+    return dvt + block_volts(parameters, nominal_amps, temp) + (max(series + dr, 0.0) - series) * nominal_amps
 
 
 def volts_at(volts, amps, at_amps):
@@ -341,7 +348,10 @@ def fit_map(parameters, temp, amps, terms, targets):
             slope = (voltages(moved) - present) / step
             for term in range(terms.shape[1]):
                 jacobian[:, term * 3 + k] = (slope * terms[:, term:term + 1]).ravel()
-        change = np.linalg.lstsq(jacobian, (targets - present).ravel(), rcond=None)[0].reshape(coefficients.shape)
+        damping = MAP_RIDGE * np.linalg.norm(jacobian, axis=0)
+        system = np.vstack([jacobian, np.diag(damping)])
+        goal = np.concatenate([(targets - present).ravel(), -damping * coefficients.ravel()])
+        change = np.linalg.lstsq(system, goal, rcond=None)[0].reshape(coefficients.shape)
         coefficients += change
         if np.max(np.abs(jacobian @ change.ravel())) < 1e-9:
             break

@@ -141,12 +141,13 @@ def test_fit_map_recovers_a_known_map():
     terms = map_grid()
     targets = np.array([fit.shifted_volts(P_BLOCK, amps, TEMP, *row) for row in terms @ KNOWN_MAP])
     coefficients, error = fit.fit_map(P_BLOCK, TEMP, amps, terms, targets)
-    assert error < 1e-6
+    # the ridge that keeps the shifts from trading costs a little of the exact answer
+    assert error < 1e-4
     # the voltages, which are what the map must give, at draws off the grid
     for pair in [(0.031, -0.012), (-0.05, 0.02), (0.0, 0.0)]:
         found = fit.shifted_volts(P_BLOCK, amps, TEMP, *(fit.draw_terms(*pair) @ coefficients))
         wanted = fit.shifted_volts(P_BLOCK, amps, TEMP, *(fit.draw_terms(*pair) @ KNOWN_MAP))
-        assert np.max(np.abs(found - wanted)) < 2e-6
+        assert np.max(np.abs(found - wanted)) < 1e-4
     # the threshold's first-order term: a sign or a factor of two would show
     assert coefficients[0, 0] == pytest.approx(-1.0, abs=0.05)
 
