@@ -2,9 +2,11 @@
 """Agreement bench: adjacent bitline differences of np_model against the transistor array, same mismatch sample.
 
 The model takes the sample's own threshold draws, read from each transistor of the array. Its block curves and
-the map from draws to device shifts come from one np_cell swept with the mismatch off, at the corner's condition
-and at both ends of the supply and temperature ranges, and nothing else comes from the sample. The transistor
-bitlines are those of the stable bench's challenges, at each condition with the same draws.
+the map from draws to device shifts come from one np_cell swept with the mismatch off, at the corner's condition,
+at both ends of the supply and temperature ranges and at 1.8 V and 27 C, and nothing else comes from the sample.
+The transistor bitlines are those of the stable bench's challenges, at each condition with the same draws. Beside
+the errors, the drift of the differences from 1.8 V and 27 C and the share that change sign are printed for the
+transistors and for the model, so the model's prediction of the bitlines' flips is seen on the same seeds.
 """
 
 import sys
@@ -23,12 +25,13 @@ from nanoprint.trim import TrimBench, deck, environment  # noqa: E402
 CHALLENGES = 29
 BITS = 200
 RANGE_ENDS = [(1.62, -20.0), (1.98, 85.0)]
+REFERENCE = (1.8, 27.0)
 
 
 def conditions(vdd, temp):
-    """The corner's own condition, then the ends of the ranges that differ from it."""
+    """The corner's own condition, then the ends of the ranges and the reference that differ from it."""
     found = [(vdd, temp)]
-    for end in RANGE_ENDS:
+    for end in RANGE_ENDS + [REFERENCE]:
         if all(abs(end[0] - other[0]) > 1e-9 or abs(end[1] - other[1]) > 1e-9 for other in found):
             found.append(end)
     return found
@@ -44,6 +47,14 @@ def judge(model, transistor):
     errors_mv = (model_differences - transistor_differences) * 1e3
     wrong_sign = int(np.sum(np.sign(model_differences) != np.sign(transistor_differences)))
     return float(np.max(np.abs(errors_mv))), float(np.sqrt(np.mean(errors_mv ** 2))), wrong_sign
+
+
+def drift(reference, rows):
+    """Rms change of the first BITS differences from the reference in mV, and the share that change sign (%)."""
+    before = np.concatenate([measure.differences(row) for row in reference])[:BITS]
+    after = np.concatenate([measure.differences(row) for row in rows])[:BITS]
+    return (measure.drift_mv(reference, rows, BITS),
+            100.0 * float(np.mean(np.sign(before) != np.sign(after))))
 
 
 def main():
@@ -122,6 +133,13 @@ def main():
         print(f"error_rms_{label}_mv = {rms:.3f}")
         print(f"wrong_sign_{label} = {wrong_sign}")
         print(f"error_{label}_mv = {largest:.3f}")
+    for condition in judged:
+        if condition != REFERENCE:
+            label = fit.condition_label(*condition)
+            for name, rows in (("", transistor), ("model_", model)):
+                moved_mv, flipped_pct = drift(rows[REFERENCE], rows[condition])
+                print(f"{name}drift_{label}_mv = {moved_mv:.3f}")
+                print(f"{name}flip_bitlines_{label}_pct = {flipped_pct:.2f}")
     print(f"fit_s = {fitted - started:.0f}")
     print(f"array_s = {simulated - fitted:.0f}")
     print(f"wrong_sign = {sum(figure[2] for figure in figures.values())}")

@@ -392,17 +392,116 @@ The flip point against the trim code at each corner, on the extracted core with 
 The step is smallest at ff_hot and largest at ss_cold. Over 40 seeds that spread takes the single steps past
 both ends of their window, which is why the single-step rows are unmet.
 
+The cell
+--------
+
+np_cell holds a pBlock diode of 1.68 x 0.2 um and an nBlock diode of 0.42 x 0.5 um, chosen on the cell drift
+table (`make drift`, 100 cells a pair with the kit's mismatch on, seed 1, schematic cell) as the pair with the
+least drift against tt per difference sigma among those with at most 0.7 mV of drift and 0.35 uA at ss_cold.
+A pfet of 0.15 um moves with the process corner and one of 0.25 um carries too little current at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Cell figure
+     - tt
+     - ss
+     - ff
+   * - Difference sigma at 1.8 V, 27 C (drift table)
+     - 12.2 mV
+     - 12.3 mV
+     - 12.2 mV
+   * - Drift of a difference against the same process, worst end (drift table)
+     - 0.36 mV
+     - 0.47 mV
+     - 0.44 mV
+   * - Drift against tt at 1.8 V, 27 C, worst end (drift table)
+     - 0.36 mV
+     - 0.54 mV
+     - 0.67 mV
+   * - pBlock and nBlock weights dVbl/dVt at 1.8 V, 27 C (weight table)
+     - -0.449, 0.529
+     - -0.457, 0.523
+     - -0.436, 0.537
+   * - The same at 1.62 V, -20 C
+     - -0.446, 0.534
+     - -0.439, 0.543
+     - -0.444, 0.532
+   * - Bitline current at 1.8 V, 27 C (weight table)
+     - 4.37 uA
+     - 3.00 uA
+     - 6.18 uA
+   * - The same at 1.62 V, -20 C
+     - 0.77 uA
+     - 0.39 uA
+     - 1.44 uA
+
+The pBlock's weight stays within 0.023 of its value at tt, 1.8 V, 27 C at every process and end, against 0.061
+for the earlier cell of 0.42 x 0.15 um and 0.42 x 0.35 um, whose drift against tt reached 3.5 mV. The difference sigma is under the plan's 20 mV, and the stable bench's 200 bits measure a drift of up
+to CELLDRIFT mV.
+
 Behavioural model
 -----------------
 
-model/np_model.sv is a real-number SystemVerilog model. Each pBlock and nBlock carries its own threshold and
-current-factor shift, each bitline is solved by bisection of the current that the two blocks share, and the
-comparator gives a bit from its offset and trim table. Each model bench fits it at its own corner from one
-np_cell swept with the mismatch off. The largest curve error in the fit window is 0.05 mV at ff_hot, 0.1 mV at
-tt and 0.76 mV at ss_cold, and the agreement row judges what is left. The agreement bench reads every array
-device of its sample from the device's own current at two bitline voltages. The statistics bench draws each
-instance's diode thresholds from the kit's formulas, draws its comparator offset from the input pair's, and
-measures one trim table of np_core at the run's corner, which serves every supply and temperature.
+model/np_model.sv is a real-number SystemVerilog model. Each pBlock and nBlock carries the kit's draws of its
+diode and its switch, since the kit's models that signoff loads draw one delvto a transistor. At each supply
+and temperature a map turns the two draws into the block's threshold, current-factor and series-resistance
+shifts. The map is fitted on one np_cell swept with the mismatch off while its four transistors' delvto move over
+a grid of 4 sigma either way, so no parameter comes from the sample that the model is judged on. Each bitline
+is solved by bisection of the current that its two blocks share, and the comparator gives a bit from its
+offset and trim table.
+
+The agreement bench reads each array transistor's draw from its sample and judges the model at the corner's own
+condition and at 1.62 V, -20 C and 1.98 V, 85 C with the same draws. The statistics and reliability benches
+draw each instance's transistors from the kit's formula with fixed seeds, and its comparator from every
+front-end and latch device's formula, weighted by the device's measured move of the flip point at the corner.
+One trim table of np_core at the run's corner serves every supply and temperature, so the model's trimmed
+offset does not move with them as the transistors' does.
+
+Reliability (model)
+-------------------
+
+The reliability bench runs 64 model instances over all 256 challenges (114,688 bits) at 1.8 V, 27 C and at
+the four ends of the ranges, and 10,000 comparators through the search alone. A bit's noiseless value at
+1.8 V, 27 C is its enrolled value. A read at a condition errs with probability Phi(-m / sigma), where m is
+the bit's margin toward its enrolled value and sigma the .noise estimate of np_core at that condition (0.42
+to 0.58 mV). A majority of 5 reads errs where 3 or more do. These are model figures with an estimated noise,
+from `signoff sim` of the reliability bench (`make reliability`) on commit a4e7eda.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Bit error rate against the enrolled value
+     - tt
+     - ss_cold
+     - ff_hot
+   * - One read at 1.8 V, 27 C
+     - 1.15 %
+     - 1.17 %
+     - 1.15 %
+   * - Majority of 5 reads at 1.8 V, 27 C
+     - 0.61 %
+     - 0.63 %
+     - 0.62 %
+   * - One read, worst end of the ranges
+     - 1.52 % (1.62 V, 85 C)
+     - 1.59 % (1.62 V, -20 C)
+     - 1.53 % (1.98 V, 85 C)
+   * - Majority of 5 reads, worst end
+     - 1.06 % (1.98 V, 85 C)
+     - 1.31 % (1.62 V, -20 C)
+     - 1.10 % (1.98 V, 85 C)
+   * - Searches ending at full scale, of 10,000
+     - 0
+     - 0
+     - 0
+
+A plain read errs about once in a hundred bits, and a majority of reads gains less than a factor of 2, because
+the bits that err lie within a noise sigma or a drift of their flip point, where every read is close to a coin
+toss. The comparator's raw offset has a sigma of 1.93 to 1.97 mV against a trim range of about 11 mV, so no
+search of 10,000 ends at full scale.
 
 Known limitations
 -----------------

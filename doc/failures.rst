@@ -581,6 +581,13 @@ schematic array, seeds 1 and 2, 2026-12-25).
 - With the resized cell the nominal sweep with the nBlock's switch off failed at 32 mV at ss, 1.8 V, 27 C: at
   an abstol of 1e-22 A its floating source node could not settle. At 1e-18 A it does, and the agreement
   figures stayed the same to 0.001 mV.
+- The reliability bench at ff_hot stopped on its first instance: at 1.98 V and -20 C the pBlock's map had traded
+  its three shifts into coefficients of thousands (a threshold coefficient of 5.7 and a series one of
+  -4.5 Mohm a volt), which fit the grid but asked a negative series resistance at the 1 mA end of the model's
+  bracket, so the bisection found no crossing. The agreement bench at ff_hot judges 1.98 V 85 C and 1.62 V
+  -20 C and did not meet that condition. Each step of the map's fit now carries a ridge of 1e-3 of each
+  coefficient's column weight (threshold coefficient -0.89 there), and np_model holds the series resistance
+  with its shift at zero or above. The agreement figures moved by 0.01 mV.
 - Icarus passes no unpacked array to a function and pads the operands of ?: on strings to equal width, so the
   map's terms come from small functions and the shift's name from a function of its own.
 

@@ -23,8 +23,19 @@ def rows(count, scale=0.01, seed=1):
 
 def test_conditions_keep_the_corner_first_and_drop_a_repeat(agree):
     assert agree.conditions(1.8, 27.0) == [(1.8, 27.0), (1.62, -20.0), (1.98, 85.0)]
-    assert agree.conditions(1.62, -20.0) == [(1.62, -20.0), (1.98, 85.0)]
-    assert agree.conditions(1.98, 85.0) == [(1.98, 85.0), (1.62, -20.0)]
+    assert agree.conditions(1.62, -20.0) == [(1.62, -20.0), (1.98, 85.0), (1.8, 27.0)]
+    assert agree.conditions(1.98, 85.0) == [(1.98, 85.0), (1.62, -20.0), (1.8, 27.0)]
+
+
+def test_drift_counts_sign_changes(agree):
+    reference = rows(agree.CHALLENGES)
+    changed = moved(reference, {(0, 0): 0.002})
+    moved_mv, flipped_pct = agree.drift(reference, changed)
+    assert moved_mv == pytest.approx(2.0 / np.sqrt(agree.BITS), abs=1e-6)
+    before = reference[0][0] - reference[0][1]
+    assert flipped_pct == pytest.approx(0.5 if -0.002 < before < 0 else 0.0)
+    flipped = moved(reference, {(0, 0): -2 * (reference[0][0] - reference[0][1])})
+    assert agree.drift(reference, flipped)[1] == pytest.approx(0.5)
 
 
 def moved(transistor, moves):

@@ -18,7 +18,7 @@ nanoprint-id is a physically unclonable identity macro for a battery power-manag
                  np_ctrl (rtl/np_ctrl.sv): trim search, mux steering, ready, sat
 ```
 
-np_cell and np_core (both muxes, the front end, the comparator and both trim arrays) are the leaf blocks. np_analog holds the array, the row drivers and the core. Every block is one SPICE subcircuit under `cells/`, with the reason for each size beside the device. `nanoprint/sizing.py` derives the sizes from the gm/ID and delay tables and the cell's weight table that `make tables` simulates in ngspice.
+np_cell and np_core (both muxes, the front end, the comparator and both trim arrays) are the leaf blocks. np_analog holds the array, the row drivers and the core. Every block is one SPICE subcircuit under `cells/`, with the reason for each size beside the device. `nanoprint/sizing.py` derives the sizes from the gm/ID and delay tables and the cell's weight table that `make tables` simulates in ngspice, and np_cell's diodes from the committed cell drift table that `make drift` simulates with the kit's mismatch on (pBlock 1.68 x 0.2 um, nBlock 0.42 x 0.5 um, for a drift of a difference of about 0.5 mV over supply and temperature at a difference sigma of 12 mV).
 
 np_core is drawn by `layout/np_core.py` (`make layout`): Magic's generators draw each device and the script places and wires them as one block mirrored about the comparator's axis, with common-centroid input pairs and a ring of dummy MIM units around each trim array. It measures 119.4 x 148.5 um. Every row that involves np_core is judged on its extracted netlist.
 
@@ -104,7 +104,7 @@ The project needs `signoff`, the group's sign-off tool, which judges every row o
 
 `make sizing` prints the sizes with the cell's weight table. `make drift` runs 100 cells of each diode pair that the weight table leaves, with the kit's mismatch on, at the three processes (outside CI, about 3 minutes on 5 cores), and writes the committed cell drift table `tables/cell_drift.csv`, from which the sizing chooses np_cell's diodes. `make layout` draws np_core, `make layout-png` renews its picture, and `make crossings` runs the crossings of the ranges (about 25 minutes on 8 cores). `make datasheet RUN="..."` runs the fit and noise benches, which judge no row, at every corner with `signoff sim`, and renews the datasheet's plots from them and from the signoff run in `build/signoff`, with RUN naming that run on each plot.
 
-The model (`model/np_model.sv`) runs in Icarus. Its benches fit it at their corner: `benches/agree.py` compares it with the transistor array of the same sample, and `benches/stats.py` draws 64 instances for the statistics rows. The planted model fault ties the nBlock diode's gate to its source, and the agreement row catches it. `benches/ctrl.py` runs the controller's bench around the model and its reset test, and `flow/run.sh` takes np_ctrl through the stock OpenROAD flow for sky130hd into the run folder.
+The model (`model/np_model.sv`) runs in Icarus. Each block carries the kit's delvto draws of its diode and its switch, and a map fitted at each supply and temperature on one np_cell with the mismatch off turns them into the block's threshold, current-factor and series shifts. `benches/agree.py` reads each array transistor's draw from its sample and judges the model at the corner's own condition and at 1.62 V -20 C and 1.98 V 85 C. `benches/stats.py` draws 64 instances for the statistics rows, each with its array and its comparator drawn from the kit's formulas, and `make reliability` runs `benches/reliability.py` at every corner (outside CI, about 12 minutes on 3 cores) for the model's bit error rates with the .noise estimate and the share of searches that end at full scale over 10,000 comparators. Two planted circuit faults guard the model: one ties the nBlock diode's gate to its source, which stops the agreement bench, and one swaps the nBlock row lines of two cells in np_column, which the transistors do not notice and the agreement figure does. `benches/ctrl.py` runs the controller's bench around the model and its reset test, and `flow/run.sh` takes np_ctrl through the stock OpenROAD flow for sky130hd into the run folder.
 
 `.ci/run` took 47 minutes 46 seconds on the 8 cores of this machine (365 minutes of CPU) on a clean clone of commit 6b304d3 and 45 minutes 16 seconds (351 minutes of CPU) on commit 84a409e, against 54 minutes 6 seconds (418 minutes of CPU) on commit 427ad0e, 69 minutes (439 minutes of CPU, with another job on 4 of the cores for a while) on commit 3a0da2c, and 27 minutes 27 seconds (195 minutes of CPU) on commit cf23295, before the reads as in use. That is still over the plan's 30 minutes. The reads as in use cost it: the three-column deck's whole columns make each evaluation of the offset and stable benches 1.8 times as long (their 45 idle cells carry half of the deck's transistors), each trim search takes 35 evaluations, the offset bench reads two pair changes, and the macro benches read two cycles a bit. Two savings bought part of it back: a 4 ns largest step in the trim benches, and first strides sized to each guess so that an offset run takes 115 to 124 evaluations in place of 127 to 130 while its steps are read four times as finely. Looser solver tolerances (trtol 20 or reltol 3e-5) would save another quarter of the time but move the flip points twice as far from a fine reference, and were not taken while the largest trim step stands at its limit (design failures notes, CI time with the reads as in use). `make check` runs the two configurations side by side; an offset run takes 1.2 to 1.5 minutes alone, and the benches' limit of 30 minutes leaves room for the cores being shared.
 
