@@ -14,14 +14,14 @@ one bitline, so the response follows the bitlines and not the comparator.
 
 - 256 challenges of 7 bits, one bit every two clock cycles at 10 MHz
 - calibration in 38 clock cycles (3.8 us) after enable
-- 58 uA from 1.8 V while evaluating, analog part
+- 52 uA from 1.8 V while evaluating, analog part
 - one supply of 1.62 to 1.98 V, -20 to 85 C
 - drawn core (muxes, front end, latch, trim) of 119.4 x 148.5 um
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or the
 extracted layout. Unless a row says otherwise, the run is the ``.ci/run`` of 2026-12-25 on a clean clone of
-commit 6b304d3 on an 8-core machine, with an empty HOME. The fit and noise benches judge no row and were run by
-``make datasheet`` with ``signoff sim`` on the same commit, which also made the plots from that CI run. "Macro" means the
+commit a4e7eda on an 8-core machine, with an empty HOME. The fit and noise benches judge no row and were run by
+``make datasheet`` with ``signoff sim`` in that clone, which also made the plots from that CI run. "Macro" means the
 transistor macro with np_core extracted and the array, row drivers and the controller's output cells
 schematic. "Extracted core" means np_core alone from its extracted layout. "Model" means np_model with its
 parameters fitted in the same bench at that corner.
@@ -137,19 +137,25 @@ figure over every corner and seed that the row is run at.
      - met
    * - Bits differing from the same die at tt, 1.8 V, 27 C (200 bits)
      - 10 %
-     - 4.5 %
-     - ss_cold, 1.62 V, -20 C
+     - 2.5 %
+     - ss_cold, 1.98 V, -20 C
      - macro
      - met
    * - The same, stretch
      - 5 %
-     - 4.5 %
+     - 2.5 %
+     - ss_cold, 1.98 V, -20 C
+     - macro
+     - met
+   * - Drift of the 200 differences from the same die at 1.8 V, 27 C, same process (own)
+     - 0.7 mV
+     - 0.568 mV
      - ss_cold, 1.62 V, -20 C
      - macro
      - met
    * - Bitline difference settling, 150 ns after the challenge
      - 1 mV
-     - 0.17 mV
+     - 0.21 mV
      - ss_cold, 2 seeds
      - macro
      - met
@@ -173,7 +179,7 @@ figure over every corner and seed that the row is run at.
      - met
    * - Smallest single trim step (own)
      - 0.6 mV
-     - 0.571 mV
+     - 0.558 mV
      - ff_hot, 40 seeds
      - extracted core
      - unmet
@@ -185,37 +191,37 @@ figure over every corner and seed that the row is run at.
      - unmet
    * - Latch decision time at 0.1 mV (own)
      - 25 ns
-     - 14.5 ns
+     - 14.4 ns
      - ss_cold, 40 seeds
      - extracted core
      - met
    * - Shift of the flip point with the previous decision (own)
      - 0.1 mV
-     - 0.05 mV
+     - 0.09 mV
      - ss_cold, 40 seeds
      - extracted core
      - met
    * - Shift of the flip point after a pair change from bitlines at their real levels (own)
      - 0.1 mV
-     - 0.03 mV
+     - 0.05 mV
      - ss_cold, 40 seeds
      - extracted core
      - met
    * - Difference the latch compares at a read after a pair change, from its settled value (own)
      - 0.1 mV
-     - 0.0068 mV
+     - 0.0105 mV
      - ss_cold, 2 seeds
      - macro
      - met
    * - Trim range less 1.5 times the raw offset (own)
      - at least 0 mV
-     - 2.75 mV
+     - 2.64 mV
      - ff_hot, 40 seeds
      - extracted core
      - met
    * - Supply current while evaluating
      - 100 uA
-     - 58.3 uA
+     - 52.1 uA
      - tt
      - macro
      - met
@@ -227,7 +233,7 @@ figure over every corner and seed that the row is run at.
      - unmet
    * - Uniformity, mean share of ones
      - 45 to 55 %
-     - 50.2 %
+     - 49.9 %
      - every corner, 64 instances
      - model
      - met
@@ -237,10 +243,10 @@ figure over every corner and seed that the row is run at.
      - every corner, 64 instances
      - model
      - met
-   * - Model against transistors, adjacent difference
+   * - Model against transistors, adjacent difference, three conditions a corner
      - 1.5 mV
-     - 0.13 mV
-     - ss_cold, 2 seeds
+     - 0.37 mV
+     - ss_cold, 1.62 V, -20 C, 2 seeds
      - model and macro
      - met
 
@@ -257,9 +263,9 @@ the flow's default switching activity. It is an estimate and is not simulated wi
      - Controller (flow)
      - Sum
    * - Evaluating, tt
-     - 58.3 uA
+     - 52.1 uA
      - 18.9 uA switching, 0.18 uA leakage
-     - 77.4 uA
+     - 71.2 uA
    * - Powered down, 85 C
      - 136 nA (ff_hot)
      - 182 nA leakage (tt, 100 C)
@@ -280,20 +286,25 @@ its low-frequency gain. The latch integrates for a few ns, so its bandwidth is w
      - ss_cold
      - ff_hot
    * - Muxes, front end and latch
-     - 0.38 mV
+     - 0.37 mV
      - 0.37 mV
      - 0.41 mV
    * - With the two bitlines
-     - 0.53 mV
-     - 0.50 mV
-     - 0.57 mV
+     - 0.48 mV
+     - 0.46 mV
+     - 0.52 mV
    * - Front end gain
-     - 2.04
+     - 2.06
      - 1.72
-     - 2.21
+     - 2.24
 
-Both are above the plan's budget of 0.3 mV, and the bitlines' share is mostly the flicker noise of the small
-nBlock diodes. At a difference sigma of 23 mV, about 3.5 % of the bits lie within 1 mV of their flip point.
+Both are above the plan's budget of 0.3 mV, and the bitlines' share is mostly the flicker noise of the cell's
+diodes. At the model's difference sigma of 13.5 mV, about 6 % of the bits lie within 1 mV of their flip point.
+The stable bench runs the same .noise estimate on its own core deck at each condition and at the reference
+(0.42 to 0.59 mV), and from each bit's margin at both ends gives the mean probability that a read at the
+condition differs from the reference read: 1.4 to 2.6 % against typical and 1.3 to 3.0 % against the same
+process at 1.8 V, 27 C, over the corners, ends and three seeds. These are estimates, beside the noiseless
+figures of the rows.
 
 Timing
 ------
@@ -329,10 +340,10 @@ Timing
 
 A read after a pair change waits one evaluation. Both muxes move at the falling edge, and the bitlines and
 the front end's output then settle with time constants of 15 to 20 ns at ss_cold. At the next rising edge,
-48 ns later, the difference the latch compares was still up to 2.5 mV from its settled value (referred to the
+48 ns later, the difference the latch compares was still up to 2.7 mV from its settled value (referred to the
 input, settle_pairs bench, extracted core, ss_cold, seeds 1 and 2, the CI run), and at the
 second one it is under 0.01 mV. A response of seven bits therefore takes 14 cycles (1.4 us) in place of 7, and
-at 58 uA from 1.8 V each bit costs about 21 pJ of the analog part in place of 10 pJ.
+at 52 uA from 1.8 V each bit costs about 19 pJ of the analog part in place of 9 pJ.
 
 Controller
 ----------
@@ -373,17 +384,20 @@ Typical characteristics
 .. image:: differences.png
    :alt: distribution of adjacent bitline differences of 64 model instances
 
-The adjacent differences of 64 model instances over every challenge have a sigma of 23.4 mV, and 17 % of them
+The adjacent differences of 64 model instances over every challenge have a sigma of 13.5 mV, and 29 % of them
 lie under 5 mV (model, tt, 1.8 V, 27 C, stats bench).
 
 .. image:: flips.png
    :alt: share of bits flipping against supply and temperature
 
 The bars are the transistor macro's flip share at each supply and temperature, the worst of three seeds at
-each corner, with its mean as a dot. The diamonds are the model's mean over 64 instances at tt. The model
-holds the bitlines' drift and one trim table for every condition. Its 1.7 % at tt, 1.62 V, -20 C compares
-with 2.0 to 3.0 % for the transistor bitlines alone on the stable bench's three seeds there, and with 2.0 to
-3.0 % for the full figure, in which the trimmed offset moves as well (4.0 to 4.5 % at ss_cold).
+each corner, with its mean as a dot, and the crosses the mean of the stable bench's noise estimate. The
+diamonds are the model's mean over 64 instances at tt, on the statistics bench's own seeds. The model holds the
+bitlines' drift and one trim table for every condition. Its 0.70 % at tt, 1.62 V, -20 C compares with 0 to
+0.5 % for the transistor bitlines alone on the stable bench's three seeds there, and with 0.5 to 1.0 % for the
+full figure, in which the trimmed offset moves as well. On the same seeds the agreement bench sets the model's
+drift of the differences beside the transistors' (for example 0.66 against 0.57 mV and 1.0 against 0.5 % of
+sign changes at ss_cold, 1.62 V, -20 C on seed 1, `signoff sim` of commit 26eb194).
 
 .. image:: trim_transfer.png
    :alt: flip point against trim code at three corners
@@ -439,7 +453,7 @@ A pfet of 0.15 um moves with the process corner and one of 0.25 um carries too l
 
 The pBlock's weight stays within 0.023 of its value at tt, 1.8 V, 27 C at every process and end, against 0.061
 for the earlier cell of 0.42 x 0.15 um and 0.42 x 0.35 um, whose drift against tt reached 3.5 mV. The difference sigma is under the plan's 20 mV, and the stable bench's 200 bits measure a drift of up
-to CELLDRIFT mV.
+to 0.568 mV at ss_cold, 1.62 V, -20 C (the CI run).
 
 Behavioural model
 -----------------
@@ -506,10 +520,15 @@ search of 10,000 ends at full scale.
 Known limitations
 -----------------
 
-- The single trim steps span 0.571 to 1.0025 mV over the corners and 40 seeds, against a window of 0.6 to
-  1.0 mV, so the smallest step at ff_hot and the largest on one seed at ss_cold miss. The mean step and the residual offset are met.
+- The single trim steps span 0.558 to 1.0025 mV over the corners and 40 seeds, against a window of 0.6 to
+  1.0 mV, so the smallest step at ff_hot and the largest on one seed at ss_cold miss. The mean step and the
+  residual offset are met.
+- The difference sigma is 12 to 13.5 mV, under the plan's 20 mV, since the cell's diodes were sized for drift.
 - A read takes two clock cycles a bit, because the first evaluation after a pair change is not settled at
   ss_cold.
 - The powered-down current exceeds the 100 nA stretch row at ff_hot, before the controller's leakage.
-- The comparator's noise estimate is above the plan's 0.3 mV budget.
+- The comparator's noise estimate is above the plan's 0.3 mV budget, and a plain read errs about once in a
+  hundred bits (model with the noise estimate). Screened reads are not built yet.
+- The model's comparator keeps one trim table over supply and temperature, and its offset before trim is not
+  yet set against the offset bench's on the same seeds.
 - Multi-row challenges are not supported.

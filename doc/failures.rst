@@ -592,6 +592,8 @@ schematic array, seeds 1 and 2, 2026-12-25).
   map's terms come from small functions and the shift's name from a function of its own.
 
 The planted fault that ties the nBlock diode's gate to its source now stops the agreement bench (the two
-blocks' currents no longer cross), which fails the row without a figure. A second circuit fault swaps the
+blocks' currents no longer cross). signoff counts that as an error, not as an item going from pass to fail,
+so the fault is not caught (clean-clone CI run of 2026-12-25 on commit a4e7eda) and stands on the pending list
+as a listed miss. A second circuit fault swaps the
 nBlock row lines of np_column's cells 3 and 4: the transistors still settle, the model holds the draw of the
 other cell, and the agreement figure reads 20 and 32 mV against 1.5 mV (tt, seeds 1 and 2).

@@ -26,7 +26,7 @@ np_core is drawn by `layout/np_core.py` (`make layout`): Magic's generators draw
 
 ## Results
 
-The figures come from the `.ci/run` run of 2026-12-25 on a clean clone of commit 6b304d3 on this machine, with an empty HOME, unless a row says otherwise. It ended SIGNOFF PASS on the macro's configuration and SIGNOFF OPEN on the core's, whose two failing rows stand on `signoff/pending`. The same run on a clean clone of commit 84a409e, which adds the cell's drift table outside CI, gave every figure the same and the same two verdicts. In the rows of np_core's configuration (marked extracted core) the whole core is its extracted layout. In the other rows (marked macro) np_core is extracted and the array, the row drivers and the controller's output cells are schematic. Rows marked unmet are on `signoff/pending` with their reason.
+The figures come from the `.ci/run` run of 2026-12-25 on a clean clone of commit a4e7eda on this machine, with an empty HOME, unless a row says otherwise. It ended SIGNOFF OPEN on the core's configuration, whose two failing rows stand on `signoff/pending`, and SIGNOFF FAIL on the macro's, whose spec rows all passed but whose planted fault nblock_gate_tied no longer fails a row: with the model on the kit's draws the faulty cell stops the agreement bench, which signoff counts as an error. That fault now stands on `signoff/pending` as a listed miss, beside the second model fault, which is caught. In the rows of np_core's configuration (marked extracted core) the whole core is its extracted layout. In the other rows (marked macro) np_core is extracted and the array, the row drivers and the controller's output cells are schematic. Rows marked unmet are on `signoff/pending` with their reason.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
@@ -34,27 +34,28 @@ The figures come from the `.ci/run` run of 2026-12-25 on a clean clone of commit
 | response | 0 bits | 0 bits | every corner, 2 seeds | macro | met |
 | startup_time | 8 us | 3.85 us | every corner | macro | met |
 | startup_response | 0 bits | 0 bits | every corner, 2 seeds | macro | met |
-| stable_response | 10 % | 4.5 % | ss_cold, -20 C, 1.62 V | macro | met |
-| stable_response_stretch | 5 % | 4.5 % | ss_cold, -20 C, 1.62 V | macro | met |
-| settling | 1 mV | 0.17 mV | ss_cold, 2 seeds | macro | met |
-| pair_settling (own) | 0.1 mV | 0.0068 mV | ss_cold, 2 seeds | macro | met |
-| power | 100 uA | 58.3 uA | tt | macro | met |
+| stable_response | 10 % | 2.5 % | ss_cold, -20 C, 1.98 V | macro | met |
+| stable_response_stretch | 5 % | 2.5 % | ss_cold, -20 C, 1.98 V | macro | met |
+| cell_drift (own) | 0.7 mV | 0.568 mV | ss_cold, -20 C, 1.62 V, 3 seeds | macro | met |
+| settling | 1 mV | 0.21 mV | ss_cold, 2 seeds | macro | met |
+| pair_settling (own) | 0.1 mV | 0.0105 mV | ss_cold, 2 seeds | macro | met |
+| power | 100 uA | 52.1 uA | tt | macro | met |
 | powerdown (stretch) | 100 nA | 136 nA | ff_hot, 85 C | macro | unmet |
 | offset_after_trim | 2 mV | 0.79 mV | ss_cold, 40 seeds | extracted core | met |
 | offset_before_trim (reported) | none | 5.11 mV | ss_cold, 40 seeds | extracted core | reported |
-| trim_range_margin (own) | at least 0 mV | 2.75 mV | ff_hot, 40 seeds | extracted core | met |
+| trim_range_margin (own) | at least 0 mV | 2.64 mV | ff_hot, 40 seeds | extracted core | met |
 | trim_step (own) | at most 1.0 mV | 0.90 mV | ss_cold, 40 seeds | extracted core | met |
-| trim_step_smallest (own) | at least 0.6 mV | 0.571 mV | ff_hot, 40 seeds | extracted core | unmet |
+| trim_step_smallest (own) | at least 0.6 mV | 0.558 mV | ff_hot, 40 seeds | extracted core | unmet |
 | trim_step_largest (own) | at most 1.0 mV | 1.0025 mV | ss_cold, 40 seeds | extracted core | unmet |
-| decision_time (own) | 25 ns | 14.5 ns | ss_cold, 40 seeds | extracted core | met |
+| decision_time (own) | 25 ns | 14.4 ns | ss_cold, 40 seeds | extracted core | met |
 | undecided_reads (own) | 0 reads | 0 reads | every corner, 40 seeds | extracted core | met |
-| decision_memory (own) | 0.1 mV | 0.05 mV | ss_cold, 40 seeds | extracted core | met |
-| pair_change (own) | 0.1 mV | 0.03 mV | ss_cold, 40 seeds | extracted core | met |
+| decision_memory (own) | 0.1 mV | 0.09 mV | ss_cold, 40 seeds | extracted core | met |
+| pair_change (own) | 0.1 mV | 0.05 mV | ss_cold, 40 seeds | extracted core | met |
 | response_late (own) | 0 bits | 0 bits | every corner, 2 seeds | macro | met |
 | startup_late (own) | 8 us | 3.80 us | every corner, 2 seeds | macro | met |
-| uniformity | 45 to 55 % | 50.2 % | every corner, 64 instances | model | met |
+| uniformity | 45 to 55 % | 49.9 % | every corner, 64 instances | model | met |
 | uniqueness | 45 to 55 % | 49.9 % | every corner, 64 instances | model | met |
-| agreement | 1.5 mV | 0.13 mV | ss_cold, 2 seeds | model against macro | met |
+| agreement | 1.5 mV | 0.37 mV | ss_cold, 1.62 V, -20 C, 2 seeds | model against macro | met |
 | logic_bench | 0 checks | 0 | 24 cases | np_ctrl around the model | met |
 | logic_reset | 0 bits | 0 | reset test | np_ctrl, Icarus | met |
 | flow_routed | 0 markers | 0 | after detailed routing | np_ctrl, OpenROAD flow | met |
@@ -63,12 +64,14 @@ The figures come from the `.ci/run` run of 2026-12-25 on a clean clone of commit
 
 Every locked row is met at every corner, and so is the stable stretch row. Two own rows and one stretch row are not:
 
-- The smallest single trim step is 0.571 mV at ff_hot, against at least 0.6 mV; 15 of the 40 ff_hot seeds and one tt seed (0.5996 mV) read under 0.6 mV. The largest is 1.0025 mV, the first step of a sign at ss_cold on seed 33, against at most 1.0 mV; the other 119 runs read at most 1.0 mV. The mean step at ss_cold is about 1.25 times the one at ff_hot, because the front end's gain follows the supply and the MIM units follow the cap corner, and the first step of a sign is about 1.2 times its last (design failures notes, Trim step window at the two ends of the corners). The steps are read to 0.005 mV: at 0.02 mV the largest step had read 0.996 mV in the CI run of 2026-12-24 on commit 3a0da2c and 1.01 mV in the one of 2026-12-25 on commit 427ad0e.
+- The smallest single trim step is 0.558 mV at ff_hot, against at least 0.6 mV; 22 of the 40 ff_hot seeds and one tt seed (0.594 mV) read under 0.6 mV, against 15 and one before np_cell was resized, which moved the bitlines that feed the front end. The largest is 1.0025 mV, the first step of a sign at ss_cold on seed 33, against at most 1.0 mV; the other 119 runs read at most 1.0 mV. The mean step at ss_cold is about 1.25 times the one at ff_hot, because the front end's gain follows the supply and the MIM units follow the cap corner, and the first step of a sign is about 1.2 times its last (design failures notes, Trim step window at the two ends of the corners). The steps are read to 0.005 mV.
 - The powered-down current reaches 136 nA at ff_hot and 85 C, drawn by the array and the row drivers.
 
-A read holds its pair for two cycles. At the first rising edge after a pair change the difference the latch compares is still up to 2.5 mV from its settled value at ss_cold (referred to the front end's input), and at the second under 0.01 mV at every corner (settle_pairs bench). The offset bench's read after a pair change from an earlier pair at its bitlines' real levels moves the flip point by at most 0.03 mV, read in bisection steps of 0.02 mV. The worst raw offset of 40 seeds is 4.9 to 5.1 mV at the three corners, after the latch's cross-coupled nfets went from 1 x 0.15 to 2 x 0.5 um on an offset budget that counts every front-end and latch device (`make sizing`). The resized latch was looked at in its waveforms at ss_cold on seed 2 of the offset deck (extracted core, driven by hand on 2026-12-25) through the controller's search, reads at 0.1 mV either side of the trimmed flip point and a pair change from bitline 2 and back, with the clock running: the latch decides and its outputs return to vdd in every period, the integrating nodes reset within the low phase, and the front end's output is back at its level before the next rising edge after the kick of each falling edge and of each select's edge.
+np_cell was resized for the bit-flip rate at the ends of the supply and temperature ranges. Its pBlock diode is 1.68 x 0.2 um and its nBlock diode 0.42 x 0.5 um, chosen on the cell drift table (`make drift`) for the least drift against tt per difference sigma. The stable bench reads a drift of the 200 adjacent differences of at most 0.568 mV (own row cell_drift, 0.7 mV), and the stable response at most 2.5 % against typical, where the earlier cell read 4.5 %. The difference sigma fell from about 20 mV to 12.2 mV, under the plan's 20 mV, and the bitlines alone still flip up to 2.0 % against the same process, over the plan's 1 %; both stand on the pending list (design failures notes, Cell drift: the resize). With the .noise estimate of np_core at both ends (0.42 to 0.59 mV rms), the stable bench puts the share of reads that differ from the reference read at 1.4 to 3.0 %, an estimate beside the noiseless figure.
 
-The comparator's input noise, an estimate from .noise, is 0.37 to 0.41 mV for the core and 0.50 to 0.57 mV with the two bitlines over the three corners (noise bench, extracted core, signoff sim of 2026-12-25 on commit 6b304d3 by `make datasheet`, with the latch's nfets at 2 x 0.5 um), above the plan's budget of 0.3 mV. It is on the pending list too. doc/datasheet.rst has the figures with their plots, the controller's current from the flow's power report, and the model's flip share against the transistors'.
+A read holds its pair for two cycles. At the first rising edge after a pair change the difference the latch compares is still up to 2.7 mV from its settled value at ss_cold (referred to the front end's input), and at the second at most 0.011 mV (settle_pairs bench). The offset bench's read after a pair change from an earlier pair at its bitlines' real levels moves the flip point by at most 0.05 mV, read in bisection steps of 0.02 mV. The worst raw offset of 40 seeds is 4.9 to 5.1 mV at the three corners, after the latch's cross-coupled nfets went from 1 x 0.15 to 2 x 0.5 um on an offset budget that counts every front-end and latch device (`make sizing`). The resized latch was looked at in its waveforms at ss_cold on seed 2 of the offset deck (extracted core, driven by hand on 2026-12-25) through the controller's search, reads at 0.1 mV either side of the trimmed flip point and a pair change from bitline 2 and back, with the clock running: the latch decides and its outputs return to vdd in every period, the integrating nodes reset within the low phase, and the front end's output is back at its level before the next rising edge after the kick of each falling edge and of each select's edge.
+
+The comparator's input noise, an estimate from .noise, is 0.37 to 0.41 mV for the core and 0.46 to 0.52 mV with the two bitlines over the three corners (noise bench, extracted core, `signoff sim` by `make datasheet` in the clean clone of commit a4e7eda), above the plan's budget of 0.3 mV. It is on the pending list too. With it the model gives a bit error rate of a plain read of 1.15 % at 1.8 V, 27 C and up to 1.59 % at the ends of the ranges, and 0.6 to 1.3 % for a majority of 5 reads, over 64 instances and every challenge at each corner; no search of 10,000 ends at full scale (`make reliability` on commit a4e7eda, model figures with an estimated noise). doc/datasheet.rst has the figures with their plots, the cell's drift and weights, the controller's current from the flow's power report, and the model's flip share against the transistors'.
 
 The crossings of the ranges were run once outside CI, before the changes above, and are recorded in doc/crossings.rst. No block stopped working there.
 
@@ -106,7 +109,7 @@ The project needs `signoff`, the group's sign-off tool, which judges every row o
 
 The model (`model/np_model.sv`) runs in Icarus. Each block carries the kit's delvto draws of its diode and its switch, and a map fitted at each supply and temperature on one np_cell with the mismatch off turns them into the block's threshold, current-factor and series shifts. `benches/agree.py` reads each array transistor's draw from its sample and judges the model at the corner's own condition and at 1.62 V -20 C and 1.98 V 85 C. `benches/stats.py` draws 64 instances for the statistics rows, each with its array and its comparator drawn from the kit's formulas, and `make reliability` runs `benches/reliability.py` at every corner (outside CI, about 12 minutes on 3 cores) for the model's bit error rates with the .noise estimate and the share of searches that end at full scale over 10,000 comparators. Two planted circuit faults guard the model: one ties the nBlock diode's gate to its source, which stops the agreement bench, and one swaps the nBlock row lines of two cells in np_column, which the transistors do not notice and the agreement figure does. `benches/ctrl.py` runs the controller's bench around the model and its reset test, and `flow/run.sh` takes np_ctrl through the stock OpenROAD flow for sky130hd into the run folder.
 
-`.ci/run` took 47 minutes 46 seconds on the 8 cores of this machine (365 minutes of CPU) on a clean clone of commit 6b304d3 and 45 minutes 16 seconds (351 minutes of CPU) on commit 84a409e, against 54 minutes 6 seconds (418 minutes of CPU) on commit 427ad0e, 69 minutes (439 minutes of CPU, with another job on 4 of the cores for a while) on commit 3a0da2c, and 27 minutes 27 seconds (195 minutes of CPU) on commit cf23295, before the reads as in use. That is still over the plan's 30 minutes. The reads as in use cost it: the three-column deck's whole columns make each evaluation of the offset and stable benches 1.8 times as long (their 45 idle cells carry half of the deck's transistors), each trim search takes 35 evaluations, the offset bench reads two pair changes, and the macro benches read two cycles a bit. Two savings bought part of it back: a 4 ns largest step in the trim benches, and first strides sized to each guess so that an offset run takes 115 to 124 evaluations in place of 127 to 130 while its steps are read four times as finely. Looser solver tolerances (trtol 20 or reltol 3e-5) would save another quarter of the time but move the flip points twice as far from a fine reference, and were not taken while the largest trim step stands at its limit (design failures notes, CI time with the reads as in use). `make check` runs the two configurations side by side; an offset run takes 1.2 to 1.5 minutes alone, and the benches' limit of 30 minutes leaves room for the cores being shared.
+`.ci/run` took 67 minutes 12 seconds on the 8 cores of this machine (517 minutes of CPU) on a clean clone of commit a4e7eda. Part of the rise is new work: the stable bench's three .noise runs, the agreement bench's three conditions and a fifth planted fault. The resized cell is not the cause: the offset bench at tt, two seeds, took 182 s alone with it and 196 s with the earlier cell (signoff sim of 2026-12-25, one core each). The rest of the rise was not traced. Before that it took 47 minutes 46 seconds (365 minutes of CPU) on a clean clone of commit 6b304d3 and 45 minutes 16 seconds (351 minutes of CPU) on commit 84a409e, against 54 minutes 6 seconds (418 minutes of CPU) on commit 427ad0e, 69 minutes (439 minutes of CPU, with another job on 4 of the cores for a while) on commit 3a0da2c, and 27 minutes 27 seconds (195 minutes of CPU) on commit cf23295, before the reads as in use. That is still over the plan's 30 minutes. The reads as in use cost it: the three-column deck's whole columns make each evaluation of the offset and stable benches 1.8 times as long (their 45 idle cells carry half of the deck's transistors), each trim search takes 35 evaluations, the offset bench reads two pair changes, and the macro benches read two cycles a bit. Two savings bought part of it back: a 4 ns largest step in the trim benches, and first strides sized to each guess so that an offset run takes 115 to 124 evaluations in place of 127 to 130 while its steps are read four times as finely. Looser solver tolerances (trtol 20 or reltol 3e-5) would save another quarter of the time but move the flip points twice as far from a fine reference, and were not taken while the largest trim step stands at its limit (design failures notes, CI time with the reads as in use). `make check` runs the two configurations side by side; an offset run takes 1.2 to 1.5 minutes alone, and the benches' limit of 30 minutes leaves room for the cores being shared.
 
 ## Layout of the repository
 
