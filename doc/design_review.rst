@@ -289,9 +289,10 @@ cell of the next stage, and are not built yet.
        condition (the draws of its four transistors moved over a grid of 4 sigma) turns them into the
        block's threshold, current-factor and series shifts. The agreement bench reads the sample's draws and
        judges the corner's own condition and the ends 1.62 V -20 C and 1.98 V 85 C with them.
-     - row agreement: 0.36 mV at tt and ss_cold, 0.23 mV at ff_hot, worst of the three conditions, with 0 or
-       1 of 200 differences of the wrong sign (signoff sim of 2026-12-25, schematic array); the planted
-       faults nblock_gate_tied and nblock_rows_swapped fail it.
+     - row agreement: 0.37 mV at tt and ss_cold, 0.24 mV at ff_hot, worst of the conditions, with 0 or 1 of
+       200 differences of the wrong sign (clean-clone CI run of 2026-12-25 on commit a4e7eda, schematic
+       array); the planted fault nblock_rows_swapped fails it, and nblock_gate_tied stops its bench, a listed
+       miss on signoff/pending.
    * - 27
      - The model's comparator draws its offset from the input pair alone, with one trim table for every
        condition, so its flips leave out the comparator's drift.
