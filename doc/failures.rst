@@ -545,7 +545,11 @@ Three pairs were carried into the schematic before one was kept (schematic cell,
    mV, pair settling 0.008 and 0.010 mV, and the supply current at tt is 52.1 uA. The stable bench at ss_cold,
    1.62 V, -20 C (three seeds) reads a drift of the 200 differences of 0.52 to 0.57 mV against the table's
    0.47 mV, the bitlines alone flip 0.5 to 1.5 % against 2.0 to 3.0 % before, and the stable response 0.5 to
-   1 % against typical, where it read 4.5 % before.
+   1 % against typical, where it read 4.5 % before. Its waveforms were looked at in the settle bench's deck at
+   ss_cold, seed 1, with the comparator clocked on pair 0 and the row drivers switching (run by hand on
+   2026-12-25): the bitlines rise from their discharged level to about 0.73 V within 150 ns of the challenge,
+   the 16.2 mV difference and the front end's input difference follow it, and each clock edge kicks the
+   difference by under 0.1 mV, which is gone well before the next rising edge.
 
 The difference sigma is 12.2 mV, short of the plan's 20 mV: no pair in the table holds both, and the sigma of
 a pfet of L = 0.2 um at 1.68 um width is what the process tracking and the ss_cold current leave. The simulated
