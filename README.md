@@ -67,7 +67,7 @@ Every locked row is met at every corner, and so is the stable stretch row. Two o
 - The smallest single trim step is 0.558 mV at ff_hot, against at least 0.6 mV; 22 of the 40 ff_hot seeds and one tt seed (0.594 mV) read under 0.6 mV, against 15 and one before np_cell was resized, which moved the bitlines that feed the front end. The largest is 1.0025 mV, the first step of a sign at ss_cold on seed 33, against at most 1.0 mV; the other 119 runs read at most 1.0 mV. The mean step at ss_cold is about 1.25 times the one at ff_hot, because the front end's gain follows the supply and the MIM units follow the cap corner, and the first step of a sign is about 1.2 times its last (design failures notes, Trim step window at the two ends of the corners). The steps are read to 0.005 mV.
 - The powered-down current reaches 136 nA at ff_hot and 85 C, drawn by the array and the row drivers.
 
-np_cell was resized for the bit-flip rate at the ends of the supply and temperature ranges. Its pBlock diode is 1.68 x 0.2 um and its nBlock diode 0.42 x 0.5 um, chosen on the cell drift table (`make drift`) for the least drift against tt per difference sigma. The stable bench reads a drift of the 200 adjacent differences of at most 0.568 mV (own row cell_drift, 0.7 mV), and the stable response at most 2.5 % against typical, where the earlier cell read 4.5 %. The difference sigma fell from about 20 mV to 12.2 mV, under the plan's 20 mV, and the bitlines alone still flip up to 2.0 % against the same process, over the plan's 1 %; both stand on the pending list (design failures notes, Cell drift: the resize). With the .noise estimate of np_core at both ends (0.42 to 0.59 mV rms), the stable bench puts the share of reads that differ from the reference read at 1.4 to 3.0 %, an estimate beside the noiseless figure.
+np_cell was resized for the bit-flip rate at the ends of the supply and temperature ranges. Its pBlock diode is 1.68 x 0.2 um and its nBlock diode 0.42 x 0.5 um, chosen on the cell drift table (`make drift`) for the least drift against tt per difference sigma. The stable bench reads a drift of the 200 adjacent differences of at most 0.568 mV (own row cell_drift, 0.7 mV), and the stable response at most 2.5 % against typical, where the earlier cell read 4.5 %. The difference sigma fell from about 20 mV to 12.2 mV, under the plan's 20 mV, and the bitlines alone still flip up to 2.0 % against the same process, over the plan's 1 %; both stand on the pending list (design failures notes, Cell drift: the resize). With the .noise estimate of np_core at both ends (0.42 to 0.59 mV rms), the stable bench puts the share of reads that differ from the reference read at 1.3 to 3.0 %, an estimate beside the noiseless figure.
 
 A read holds its pair for two cycles. At the first rising edge after a pair change the difference the latch compares is still up to 2.7 mV from its settled value at ss_cold (referred to the front end's input), and at the second at most 0.011 mV (settle_pairs bench). The offset bench's read after a pair change from an earlier pair at its bitlines' real levels moves the flip point by at most 0.05 mV, read in bisection steps of 0.02 mV. The worst raw offset of 40 seeds is 4.9 to 5.1 mV at the three corners, after the latch's cross-coupled nfets went from 1 x 0.15 to 2 x 0.5 um on an offset budget that counts every front-end and latch device (`make sizing`). The resized latch was looked at in its waveforms at ss_cold on seed 2 of the offset deck (extracted core, driven by hand on 2026-12-25) through the controller's search, reads at 0.1 mV either side of the trimmed flip point and a pair change from bitline 2 and back, with the clock running: the latch decides and its outputs return to vdd in every period, the integrating nodes reset within the low phase, and the front end's output is back at its level before the next rising edge after the kick of each falling edge and of each select's edge.
 
