@@ -26,7 +26,7 @@ np_core is drawn by `layout/np_core.py` (`make layout`): Magic's generators draw
 
 ## Results
 
-The figures come from the `.ci/run` run of 2026-12-25 on a clean clone of commit a4e7eda on this machine, with an empty HOME, unless a row says otherwise. It ended SIGNOFF OPEN on the core's configuration, whose two failing rows stand on `signoff/pending`, and SIGNOFF FAIL on the macro's, whose spec rows all passed but whose planted fault nblock_gate_tied no longer fails a row: with the model on the kit's draws the faulty cell stops the agreement bench, which signoff counts as an error. That fault now stands on `signoff/pending` as a listed miss, beside the second model fault, which is caught. In the rows of np_core's configuration (marked extracted core) the whole core is its extracted layout. In the other rows (marked macro) np_core is extracted and the array, the row drivers and the controller's output cells are schematic. Rows marked unmet are on `signoff/pending` with their reason.
+The figures come from the `.ci/run` run of 2026-12-25 on a clean clone of commit a4e7eda on this machine, with an empty HOME, unless a row says otherwise. It ended SIGNOFF OPEN on the core's configuration, whose two failing rows stand on `signoff/pending`, and SIGNOFF FAIL on the macro's, whose spec rows all passed but whose planted fault nblock_gate_tied no longer fails a row: with the model on the kit's draws the faulty cell stops the agreement bench, which signoff counts as an error. That fault now stands on `signoff/pending` as a listed miss, beside the second model fault, which is caught. In the rows of np_core's configuration (marked extracted core) the whole core is its extracted layout. In the other rows (marked macro) np_core is extracted and the array, the row drivers and the controller's output cells are schematic. Rows marked unmet are on `signoff/pending` with their reason. A second clean-clone run on commit b8c988e, after the fault's pending row, ended SIGNOFF OPEN on both configurations (77 minutes 6 seconds, 593 minutes of CPU); its figures were not read into this table.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
