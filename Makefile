@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SETUP_STAMP := build/setup.stamp
 
-.PHONY: all setup decks layout layout-png sizing drift test response crossings reliability datasheet check clean
+.PHONY: all setup decks layout layout-png sizing drift model-views test response crossings reliability datasheet check clean
 
 all: tables rtl model decks layout
 
@@ -72,6 +72,14 @@ response: setup all
 # Each block's shortest bench at the crossings of the ranges, once and outside CI; doc/crossings.rst keeps the figures.
 crossings: setup all
 	PATH="$(BENCH_PATH)" $(SIGNOFF) run crossings/nanoprint_crossings.toml
+
+# MODEL VIEWS
+# The model's committed view at each corner (tables/model): the fit bench under signoff sim, mismatch off, at every
+# corner, copied from its run. A test fails when np_cell's or np_core's device lines have changed since; run outside
+# CI like the drift table, about 5 minutes on 3 cores.
+model-views: setup all
+	PATH="$(BENCH_PATH)" $(SIGNOFF) sim $(CONFIG) fit
+	$(PYTHON) -m nanoprint.views collect build/signoff/nanoprint.sim.fit/spec/fit
 
 # RELIABILITY
 # Model figures over many instances at every corner (bit error rates with noise, full-scale searches), outside CI

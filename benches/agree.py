@@ -2,22 +2,22 @@
 """Agreement bench: adjacent bitline differences of np_model against the transistor array, same mismatch sample.
 
 The model takes the sample's own threshold draws, read from each transistor of the array. Its block curves and
-the map from draws to device shifts come from one np_cell swept with the mismatch off, at the corner's condition,
-at both ends of the supply and temperature ranges and at 1.8 V and 27 C, and nothing else comes from the sample.
+the map from draws to device shifts are the corner's committed model view (tables/model), fitted on one np_cell
+swept with the mismatch off, at the corner's condition, at the ends of the supply and temperature ranges and at
+1.8 V and 27 C; nothing else comes from the sample, and nothing is fitted to the netlist under judgement.
 The transistor bitlines are those of the stable bench's challenges, at each condition with the same draws. Beside
 the errors, the drift of the differences from 1.8 V and 27 C and the share that change sign are printed for the
 transistors and for the model, so the model's prediction of the bitlines' flips is seen on the same seeds.
 """
 
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from nanoprint import draws, fit, measure  # noqa: E402
+from nanoprint import draws, fit, measure, views  # noqa: E402
 from nanoprint.macro import challenge_rows  # noqa: E402
 from nanoprint.spice import Spice, SpiceError  # noqa: E402
 from nanoprint.trim import TrimBench, deck, environment  # noqa: E402
@@ -58,7 +58,6 @@ def drift(reference, rows):
 
 
 def main():
-    started = time.monotonic()
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
     temp = float(environment("SIGNOFF_TEMP"))
@@ -66,8 +65,9 @@ def main():
     judged = conditions(vdd, temp)
     sigmas = draws.sigmas_v()
     try:
-        curves, nominal = fit.block_curves(folder, header_path, netlist, judged, sigmas)
-        fitted = time.monotonic()
+        view = views.read_view(environment("SIGNOFF_CORNER"))
+        nominal = view["nominal"]
+        curves = [views.curves_at(view["curves"], condition) for condition in judged]
 
         # TRANSISTOR ARRAY AND ITS DRAWS
         array_path = folder / "agree_array.sp"
@@ -88,7 +88,6 @@ def main():
                 for challenge in range(CHALLENGES):
                     bench.set_challenge(challenge, measure_offset=False)
                     transistor[condition].append(bench.bitlines())
-        simulated = time.monotonic()
 
         # MODEL
         draws_path = folder / "draws.txt"
@@ -109,7 +108,7 @@ def main():
                 raise fit.FitError(f"the model's output for {condition} starts with '{block[0]}'")
             model[condition] = [fit.parse_bitlines(line)[2] for line in block[1:]]
         figures = {condition: judge(model[condition], transistor[condition]) for condition in judged}
-    except (SpiceError, fit.FitError, draws.DrawError) as error:
+    except (SpiceError, fit.FitError, draws.DrawError, views.ViewError) as error:
         print(f"agree bench failed: {error}")
         return 1
 
@@ -140,8 +139,6 @@ def main():
                 moved_mv, flipped_pct = drift(rows[REFERENCE], rows[condition])
                 print(f"{name}drift_{label}_mv = {moved_mv:.3f}")
                 print(f"{name}flip_bitlines_{label}_pct = {flipped_pct:.2f}")
-    print(f"fit_s = {fitted - started:.0f}")
-    print(f"array_s = {simulated - fitted:.0f}")
     print(f"wrong_sign = {sum(figure[2] for figure in figures.values())}")
     print(f"error_mv = {max(figure[0] for figure in figures.values()):.3f}")
     return 0

@@ -5,6 +5,10 @@ Both inputs come from np_column instances under challenge 0, so each side has th
 bitline and kickback into two unequal bitlines is part of the figure. The clock runs on through the whole run and
 each read is the next evaluation, as the controller's are; the lines move 2 ns after each falling edge. The memory
 figures put a forced decision before each read.
+
+Beside the measured offset before trim, the model's is printed for the same sample: the corner's committed model
+view gives the drawn core's systematic offset and the weight of each device pair, and the sample's own draws of
+those devices, read from the deck, give the rest.
 """
 
 import sys
@@ -12,7 +16,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from nanoprint import measure  # noqa: E402
+from nanoprint import draws, measure, views  # noqa: E402
 from nanoprint.spice import Spice, SpiceError  # noqa: E402
 from nanoprint.sar import FULL_SCALE  # noqa: E402
 from nanoprint.trim import TrimBench, deck, environment, latch_prefix  # noqa: E402
@@ -100,14 +104,24 @@ def untrimmed_guess(after, sign, magnitude):
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
+    netlist = environment("SIGNOFF_NETLIST")
+    try:
+        view = views.read_view(environment("SIGNOFF_CORNER"))
+        devices, loads = draws.core_devices(Path(netlist).read_text())
+    except (views.ViewError, draws.DrawError) as error:
+        print(f"offset bench failed: {error}")
+        return 1
     deck_path = folder / "offset.sp"
     deck_path.write_text(deck("offset: np_core on three columns, trim search and offset bisection",
-                              environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                              environment("SIGNOFF_HEADER"), netlist,
                               whole_array=False, with_cell=True))
     try:
         with Spice(deck_path, folder) as spice:
-            bench = TrimBench(spice, vdd, bitline_count=3, latch=latch_prefix(environment("SIGNOFF_NETLIST")))
+            bench = TrimBench(spice, vdd, bitline_count=3, latch=latch_prefix(netlist))
             bench.set_challenge(0)
+            # the model's offset before trim, from the draws that the operating point of set_challenge read in
+            model_mv, shares = draws.core_offset_mv(spice, devices, loads, view["weights"])
+            model_mv += view["trim"][0, 0]
             sign, magnitude = bench.search()
             after = bench.flip_point(0.0, AFTER_STRIDE_MV, AFTER_RESOLUTION_MV)
             bench.set_code(0, 0)
@@ -134,7 +148,7 @@ def main():
             # STEPS
             points, bottom = step_points(bench, before)
             top = points[FULL_SCALE]
-    except SpiceError as error:
+    except (SpiceError, draws.DrawError) as error:
         print(f"offset bench failed: {error}")
         return 1
     steps = measure.trim_steps_mv(points)
@@ -165,6 +179,11 @@ def main():
     print(f"evaluations = {bench.evaluated}")
     print(f"undecided = {bench.undecided}")
     print(f"before_mv = {abs(before):.3f}")
+    print("model's offset before trim by device pair, mV: systematic "
+          f"{view['trim'][0, 0]:.3f}, " + ", ".join(f"{key} {value:.3f}" for key, value in sorted(shares.items())))
+    print(f"before_signed_mv = {before:.3f}")
+    print(f"model_before_mv = {model_mv:.3f}")
+    print(f"model_before_error_mv = {model_mv - before:.3f}")
     print(f"after_mv = {abs(after):.3f}")
     return 0
 

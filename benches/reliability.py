@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Reliability bench (model): bit error rates with noise over 64 instances, and full-scale searches over 10,000.
 
-The block curves, draw maps and trim table are made at this corner as the statistics bench makes them, and each
+The block curves, draw maps and trim table are the corner's committed model view, as the statistics bench takes
+them, and each
 instance draws its array and comparator the same way from its own seed. Each bit's margin is its difference
 minus the flip point of the code its instance calibrates to. A read at a condition errs where noise of the .noise
 figure of np_core at that condition carries it across the flip point, against the bit's noiseless value at
@@ -15,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from nanoprint import draws, fit, measure, sizing  # noqa: E402
+from nanoprint import draws, fit, measure, sizing, views  # noqa: E402
 from nanoprint.spice import Spice, SpiceError  # noqa: E402
 from nanoprint.trim import TrimBench, deck, environment, latch_prefix  # noqa: E402
 
@@ -61,13 +62,14 @@ def main():
     try:
         sigmas = draws.sigmas_v()
         condition_paths = {}
-        for condition, curves in zip(conditions, fit.block_curves(folder, header_path, netlist, conditions,
-                                                                 sigmas)[0]):
+        view = views.read_view(corner)
+        views.check_netlist(view, netlist)
+        table = view["trim"]
+        for condition in conditions:
             condition_paths[condition] = folder / f"condition_{fit.condition_label(*condition)}.txt"
-            fit.write_condition(condition_paths[condition], curves)
-        table = fit.core_trim_table(folder, header_path, netlist, vdd)
+            fit.write_condition(condition_paths[condition], views.curves_at(view["curves"], condition))
         noise = noise_by_condition(folder, header_path, netlist, vdd)
-        spreads = draws.comparator_spreads(sizing.sizes()[0], corner)
+        spreads = draws.comparator_spreads(sizing.sizes()[0], corner, view["weights"])
 
         # INSTANCES
         offsets, jobs = [], []
@@ -95,7 +97,7 @@ def main():
             fit.write_comparator(path, table, search_offsets[-1])
             jobs += [f"load {path}", "calibrate"]
         lines = fit.run_model(folder, jobs)
-    except (SpiceError, fit.FitError, draws.DrawError, ValueError) as error:
+    except (SpiceError, views.ViewError, fit.FitError, draws.DrawError, ValueError) as error:
         print(f"reliability bench failed: {error}")
         return 1
 

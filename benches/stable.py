@@ -8,6 +8,11 @@ at 1.8 V and 27 C as a second reference.
 
 Beside the noiseless figures, the core's input noise from .noise at each end gives an estimate of how often a read
 at this condition differs from the reference read, from each bit's distance to its flip point.
+
+The model runs the same sample: the array's draws and the core's, read from the decks, through the committed model
+view of this corner at the condition and at 1.8 V and 27 C, and through the typical view for the typical
+reference. Its comparator is the view's systematic offset and trim table with the core's draws weighted by the
+view's weights; a view's weights and trim table are those of its corner's own condition.
 """
 
 import sys
@@ -15,7 +20,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from nanoprint import measure  # noqa: E402
+from nanoprint import draws, fit, measure, views  # noqa: E402
+from nanoprint.macro import challenge_rows  # noqa: E402
 from nanoprint.spice import Spice, SpiceError  # noqa: E402
 from nanoprint.trim import TrimBench, deck, environment, latch_prefix, typical_header  # noqa: E402
 
@@ -50,9 +56,45 @@ def flat_bits(rows, flip_mv=None):
     return [bit for row in rows for bit in measure.bits(row, offset)][:BITS]
 
 
+def core_model_offset_mv(spice, netlist, view):
+    """The model's raw offset of the sample's core: the view's systematic offset and its weights on the draws."""
+    spice.analysis("op")
+    offset_mv = draws.core_offset_mv(spice, *draws.core_devices(Path(netlist).read_text()), view["weights"])[0]
+    spice.command("destroy all")
+    return offset_mv + view["trim"][0, 0]
+
+
+def model_reads(folder, sample, runs):
+    """np_model's bitlines and bits of the stable challenges for each (name, view, condition, offset) of runs."""
+    draws_path = folder / "model_draws.txt"
+    draws.write_draws(draws_path, sample)
+    jobs = []
+    for name, view, condition, offset_mv in runs:
+        condition_path = folder / f"model_{name}_condition.txt"
+        fit.write_condition(condition_path, views.curves_at(view["curves"], condition))
+        comparator_path = folder / f"model_{name}_comparator.txt"
+        fit.write_comparator(comparator_path, view["trim"], offset_mv)
+        jobs += [f"label {name}", f"load {draws_path}", f"load {condition_path}", f"load {comparator_path}",
+                 "calibrate"]
+        jobs += ["response {} {}".format(*challenge_rows(challenge)) for challenge in range(CHALLENGES)]
+    lines = fit.run_model(folder, jobs)
+    if len(lines) != len(runs) * (CHALLENGES + 2):
+        raise fit.FitError(f"the model wrote {len(lines)} lines, expected {len(runs) * (CHALLENGES + 2)}")
+    reads = {}
+    for index, (name, _, _, _) in enumerate(runs):
+        block = lines[index * (CHALLENGES + 2):(index + 1) * (CHALLENGES + 2)]
+        if block[0] != f"label {name}" or not block[1].startswith("code "):
+            raise fit.FitError(f"the model's output for {name} starts with '{block[0]}', '{block[1]}'")
+        parsed = [fit.parse_bitlines(line) for line in block[2:]]
+        reads[name] = ([bitlines for _, _, bitlines, _ in parsed],
+                       [bit for _, _, _, bits in parsed for bit in bits][:BITS])
+    return reads
+
+
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
+    temp = float(environment("SIGNOFF_TEMP"))
     header_path, netlist = Path(environment("SIGNOFF_HEADER")), environment("SIGNOFF_NETLIST")
     typical_path = folder / "typical.spice"
     try:
@@ -70,11 +112,17 @@ def main():
                                              whole_array=False))
 
     try:
+        view = views.read_view(environment("SIGNOFF_CORNER"))
+        typical_view = views.read_view("tt")
+
         # ARRAY
         with Spice(decks["array"], folder, "array.log") as spice:
             array = TrimBench(spice, vdd)
             bitlines = responses(array)
-            draws = signature(spice)
+            spice.analysis("op")
+            sample = draws.read_array(spice, view["nominal"])
+            spice.command("destroy all")
+            own_draws = signature(spice)
             array.set_condition(*REFERENCE)
             same_bitlines = responses(array)
         with Spice(decks["typical_array"], folder, "typical_array.log") as spice:
@@ -85,20 +133,27 @@ def main():
         latch = latch_prefix(netlist)
         with Spice(decks["core"], folder, "core.log") as spice:
             core = TrimBench(spice, vdd, bitline_count=3, latch=latch)
+            model_offset_mv = core_model_offset_mv(spice, netlist, view)
             flip_mv, code, noise_mv = core.trimmed_read()
             core.set_condition(*REFERENCE)
             same_flip_mv, same_code, same_noise_mv = core.trimmed_read()
         with Spice(decks["typical_core"], folder, "typical_core.log") as spice:
             typical_core = TrimBench(spice, REFERENCE[0], bitline_count=3, latch=latch)
+            typical_model_offset_mv = core_model_offset_mv(spice, netlist, typical_view)
             typical_flip_mv, typical_code, typical_noise_mv = typical_core.trimmed_read()
-    except SpiceError as error:
+
+        # MODEL
+        model = model_reads(folder, sample, [("condition", view, (vdd, temp), model_offset_mv),
+                                             ("same_process", view, REFERENCE, model_offset_mv),
+                                             ("typical", typical_view, REFERENCE, typical_model_offset_mv)])
+    except (SpiceError, views.ViewError, draws.DrawError, fit.FitError) as error:
         print(f"stable bench failed: {error}")
         return 1
 
     # The typical run is the same die only if the seed drew the same mismatch under both model sets.
-    if any(abs(a - b) > SIGNATURE_TOLERANCE_V for a, b in zip(draws, typical_draws)):
+    if any(abs(a - b) > SIGNATURE_TOLERANCE_V for a, b in zip(own_draws, typical_draws)):
         print(f"stable bench failed: the typical models drew other mismatch, delvto differences "
-              f"{draws} V against {typical_draws} V")
+              f"{own_draws} V against {typical_draws} V")
         return 1
 
     # BITS
@@ -120,6 +175,16 @@ def main():
     print(f"flip_bitlines_pct = {measure.flip_rate_pct(flat_bits(same_bitlines), flat_bits(bitlines)):.2f}")
     print(f"flip_same_process_pct = {measure.flip_rate_pct(same, bits):.2f}")
     print(f"flip_pct = {measure.flip_rate_pct(typical, bits):.2f}")
+
+    # MODEL ON THE SAME SAMPLE
+    model_bitlines, model_bits = model["condition"]
+    same_model_bitlines, same_model_bits = model["same_process"]
+    print(f"model_offset_mv = {model_offset_mv:.3f}")
+    print(f"model_drift_mv = {measure.drift_mv(same_model_bitlines, model_bitlines, BITS):.3f}")
+    print(f"model_flip_bitlines_pct = "
+          f"{measure.flip_rate_pct(flat_bits(same_model_bitlines), flat_bits(model_bitlines)):.2f}")
+    print(f"model_flip_same_process_pct = {measure.flip_rate_pct(same_model_bits, model_bits):.2f}")
+    print(f"model_flip_pct = {measure.flip_rate_pct(model['typical'][1], model_bits):.2f}")
 
     # NOISE ESTIMATE
     margins = margins_mv(bitlines, flip_mv)

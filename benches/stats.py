@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Statistics bench: uniformity and uniqueness of 64 np_model instances over every challenge.
 
-The block curves and draw maps come from one np_cell swept with the mismatch off, at 1.8 V and 27 C and at the
-stable bench's four conditions of supply and temperature. The trim table comes from np_core on three columns. Each
+The block curves, draw maps and trim table are the corner's committed model view (tables/model): one np_cell swept
+with the mismatch off, at 1.8 V and 27 C and at the stable bench's four conditions of supply and temperature, and
+np_core on three columns at every trim code. Each
 instance draws the threshold of every diode and switch with a fixed seed from the kit's mismatch formula, and the
 model maps the same draws at every condition. Each also draws every front-end and latch device from the kit's
 formula, weighted by its measured move of the flip point at the bench's corner, so its trimmed code and residual
-are its own.
+are its own. The bench refuses a view made from another np_cell or np_core than the netlist it is given.
 """
 
 import sys
@@ -16,9 +17,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from nanoprint import draws, fit, measure, sizing  # noqa: E402
+from nanoprint import draws, fit, measure, sizing, views  # noqa: E402
 from nanoprint.macro import challenge_rows  # noqa: E402
-from nanoprint.spice import SpiceError  # noqa: E402
 from nanoprint.trim import environment  # noqa: E402
 
 INSTANCES = 64
@@ -42,17 +42,17 @@ def write_instance(folder, instance, sigmas, table, spreads):
 
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
-    vdd = float(environment("SIGNOFF_VDD"))
-    header_path, netlist = Path(environment("SIGNOFF_HEADER")), environment("SIGNOFF_NETLIST")
     try:
         sigmas = draws.sigmas_v()
         condition_paths = {}
-        fits = fit.block_curves(folder, header_path, netlist, [REFERENCE] + CONDITIONS, sigmas)[0]
+        view = views.read_view(environment("SIGNOFF_CORNER"))
+        views.check_netlist(view, environment("SIGNOFF_NETLIST"))
+        table = view["trim"]
+        fits = [views.curves_at(view["curves"], condition) for condition in [REFERENCE] + CONDITIONS]
         for condition, curves in zip([REFERENCE] + CONDITIONS, fits):
             condition_paths[condition] = folder / f"condition_{fit.condition_label(*condition)}.txt"
             fit.write_condition(condition_paths[condition], curves)
-        table = fit.core_trim_table(folder, header_path, netlist, vdd)
-        spreads = draws.comparator_spreads(sizing.sizes()[0], environment("SIGNOFF_CORNER"))
+        spreads = draws.comparator_spreads(sizing.sizes()[0], environment("SIGNOFF_CORNER"), view["weights"])
 
         # INSTANCES
         every = [(p_row, n_row) for p_row in range(fit.ROWS) for n_row in range(fit.ROWS)]
@@ -67,7 +67,7 @@ def main():
                 jobs += [f"load {condition_paths[condition]}", "calibrate"]
                 jobs += ["response {} {}".format(*rows) for rows in stable]
         lines = fit.run_model(folder, jobs)
-    except (SpiceError, fit.FitError, draws.DrawError, ValueError) as error:
+    except (views.ViewError, fit.FitError, draws.DrawError, ValueError) as error:
         print(f"stats bench failed: {error}")
         return 1
 

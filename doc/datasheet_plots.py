@@ -105,18 +105,18 @@ def transistor_flips(run):
     return flips
 
 
-def noisy_flips(run):
-    """The stable bench's noise estimate of the flip share, by corner and condition, from each run's log."""
+def stable_figures(run, name):
+    """One figure of the stable bench's log, by corner and condition, for each of its three samples."""
     return {(corner, vdd, temp): [figure_of(read(run / f"nanoprint/spec/stable/{corner}_temp_{temp}_vdd_{vdd:g}"
-                                                   f"_sample_{sample}/command.log"), "noisy_flip_pct")
+                                                   f"_sample_{sample}/command.log"), name)
                                   for sample in (1, 2, 3)]
             for corner in CORNERS for vdd, temp in CONDITIONS}
 
 
 def plot_flips(run, label, out):
     flips = transistor_flips(run)
-    noisy = noisy_flips(run)
-    stats = read(run / "nanoprint/spec/stats/tt/command.log")
+    noisy = stable_figures(run, "noisy_flip_pct")
+    model = stable_figures(run, "model_flip_pct")
     _, axes = plt.subplots(figsize=SIZE_IN)
     positions = np.arange(len(CONDITIONS))
     for offset, corner in zip((-0.2, 0.0, 0.2), CORNERS):
@@ -126,16 +126,16 @@ def plot_flips(run, label, out):
         axes.plot(positions + offset, mean, "k.", markersize=4)
         axes.plot(positions + offset, [np.mean(noisy[corner, vdd, temp]) for vdd, temp in CONDITIONS], "x",
                   color="0.3", markersize=4, label="with the noise estimate, mean" if corner == "tt" else None)
-    model = [figure_of(stats, f"flip_{f'{vdd:g}v_{temp:g}c'.replace('.', 'p').replace('-', 'm')}_pct")
-             for vdd, temp in CONDITIONS]
-    axes.plot(positions, model, "D", color="#d95f02", markersize=5, label="model tt, mean of 64")
+        axes.plot(positions + offset, [np.mean(model[corner, vdd, temp]) for vdd, temp in CONDITIONS], "D",
+                  color="#d95f02", markersize=4, fillstyle="none",
+                  label="model on the same seeds, mean" if corner == "tt" else None)
     axes.axhline(10, color="r", linewidth=0.8)
     axes.axhline(5, color="r", linewidth=0.8, linestyle="--")
     axes.set_xticks(positions, [f"{vdd:g} V, {temp} C" for vdd, temp in CONDITIONS], fontsize=7)
     axes.set_ylabel("bits differing from tt, 1.8 V, 27 C (%)")
     axes.legend(fontsize=6)
     finish(axes, label, "transistors with np_core extracted (bars, dots the mean; crosses with the .noise "
-           "estimate); model (diamonds)",
+           "estimate); model on the same draws (diamonds)",
            out / "flips.png")
 
 

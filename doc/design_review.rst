@@ -228,8 +228,8 @@ Review of the built macro
 
 With every row of the specification built, the macro was read again as netlists, benches and waveforms by
 two readers with no part in it, one on the analog circuits and their benches, one on the model, the logic,
-the flow and the records. Cases 26, 27 and 30 belong to the model and the flip figure, which come with the
-cell of the next stage, and are not built yet.
+the flow and the records. Cases 26, 27 and 30 belong to the model and the flip figure, which came with the
+cell of the next stage.
 
 .. list-table::
    :header-rows: 1
@@ -287,22 +287,27 @@ cell of the next stage, and are not built yet.
      - The model takes the kit's draws. The kit's models that signoff loads draw one delvto a transistor, so
        each block carries its diode's and its switch's draw, and a map fitted on one nominal cell at each
        condition (the draws of its four transistors moved over a grid of 4 sigma) turns them into the
-       block's threshold, current-factor and series shifts. The agreement bench reads the sample's draws and
-       judges the corner's own condition and the ends 1.62 V -20 C and 1.98 V 85 C with them.
+       block's threshold, current-factor and series shifts. These maps and curves are the corner's model
+       view, made once by the fit bench and committed, as a model is delivered. The agreement bench reads the
+       sample's draws and judges the view at the corner's own condition, at the ends 1.62 V -20 C and 1.98 V
+       85 C and at 1.8 V 27 C.
      - row agreement: 0.37 mV at tt and ss_cold, 0.24 mV at ff_hot, worst of the conditions, with 0 or 1 of
        200 differences of the wrong sign (clean-clone CI run of 2026-12-25 on commit a4e7eda, schematic
-       array); the planted fault nblock_rows_swapped fails it, and nblock_gate_tied stops its bench, a listed
-       miss on signoff/pending.
+       array); the planted faults nblock_rows_swapped and nblock_gate_tied fail it (20 and 32 mV, and 51
+       and 55 mV with the committed view, tt, seeds 1 and 2); tests/test_views.py fails on a view older than
+       the cell's or the core's device lines.
    * - 27
      - The model's comparator draws its offset from the input pair alone, with one trim table for every
        condition, so its flips leave out the comparator's drift.
      - medium
      - The model's comparator draws every front-end and latch device from the kit's formula, weighted by its
-       measured move of the flip point at the bench's corner, with the trim table of that corner. One trim
-       table still serves every condition of a corner, so the model's residual does not move with supply and
-       temperature as the transistors' does, and the model's offset before trim is not yet set against the
-       offset bench's on the same seeds.
-     - stats bench (comparator_sigma_mv); partly built
+       move of the flip point measured on the extracted core at the corner (model view), with the trim table
+       and systematic offset of that corner. On a sample the same weights take the core's own draws, and the
+       offset bench prints the model's offset before trim beside the measured one on each of its 40 seeds.
+       The view's trim table and weights are those of the corner's own condition, so the model's residual
+       does not move with supply and temperature as the transistors' does.
+     - offset bench (model_before_error_mv, every seed and corner); stats bench (comparator_sigma_mv); stable
+       bench (model_flip_pct on its own seeds)
    * - 28
      - Nothing tested the majority vote. With the vote replaced by the last decision alone, the controller
        bench read 0 failures.

@@ -601,3 +601,45 @@ so the fault is not caught (clean-clone CI run of 2026-12-25 on commit a4e7eda) 
 as a listed miss. A second circuit fault swaps the
 nBlock row lines of np_column's cells 3 and 4: the transistors still settle, the model holds the draw of the
 other cell, and the agreement figure reads 20 and 32 mV against 1.5 mV (tt, seeds 1 and 2).
+
+The model fitted at every run
+-----------------------------
+
+The agreement, statistics and reliability benches fitted the model's block curves, maps and trim table at each
+run from the netlist they were given. A model so fitted follows whatever circuit it is handed: with the nBlock
+gate tied to its source the fit itself stopped (no crossing of the two blocks' currents), so the agreement row
+gave no figure and the planted fault was not caught. The model is now a view made once at each corner by the
+fit bench and committed (tables/model, `make model-views`), as a behavioural model is delivered, and the
+benches judge that view against the transistors they are given. With the fault the agreement bench reads 51
+and 55 mV against 1.5 mV (`signoff sim` of the agreement bench on a patched copy, tt, seeds 1 and 2); on the
+product it reads 0.34 and 0.37 mV, as before. A test fails when the cell's or the core's device lines change
+and the view is not made again, and the two benches whose figures come from the model alone refuse a view made
+from another netlist: signoff had refused the statistics bench's figures once it no longer read the netlist.
+
+The offset budget's loads
+-------------------------
+
+The model's offset before trim, with the gm/ID budget's weights on a sample's own draws of the extracted core,
+missed the offset bench by 0.4 to 0.9 mV on four of eight seeds at tt (mismatch on, bisected to 0.02 mV). The
+budget put the front-end loads' weight at I/gm of the pair, 45 mV a unit of relative difference; moved 1 % on
+the extracted core, the loads move the flip point by 100.6 mV a unit at tt, 105.6 at ss_cold and 100.9 at
+ff_hot (fit bench, mismatch off). The drawn core also has a systematic offset of 0.23 to 0.27 mV, which the
+budget has no term for. The pair and latch weights measured on the extracted core agree with the budget's
+(front-end pair 1.00, latch pair 0.47 to 0.59, cross-coupled nfets 0.088 to 0.122). The view now carries the
+weights measured at each corner and the systematic offset, and with them the model's offset before trim met the
+bench to 0.057 and 0.014 mV on seeds 1 and 2 at tt (`signoff sim` of the offset bench). With the measured load
+weight the loads' share of the raw offset sigma is about 0.75 mV at tt, against the budget's 0.34 mV, which
+takes the budget's total from 1.92 to about 2.03 mV; the range rows keep their margin, since they are measured
+on the transistors.
+
+CI time: a looser tolerance for the trim decks
+----------------------------------------------
+
+CI took 67 and 77 minutes on 8 cores, against a target of 30. Half of its CPU time is the offset bench (120
+runs, 115 evaluations each, some 240 time points an evaluation, 75 s a run alone and about twice that with the
+cores shared) and a quarter the stable bench's three trim searches a run. At reltol 1e-4 in place of 1e-5 the
+offset bench ran in 43 to 52 s in place of 75 s, but on seed 1 the single steps moved by up to 0.035 mV
+(ff_hot), the pair-change and memory figures by 0.04 mV against their 0.1 mV rows, and the flip point before
+trim by 0.09 mV at ss_cold. The tolerance stays at 1e-5. Within a clock period the time points sit at the
+edges: 105 in the 10 ns after the rising edge (integration and regeneration) and 66 in the 2 ns after the
+falling one (the latch's reset), so a longer period or a larger largest step saves nothing.

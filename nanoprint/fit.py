@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nanoprint import draws
+from nanoprint import draws, sizing
 from nanoprint.spice import Spice, SpiceError
 from nanoprint.trim import TrimBench, deck, latch_prefix
 
@@ -48,6 +48,12 @@ TRIM_GUESS_STEP_MV = 0.8
 # Each code is guessed one step, as large as the last, past its neighbour; a first stride of four times the
 # resolution brackets it and two bisections end on the resolution.
 TRIM_HALF_WIDTH_MV = 0.2
+# The offset weights of the drawn core: each side +1 device moved 5 mV either way, the loads 1 %, so a flip point
+# read to 0.005 mV gives a transistor weight to 0.0005; the first stride of 0.04 mV brackets a guess's error.
+OFFSET_MOVE_V = 0.005
+LOAD_MOVE = 0.01
+WEIGHT_RESOLUTION_MV = 0.005
+WEIGHT_HALF_WIDTH_MV = 0.04
 
 
 class FitError(RuntimeError):
@@ -420,13 +426,62 @@ def trim_table(bench, resolution_mv=TRIM_RESOLUTION_MV):
     return table
 
 
-def core_trim_table(folder, header_path, netlist, vdd):
-    """The trim table of the sample's np_core on three columns under challenge 0."""
+def core_trim_table(folder, header_path, netlist, vdd, corner=None):
+    """The trim table of the sample's np_core on three columns under challenge 0, and with a corner the offset
+    weights of its devices there, as offset_weights measures them on the same deck."""
     core_path = Path(folder) / "trim_core.sp"
     core_path.write_text(deck("fit: np_core on three columns, flip point at every code", header_path, netlist,
                               whole_array=False))
     with Spice(core_path, folder, "trim_core.log") as spice:
-        return trim_table(TrimBench(spice, vdd, bitline_count=3, latch=latch_prefix(netlist)))
+        bench = TrimBench(spice, vdd, bitline_count=3, latch=latch_prefix(netlist))
+        table = trim_table(bench)
+        if corner is None:
+            return table
+        return table, offset_weights(bench, *draws.core_devices(Path(netlist).read_text()), corner)
+
+
+def offset_weights(bench, devices, loads, corner, prefix="xcore."):
+    """Move of the flip point at code 0 for each weight key of the drawn core, in mV.
+
+    A transistor key's weight is the move per mV of threshold on its side +1 fingers, all moved together by
+    OFFSET_MOVE_V either way; the loads' weight is the move per unit of relative difference between the two
+    loads, from the side +1 segments' body resistance moved by LOAD_MOVE either way. Side -1 is taken as the
+    mirror image. Both ends are bisected to WEIGHT_RESOLUTION_MV, each from the move that the gm/ID budget's
+    weight at the corner predicts.
+    """
+    spice = bench.spice
+    bench.set_challenge(0)
+    bench.set_code(0, 0)
+    base = bench.flip_point(0.0, 1.0, WEIGHT_RESOLUTION_MV)
+    weights = {}
+    for key, fingers in sorted(devices.items()):
+        moved = [(f"m.{prefix}{name.lower()}.msky130_fd_pr__{kind}", kind) for name, kind, side, _ in fingers
+                 if side == 1]
+        nominal = {path: spice.value(f"@{path}[delvto]") for path, _ in moved}
+        guess = sizing.OFFSET_WEIGHTS[key][corner]
+        points = []
+        for move in (OFFSET_MOVE_V, -OFFSET_MOVE_V):
+            bench.alter_devices([f"alter {path} delvto={nominal[path] + move:.12g}" for path, _ in moved])
+            points.append(bench.flip_point(base + guess * move * 1e3, WEIGHT_HALF_WIDTH_MV, WEIGHT_RESOLUTION_MV))
+        bench.alter_devices([f"alter {path} delvto={nominal[path]:.12g}" for path, _ in moved])
+        weights[key] = (points[0] - points[1]) / (2 * OFFSET_MOVE_V * 1e3)
+    body = {name: spice.value(f"@r.{prefix}{name.lower()}.x0.rbody[resistance]") for chain in loads.values()
+            for name in chain}
+    head = {name: spice.value(f"@r.{prefix}{name.lower()}.x0.rhead[resistance]") for chain in loads.values()
+            for name in chain}
+    points, relatives = [], []
+    for move in (LOAD_MOVE, -LOAD_MOVE):
+        scale = {name: (1 + move if name in loads[1] else 1.0) for name in body}
+        bench.alter_devices([f"alter @r.{prefix}{name.lower()}.x0.rbody[resistance]={body[name] * scale[name]:.12g}"
+                             for name in loads[1]])
+        totals = {side: sum(head[name] + body[name] * scale[name] for name in chain) for side, chain in loads.items()}
+        relatives.append((totals[1] - totals[-1]) / (0.5 * (totals[1] + totals[-1])))
+        points.append(bench.flip_point(base, WEIGHT_HALF_WIDTH_MV * 8, WEIGHT_RESOLUTION_MV))
+    bench.alter_devices([f"alter @r.{prefix}{name.lower()}.x0.rbody[resistance]={body[name]:.12g}"
+                         for name in loads[1]])
+    weights["fe_loads"] = (points[0] - points[1]) / (relatives[0] - relatives[1])
+    return weights
+
 
 
 def write_comparator(path, table, offset_mv):

@@ -293,6 +293,12 @@ class TrimBench:
         self.levels = {}  # the parse dropped every alter
         self._apply()
 
+    def alter_devices(self, lines):
+        """Alter lines for device parameters: the paused transient ends, so the next read starts settled with them."""
+        self._stop()
+        for line in lines:
+            self.spice.command(line)
+
     # ANALYSES
 
     def _stop(self):

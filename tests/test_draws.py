@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -117,3 +118,53 @@ def test_comparator_offset_follows_the_budget(values, corner):
 def test_comparator_offset_needs_a_corner(values):
     with pytest.raises(draws.DrawError):
         draws.comparator_spreads(values, "nokit_corner")
+
+
+# THE DRAWN CORE
+
+CORE = Path(__file__).resolve().parent / "cases" / "core_extracted.spice"
+
+
+def test_core_devices_sort_fingers_and_load_chains():
+    devices, loads = draws.core_devices(CORE.read_text())
+    assert sorted((name, side, width) for name, _, side, width in devices["fe_pair"]) == [
+        ("X1", 1, 5.0), ("X2", 1, 5.0), ("X3", -1, 5.0), ("X4", -1, 5.0)]
+    assert [(name, side) for name, _, side, _ in devices["latch_n"]] == [("X9", 1), ("X10", -1)]
+    assert [(name, side) for name, _, side, _ in devices["reset_out"]] == [("X15", 1), ("X16", -1)]
+    assert loads == {-1: ["X22", "X21"], 1: ["X23", "X24"]}
+
+
+def test_core_devices_refuse_a_lopsided_pair():
+    text = CORE.read_text().replace("X8 intn fen xcomp_tail vss sky130_fd_pr__nfet_01v8 w=20",
+                                    "X8 intn fen xcomp_tail vss sky130_fd_pr__nfet_01v8 w=10")
+    with pytest.raises(draws.DrawError, match="latch_pair devices have widths 20 and 10"):
+        draws.core_devices(text)
+
+
+def test_core_devices_refuse_a_broken_load():
+    text = CORE.read_text().replace("X24 net_b vdd", "X24 net_b net_c")
+    with pytest.raises(draws.DrawError, match="0 load segments meet net net_c on the way from fep to vdd"):
+        draws.core_devices(text)
+
+
+def test_core_offset_known_answer():
+    devices, loads = draws.core_devices(CORE.read_text())
+    values = {}
+    for key, fingers in devices.items():
+        for name, kind, side, _ in fingers:
+            values[f"@m.xcore.{name.lower()}.msky130_fd_pr__{kind}[delvto]"] = 0.0
+    # side +1 of the front-end pair 2 mV high on one finger of two, 1 mV high on average
+    values["@m.xcore.x1.msky130_fd_pr__nfet_01v8_lvt[delvto]"] = 0.002
+    # the latch's side -1 1 mV high
+    values["@m.xcore.x8.msky130_fd_pr__nfet_01v8[delvto]"] = 0.001
+    for name in ("x21", "x22", "x23", "x24"):
+        values[f"@r.xcore.{name}.x0.rhead[resistance]"] = 500.0
+        values[f"@r.xcore.{name}.x0.rbody[resistance]"] = 24500.0
+    values["@r.xcore.x23.x0.rbody[resistance]"] = 25000.0  # fep's load 1 % high
+    weights = {key: 0.0 for key in devices}
+    weights.update({"fe_pair": 1.0, "latch_pair": 0.5, "fe_loads": 100.0})
+    total, shares = draws.core_offset_mv(FakeSpice(values), devices, loads, weights)
+    assert shares["fe_pair"] == pytest.approx(1.0)
+    assert shares["latch_pair"] == pytest.approx(-0.5)
+    assert shares["fe_loads"] == pytest.approx(100.0 * 500.0 / 50250.0)
+    assert total == pytest.approx(1.0 - 0.5 + 100.0 * 500.0 / 50250.0)

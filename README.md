@@ -107,7 +107,7 @@ The project needs `signoff`, the group's sign-off tool, which judges every row o
 
 `make sizing` prints the sizes with the cell's weight table. `make drift` runs 100 cells of each diode pair that the weight table leaves, with the kit's mismatch on, at the three processes (outside CI, about 3 minutes on 5 cores), and writes the committed cell drift table `tables/cell_drift.csv`, from which the sizing chooses np_cell's diodes. `make layout` draws np_core, `make layout-png` renews its picture, and `make crossings` runs the crossings of the ranges (about 25 minutes on 8 cores). `make datasheet RUN="..."` runs the fit and noise benches, which judge no row, at every corner with `signoff sim`, and renews the datasheet's plots from them and from the signoff run in `build/signoff`, with RUN naming that run on each plot.
 
-The model (`model/np_model.sv`) runs in Icarus. Each block carries the kit's delvto draws of its diode and its switch, and a map fitted at each supply and temperature on one np_cell with the mismatch off turns them into the block's threshold, current-factor and series shifts. `benches/agree.py` reads each array transistor's draw from its sample and judges the model at the corner's own condition and at 1.62 V -20 C and 1.98 V 85 C. `benches/stats.py` draws 64 instances for the statistics rows, each with its array and its comparator drawn from the kit's formulas, and `make reliability` runs `benches/reliability.py` at every corner (outside CI, about 12 minutes on 3 cores) for the model's bit error rates with the .noise estimate and the share of searches that end at full scale over 10,000 comparators. Two planted circuit faults guard the model: one ties the nBlock diode's gate to its source, which stops the agreement bench, and one swaps the nBlock row lines of two cells in np_column, which the transistors do not notice and the agreement figure does. `benches/ctrl.py` runs the controller's bench around the model and its reset test, and `flow/run.sh` takes np_ctrl through the stock OpenROAD flow for sky130hd into the run folder.
+The model (`model/np_model.sv`) runs in Icarus. Each block carries the kit's delvto draws of its diode and its switch, and a map fitted at each supply and temperature on one np_cell with the mismatch off turns them into the block's threshold, current-factor and series shifts. These maps, the block curves, the core's trim table and the offset weight of each front-end and latch device pair, measured on the extracted core, make the model's view of a corner: `make model-views` runs the fit bench at every corner (outside CI, about 4 minutes on 3 cores) and writes the generated files `tables/model/<corner>.json`, and a test fails when np_cell's or np_core's device lines have changed since. `benches/agree.py` reads each array transistor's draw from its sample and judges the corner's view against the transistors at the corner's own condition, at 1.62 V -20 C, 1.98 V 85 C and 1.8 V 27 C. The offset bench prints the model's offset before trim beside the measured one on each seed, from the core's own draws, and the stable bench runs the model on its own sample beside the transistors. `benches/stats.py` draws 64 instances for the statistics rows, each with its array and its comparator drawn from the kit's formulas, and `make reliability` runs `benches/reliability.py` at every corner (outside CI, about 12 minutes on 3 cores) for the model's bit error rates with the .noise estimate and the share of searches that end at full scale over 10,000 comparators. Two planted circuit faults guard the model: one ties the nBlock diode's gate to its source, and one swaps the nBlock row lines of two cells in np_column, which the transistors do not notice; the agreement figure catches both. `benches/ctrl.py` runs the controller's bench around the model and its reset test, and `flow/run.sh` takes np_ctrl through the stock OpenROAD flow for sky130hd into the run folder.
 
 `.ci/run` took 67 minutes 12 seconds on the 8 cores of this machine (517 minutes of CPU) on a clean clone of commit a4e7eda. Part of the rise is new work: the stable bench's three .noise runs, the agreement bench's three conditions and a fifth planted fault. The resized cell is not the cause: the offset bench at tt, two seeds, took 182 s alone with it and 196 s with the earlier cell (signoff sim of 2026-12-25, one core each). The rest of the rise was not traced. Before that it took 47 minutes 46 seconds (365 minutes of CPU) on a clean clone of commit 6b304d3 and 45 minutes 16 seconds (351 minutes of CPU) on commit 84a409e, against 54 minutes 6 seconds (418 minutes of CPU) on commit 427ad0e, 69 minutes (439 minutes of CPU, with another job on 4 of the cores for a while) on commit 3a0da2c, and 27 minutes 27 seconds (195 minutes of CPU) on commit cf23295, before the reads as in use. That is still over the plan's 30 minutes. The reads as in use cost it: the three-column deck's whole columns make each evaluation of the offset and stable benches 1.8 times as long (their 45 idle cells carry half of the deck's transistors), each trim search takes 35 evaluations, the offset bench reads two pair changes, and the macro benches read two cycles a bit. Two savings bought part of it back: a 4 ns largest step in the trim benches, and first strides sized to each guess so that an offset run takes 115 to 124 evaluations in place of 127 to 130 while its steps are read four times as finely. Looser solver tolerances (trtol 20 or reltol 3e-5) would save another quarter of the time but move the flip points twice as far from a fine reference, and were not taken while the largest trim step stands at its limit (design failures notes, CI time with the reads as in use). `make check` runs the two configurations side by side; an offset run takes 1.2 to 1.5 minutes alone, and the benches' limit of 30 minutes leaves room for the cores being shared.
 
@@ -120,8 +120,8 @@ The model (`model/np_model.sv`) runs in Icarus. Each block carries the kit's del
 | rtl/ | np_ctrl and its d_cosim wrapper |
 | model/ | the real-number model and its batch runner |
 | flow/ | the OpenROAD flow's configuration, constraints and script for np_ctrl |
-| nanoprint/ | sizing, measurement, macro timeline, the trim-search driver and the model's fit |
-| tables/ | gm/ID and delay table generator and reader |
+| nanoprint/ | sizing, measurement, macro timeline, the trim-search driver, the model's fit and its views |
+| tables/ | gm/ID and delay table generator and reader, the cell drift table and the model views (generated, committed) |
 | layout/ | the layout script of np_core and its picture |
 | crossings/ | the configuration of `make crossings`, kept outside signoff/ |
 | tests/ | pytest, its cases and the planted faults |
