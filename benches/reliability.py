@@ -7,6 +7,9 @@ instance draws its array and comparator the same way from its own seed. Each bit
 minus the flip point of the code its instance calibrates to. A read at a condition errs where noise of the .noise
 figure of np_core at that condition carries it across the flip point, against the bit's noiseless value at
 1.8 V and 27 C. The noise is an estimate, since ngspice's devices are silent in transient.
+
+Screened reads keep a bit where its read with the code moved M steps toward the other sign agrees with its
+noiseless value at 1.8 V and 27 C and did not clip, as a die enrols; the error rates of the kept bits follow.
 """
 
 import sys
@@ -16,7 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from nanoprint import draws, fit, measure, sizing, views  # noqa: E402
+from nanoprint import draws, fit, margin, measure, sizing, views  # noqa: E402
 from nanoprint.spice import Spice, SpiceError  # noqa: E402
 from nanoprint.trim import TrimBench, deck, environment, latch_prefix  # noqa: E402
 
@@ -50,6 +53,13 @@ def flip_mv(table, offset_mv, code_line):
         raise fit.FitError(f"unreadable code line '{code_line}'")
     sign, magnitude = int(fields[1]), int(fields[2])
     return offset_mv + (0.0 if magnitude == 0 else table[sign, magnitude] - table[0, 0]), magnitude
+
+
+def moved_mv(table, offset_mv, code_line, direction):
+    """Flip point of a margin read from the calibrated code of a 'code SIGN MAGNITUDE' line, and its clip."""
+    fields = code_line.split()
+    sign, magnitude, clipped = margin.moved(int(fields[1]), int(fields[2]), direction)
+    return offset_mv + (0.0 if magnitude == 0 else table[sign, magnitude] - table[0, 0]), clipped
 
 
 def main():
@@ -108,6 +118,7 @@ def main():
               f"expected {INSTANCES * per_instance + SEARCH_INSTANCES}")
         return 1
     margins = {condition: [] for condition in conditions}
+    kept = []
     try:
         for instance in range(INSTANCES):
             block = lines[instance * per_instance:(instance + 1) * per_instance]
@@ -117,14 +128,25 @@ def main():
             for condition in conditions:
                 point_mv, _ = flip_mv(table, offsets[instance], block[start])
                 reads = [fit.parse_bitlines(line) for line in block[start + 1:start + 1 + len(every)]]
-                margins[condition] += [value * 1e3 - point_mv for _, _, bitlines, _ in reads
-                                       for value in measure.differences(bitlines)]
+                differences_mv = [value * 1e3 for _, _, bitlines, _ in reads for value in measure.differences(bitlines)]
+                margins[condition] += [value - point_mv for value in differences_mv]
+                if condition == REFERENCE:
+                    (up_mv, up_clipped), (down_mv, down_clipped) = (
+                        moved_mv(table, offsets[instance], block[start], direction) for direction in (1, -1))
+                    plain = [int(value > point_mv) for value in differences_mv]
+                    kept += margin.kept(plain, [int(value > up_mv) for value in differences_mv],
+                                        [int(value > down_mv) for value in differences_mv], up_clipped, down_clipped)
                 start += 1 + len(every)
         full_scale = sum(flip_mv(table, offset, line)[1] == 15
                          for offset, line in zip(search_offsets, lines[INSTANCES * per_instance:]))
         errors = {condition: [measure.read_error_rate(margins[REFERENCE], margins[condition], noise[condition],
                                                       reads) for reads in (1, MAJORITY)]
                   for condition in conditions}
+        chosen = [index for index, keep in enumerate(kept) if keep]
+        screened = {condition: [measure.read_error_rate([margins[REFERENCE][k] for k in chosen],
+                                                        [margins[condition][k] for k in chosen], noise[condition],
+                                                        reads) for reads in (1, MAJORITY)]
+                    for condition in conditions}
     except (fit.FitError, ValueError) as error:
         print(f"reliability bench failed: {error}")
         return 1
@@ -136,6 +158,12 @@ def main():
         print(f"noise_{label}_mv = {noise[condition]:.3f}")
         print(f"ber_{label} = {errors[condition][0]:.3e}")
         print(f"ber_majority_{label} = {errors[condition][1]:.3e}")
+        print(f"screened_ber_{label} = {screened[condition][0]:.3e}")
+        print(f"screened_ber_majority_{label} = {screened[condition][1]:.3e}")
+    print(f"margin_steps = {margin.MARGIN_STEPS}")
+    print(f"kept_pct = {100.0 * len(chosen) / len(kept):.2f}")
+    print(f"screened_ber_worst = {max(error[0] for error in screened.values()):.3e}")
+    print(f"screened_ber_majority_worst = {max(error[1] for error in screened.values()):.3e}")
     print(f"ber_worst = {max(error[0] for error in errors.values()):.3e}")
     print(f"ber_majority_worst = {max(error[1] for error in errors.values()):.3e}")
     print(f"comparator_sigma_mv = {np.std(search_offsets):.3f}")

@@ -20,7 +20,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from nanoprint import draws, fit, measure, views  # noqa: E402
+from nanoprint import draws, fit, margin, measure, views  # noqa: E402
 from nanoprint.macro import challenge_rows  # noqa: E402
 from nanoprint.spice import Spice, SpiceError  # noqa: E402
 from nanoprint.trim import TrimBench, deck, environment, latch_prefix, typical_header  # noqa: E402
@@ -31,6 +31,10 @@ REFERENCE = (1.8, 27.0)
 # same-size nBlock diodes of column 0; their delvto differences are the mismatch draw alone
 SIGNATURE = [f"@m.xarr.xcol0.xcell{row}.xndio.msky130_fd_pr__nfet_01v8[delvto]" for row in range(4)]
 SIGNATURE_TOLERANCE_V = 1e-9
+# A margin read's flip point lies about M steps from the trimmed one; a first stride of 1 mV brackets the steps'
+# spread over the corners.
+ENROL_GUESS_STEP_MV = 0.8
+ENROL_HALF_WIDTH_MV = 1.0
 
 
 def responses(bench):
@@ -54,6 +58,29 @@ def flat_bits(rows, flip_mv=None):
     # a read gives 1 where the difference exceeds the flip point, so the offset added is its negative
     offset = 0.0 if flip_mv is None else -flip_mv * 1e-3
     return [bit for row in rows for bit in measure.bits(row, offset)][:BITS]
+
+
+def enrol(bench, flip_mv):
+    """Flip points of the margin reads at the trimmed code, up and down, and whether each clipped.
+
+    Each moved code is set and read as np_ctrl reads it: the first evaluation after the move is discarded.
+    """
+    code = bench.code
+    points = {}
+    for direction in (1, -1):
+        sign, magnitude, clipped = margin.moved(*code, direction)
+        bench.set_code(sign, magnitude)
+        guess = flip_mv + (margin.signed(sign, magnitude) - margin.signed(*code)) * ENROL_GUESS_STEP_MV
+        points[direction] = (bench.flip_point(guess, ENROL_HALF_WIDTH_MV), clipped)
+    bench.set_code(*code)
+    return points
+
+
+def kept_bits(rows, flip_mv, points):
+    """Plain bits of an enrolment and which of them a die keeps."""
+    plain = flat_bits(rows, flip_mv)
+    (up_mv, up_clipped), (down_mv, down_clipped) = points[1], points[-1]
+    return plain, margin.kept(plain, flat_bits(rows, up_mv), flat_bits(rows, down_mv), up_clipped, down_clipped)
 
 
 def core_model_offset_mv(spice, netlist, view):
@@ -137,10 +164,12 @@ def main():
             flip_mv, code, noise_mv = core.trimmed_read()
             core.set_condition(*REFERENCE)
             same_flip_mv, same_code, same_noise_mv = core.trimmed_read()
+            same_points = enrol(core, same_flip_mv)
         with Spice(decks["typical_core"], folder, "typical_core.log") as spice:
             typical_core = TrimBench(spice, REFERENCE[0], bitline_count=3, latch=latch)
             typical_model_offset_mv = core_model_offset_mv(spice, netlist, typical_view)
             typical_flip_mv, typical_code, typical_noise_mv = typical_core.trimmed_read()
+            typical_points = enrol(typical_core, typical_flip_mv)
 
         # MODEL
         model = model_reads(folder, sample, [("condition", view, (vdd, temp), model_offset_mv),
@@ -176,6 +205,27 @@ def main():
     print(f"flip_same_process_pct = {measure.flip_rate_pct(same, bits):.2f}")
     print(f"flip_pct = {measure.flip_rate_pct(typical, bits):.2f}")
 
+    # SCREENED READS
+    # A die enrols at its own process, 1.8 V and 27 C, and later reads its kept bits plain.
+    margins = margins_mv(bitlines, flip_mv)
+    print(f"margin_steps = {margin.MARGIN_STEPS}")
+    for name, rows, enrolled_mv, points, enrolled_noise_mv in (
+            ("", same_bitlines, same_flip_mv, same_points, same_noise_mv),
+            ("typical_", typical_bitlines, typical_flip_mv, typical_points, typical_noise_mv)):
+        plain, kept = kept_bits(rows, enrolled_mv, points)
+        flips = sum(1 for keep, enrolled, bit in zip(kept, plain, bits) if keep and enrolled != bit)
+        enrolled_margins = margins_mv(rows, enrolled_mv)
+        print(f"{name}margin_up_mv = {points[1][0] - enrolled_mv:.3f}")
+        print(f"{name}margin_down_mv = {enrolled_mv - points[-1][0]:.3f}")
+        print(f"{name}clipped_reads = {int(points[1][1]) + int(points[-1][1])}")
+        print(f"{name}kept_pct = {100.0 * sum(kept) / len(kept):.1f}")
+        print(f"{name}kept_flips = {flips}")
+        chosen = [index for index, keep in enumerate(kept) if keep]
+        if chosen:
+            noisy = measure.noisy_flip_pct([enrolled_margins[k] for k in chosen], enrolled_noise_mv,
+                                           [margins[k] for k in chosen], noise_mv)
+            print(f"{name}kept_noisy_flip_pct = {noisy:.4f}")
+
     # MODEL ON THE SAME SAMPLE
     model_bitlines, model_bits = model["condition"]
     same_model_bitlines, same_model_bits = model["same_process"]
@@ -187,7 +237,6 @@ def main():
     print(f"model_flip_pct = {measure.flip_rate_pct(model['typical'][1], model_bits):.2f}")
 
     # NOISE ESTIMATE
-    margins = margins_mv(bitlines, flip_mv)
     same_margins = margins_mv(same_bitlines, same_flip_mv)
     typical_margins = margins_mv(typical_bitlines, typical_flip_mv)
     print(f"noise_mv = {noise_mv:.3f}")
