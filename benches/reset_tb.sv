@@ -3,7 +3,7 @@
 
 module reset_tb;
 
-  localparam int OUTPUT_BITS = 31;
+  localparam int OUTPUT_BITS = 32;
 
   // HOST SIGNALS
   // The inputs stay unknown until reset is released, so only the reset can make an output known.
@@ -14,6 +14,7 @@ module reset_tb;
   logic       eval = 1'bx;
   logic [2:0] pair = 3'bx;
   logic       dout = 1'bx;
+  logic [1:0] margin = 2'bx;
 
   logic [OUTPUT_BITS-1:0] running, stopped;
   bit [OUTPUT_BITS-1:0] unknown_running = '0;
@@ -28,13 +29,15 @@ module reset_tb;
       .eval  (eval),
       .pair  (pair),
       .dout  (dout),
+      .margin(margin),
       .ready (running[30]),
       .sat   (running[29]),
       .trim  (running[28:24]),
       .sel_a (running[23:16]),
       .sel_b (running[15:8]),
       .trim_p(running[7:4]),
-      .trim_n(running[3:0])
+      .trim_n(running[3:0]),
+      .clip  (running[31])
   );
 
   np_ctrl ctrl_stopped (
@@ -44,17 +47,20 @@ module reset_tb;
       .eval  (eval),
       .pair  (pair),
       .dout  (dout),
+      .margin(margin),
       .ready (stopped[30]),
       .sat   (stopped[29]),
       .trim  (stopped[28:24]),
       .sel_a (stopped[23:16]),
       .sel_b (stopped[15:8]),
       .trim_p(stopped[7:4]),
-      .trim_n(stopped[3:0])
+      .trim_n(stopped[3:0]),
+      .clip  (stopped[31])
   );
 
   // BIT NAMES
   function automatic string bit_name(input int index);
+    if (index == 31) return "clip";
     if (index == 30) return "ready";
     if (index == 29) return "sat";
     if (index >= 24) return $sformatf("trim[%0d]", index - 24);
@@ -98,6 +104,7 @@ module reset_tb;
     eval = 1'b0;
     pair = 3'd7;
     dout = 1'b0;
+    margin = 2'b00;
     rst_n = 1'b1;
     #1;
     snapshot("released");

@@ -18,7 +18,7 @@ source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
 # host, after the rising edge
-set host_inputs [get_ports {rst_n en pair[*]}]
+set host_inputs [get_ports {rst_n en pair[*] margin[*]}]
 set_input_delay -max 5 {*}$outside $host_inputs
 set_input_delay -min 1 {*}$outside $host_inputs
 

@@ -1,26 +1,38 @@
 // Comparator offset trim and column-pair selection for the nanoprint-id array.
 `timescale 1ns / 1ps
 
-module np_ctrl (
+module np_ctrl #(
+    parameter int M = 8  // margin move in trim steps, 1 to 15
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
     input  logic       eval,
     input  logic [2:0] pair,
     input  logic       dout,
+    input  logic [1:0] margin,
     output logic       ready,
     output logic       sat,
     output logic [4:0] trim,
     output logic [7:0] sel_a,
     output logic [7:0] sel_b,
     output logic [3:0] trim_p,
-    output logic [3:0] trim_n
+    output logic [3:0] trim_n,
+    output logic       clip
 );
+
+  if (M < 1 || M > 15) begin : m_range
+    $error("np_ctrl: M must lie between 1 and 15");
+  end
 
   localparam logic [2:0] SETTLE_EDGES = 3'd3;
   localparam logic [2:0] VOTES = 3'd7;
   localparam logic [2:0] PAIR_HOLD = 3'd7;
   localparam logic [7:0] BITLINE_0 = 8'b0000_0001;
+  localparam logic [1:0] MARGIN_UP = 2'b01;
+  localparam logic [1:0] MARGIN_DOWN = 2'b10;
+  localparam logic signed [5:0] MOVE = 6'(M);
+  localparam logic signed [5:0] FULL_SCALE = 6'sd15;
 
   typedef enum logic [2:0] {
     IDLE,
@@ -48,6 +60,8 @@ module np_ctrl (
   logic [3:0] magnitude, magnitude_next;
   logic       ready_next, sat_next;
   logic [7:0] sel_a_next, sel_b_next;
+  logic [3:0] trim_p_next, trim_n_next;
+  logic       clip_next;
 
   logic       majority;
   logic       last_vote;
@@ -56,6 +70,22 @@ module np_ctrl (
   // rather than waiting for it to land in the ones counter.
   assign majority  = ({1'b0, ones} + {3'b000, dout}) >= 4'd4;
   assign last_vote = count == VOTES - 3'd1;
+
+  // MARGIN MOVE
+  // The signed code is +magnitude with sign 1 (trim_p) and -magnitude with
+  // sign 0 (trim_n). Only trim_p and trim_n carry the moved code, and trim
+  // keeps the calibrated one.
+  logic signed [5:0] code, shifted, moved;
+  logic              clipped;
+
+  always_comb begin
+    code    = sign ? $signed({2'b00, magnitude}) : -$signed({2'b00, magnitude});
+    shifted = margin == MARGIN_DOWN ? code - MOVE : code + MOVE;
+    clipped = shifted > FULL_SCALE || shifted < -FULL_SCALE;
+    if (shifted > FULL_SCALE) moved = FULL_SCALE;
+    else if (shifted < -FULL_SCALE) moved = -FULL_SCALE;
+    else moved = shifted;
+  end
 
   // NEXT STATE
   always_comb begin
@@ -139,6 +169,16 @@ module np_ctrl (
         default: state_next = IDLE;
       endcase
     end
+
+    // trim lines, moved only for a margin read after ready
+    trim_p_next = sign_next ? magnitude_next : 4'h0;
+    trim_n_next = sign_next ? 4'h0 : magnitude_next;
+    clip_next   = 1'b0;
+    if (en && state == DONE && (margin == MARGIN_UP || margin == MARGIN_DOWN)) begin
+      trim_p_next = moved > 0 ? 4'(moved) : 4'h0;
+      trim_n_next = moved < 0 ? 4'(-moved) : 4'h0;
+      clip_next   = clipped;
+    end
   end
 
   // REGISTERS
@@ -156,6 +196,7 @@ module np_ctrl (
       sel_b     <= BITLINE_0;
       trim_p    <= '0;
       trim_n    <= '0;
+      clip      <= 1'b0;
     end else begin
       state     <= state_next;
       count     <= count_next;
@@ -167,8 +208,9 @@ module np_ctrl (
       sat       <= sat_next;
       sel_a     <= sel_a_next;
       sel_b     <= sel_b_next;
-      trim_p    <= sign_next ? magnitude_next : 4'h0;
-      trim_n    <= sign_next ? 4'h0 : magnitude_next;
+      trim_p    <= trim_p_next;
+      trim_n    <= trim_n_next;
+      clip      <= clip_next;
     end
 
   assign trim = {sign, magnitude};

@@ -2,8 +2,8 @@
 `timescale 1ns / 1ps
 
 module np_ctrl_cosim (
-    input  logic [ 7:0] in_bus,
-    output logic [30:0] out_bus
+    input  logic [ 9:0] in_bus,
+    output logic [31:0] out_bus
 );
 
   // d_cosim hands over the first node of an instance vector as the MSB, so
@@ -15,6 +15,7 @@ module np_ctrl_cosim (
   logic [7:0] sel_b;
   logic [3:0] trim_p;
   logic [3:0] trim_n;
+  logic       clip;
 
   // The adc_bridge gives x while clk crosses its 2 mV band at vdd/2, and
   // 1 -> x -> 0 would be two falling edges in one clock edge. A flop sees one
@@ -22,24 +23,28 @@ module np_ctrl_cosim (
   // pass as they are, so an undecided dout still shows up as x.
   logic clk_held = 1'b0;
 
-  always @(in_bus[7]) if (in_bus[7] === 1'b0 || in_bus[7] === 1'b1) clk_held = in_bus[7];
+  always @(in_bus[9]) if (in_bus[9] === 1'b0 || in_bus[9] === 1'b1) clk_held = in_bus[9];
 
+  // M is left at np_ctrl's own default, so the macro benches run the value
+  // that synthesis sees.
   np_ctrl ctrl (
       .clk   (clk_held),
-      .rst_n (in_bus[6]),
-      .en    (in_bus[5]),
-      .eval  (in_bus[4]),
-      .pair  (in_bus[3:1]),
-      .dout  (in_bus[0]),
+      .rst_n (in_bus[8]),
+      .en    (in_bus[7]),
+      .eval  (in_bus[6]),
+      .pair  (in_bus[5:3]),
+      .dout  (in_bus[2]),
+      .margin(in_bus[1:0]),
       .ready (ready),
       .sat   (sat),
       .trim  (trim),
       .sel_a (sel_a),
       .sel_b (sel_b),
       .trim_p(trim_p),
-      .trim_n(trim_n)
+      .trim_n(trim_n),
+      .clip  (clip)
   );
 
-  assign out_bus = {ready, sat, trim, sel_a, sel_b, trim_p, trim_n};
+  assign out_bus = {ready, sat, trim, sel_a, sel_b, trim_p, trim_n, clip};
 
 endmodule

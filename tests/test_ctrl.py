@@ -15,6 +15,9 @@ VOTE_FAULT = ROOT / "tests" / "faults" / "vote_last_only.patch"
 ENVIRONMENT = dict(os.environ, OMP_NUM_THREADS="1")
 
 CODE_LINE = re.compile(r"CODE offset (\S+) trim ([01]{5}) sat ([01])")
+MARGIN_LINE = re.compile(r"MARGIN request ([01]{2}) code (-?\d+) clip ([01]) read ([01])")
+WAIT_LINE = re.compile(r"WAIT edge (\d+) code (-?\d+) clip ([01])")
+STEPS_DEFAULT = re.compile(r"parameter int M = (\d+)")
 
 
 def tool(name):
@@ -43,6 +46,31 @@ def expected_code(offset):
         if (offset - applied > 0) == bool(sign):
             best = magnitude
     return sign, best
+
+
+def margin_steps(source=RTL_SOURCES[0]):
+    found = STEPS_DEFAULT.findall(Path(source).read_text())
+    assert len(found) == 1, f"expected one default of M in {source}"
+    return int(found[0])
+
+
+def with_steps(folder, steps):
+    """A copy of np_ctrl whose default M is steps."""
+    text = RTL_SOURCES[0].read_text()
+    copy = folder / "np_ctrl.sv"
+    copy.write_text(STEPS_DEFAULT.sub(f"parameter int M = {steps}", text, count=1))
+    return copy
+
+
+def signed_code(offset):
+    sign, magnitude = expected_code(offset)
+    return magnitude if sign else -magnitude
+
+
+def moved_code(code, request, steps):
+    """The code of a read with margin request, and whether it clipped."""
+    target = code + steps if request == "01" else code - steps if request == "10" else code
+    return max(-15, min(15, target)), int(abs(target) > 15)
 
 
 def codes(log):
@@ -181,6 +209,54 @@ def test_pair_slip_is_caught(testbench):
     expect_caught(testbench, "read", "read mismatch", "+slip")
 
 
+# MARGIN READS
+
+def check_margin_reads(log, offset, steps):
+    assert f"M {steps}" in log, log
+    code = signed_code(offset)
+    reads = MARGIN_LINE.findall(log)
+    assert [request for request, _, _, _ in reads] == ["01", "10", "11", "00"], log
+    for request, seen, clip, read in reads:
+        expected, clipped = moved_code(code, request, steps)
+        assert (int(seen), int(clip)) == (expected, clipped), (request, log)
+        # with every bitline level at 0 the testbench comparator gives 1 when the offset is above the code
+        assert int(read) == int(offset - expected > 0), (request, log)
+
+
+@pytest.mark.parametrize("offset", [5.5, -5.5, 0.5, -0.5, 12.5, -12.5, 20.5, -20.5])
+def test_margin_reads(testbench, offset):
+    log = expect_pass(testbench, "margin", f"+offset={offset}")
+    check_margin_reads(log, offset, margin_steps())
+
+
+# The request is held from before en, so the search must run as without it and the move must come at the
+# first falling edge after ready.
+@pytest.mark.parametrize("offset", [-3.5, 14.5])
+def test_margin_waits_for_ready(testbench, offset):
+    log = expect_pass(testbench, "margin_wait", f"+offset={offset}")
+    code = signed_code(offset)
+    moved, clipped = moved_code(code, "01", margin_steps())
+    assert [tuple(int(value) for value in line) for line in WAIT_LINE.findall(log)] == [
+        (38, code, 0), (39, moved, clipped)], log
+
+
+@pytest.mark.parametrize("steps", [1, 15])
+def test_margin_follows_the_parameter(tmp_path, steps):
+    image = compile_testbench(tmp_path, with_steps(tmp_path, steps))
+    for offset in [5.5, -12.5, 14.5]:
+        check_margin_reads(expect_pass(image, "margin", f"+offset={offset}"), offset, steps)
+
+
+@pytest.mark.parametrize("steps", [0, 16])
+def test_margin_parameter_outside_range_is_refused(tmp_path, steps):
+    copy = with_steps(tmp_path, steps)
+    result = run([tool("iverilog"), "-g2012", "-o", tmp_path / "refused.vvp", copy], cwd=tmp_path)
+    assert result.returncode != 0, result.stdout + result.stderr
+    assert "M must lie between 1 and 15" in result.stdout + result.stderr
+    result = run([tool("yosys"), "-q", "-p", f"read_slang {copy} --top np_ctrl"], cwd=tmp_path)
+    assert result.returncode != 0, result.stdout + result.stderr
+
+
 # SYNTHESIS
 
 def test_rtl_synthesizes_without_latches(tmp_path):
@@ -225,17 +301,23 @@ def test_cosim_smoke(cosim_folder):
     assert 4050.5e-9 < measured["t_ready"] < 4070e-9, log
 
     high = {name: measured[f"{name}_end"] > 0.9 for name in
-            ["sat", "trim4", "trim3", "trim2", "trim1", "trim0", "trim_p2", "trim_n2",
-             "sel_a2", "sel_b3"]}
+            ["sat", "trim4", "trim3", "trim2", "trim1", "trim0", "sel_a2", "sel_b3"]}
     assert high == {
         "sat": False,
         "trim4": True,
-        "trim3": False,
+        "trim3": True,
         "trim2": True,
-        "trim1": True,
-        "trim0": False,
-        "trim_p2": True,
-        "trim_n2": False,
+        "trim1": False,
+        "trim0": True,
         "sel_a2": True,
         "sel_b3": True,
     }, log
+
+    # code 13 plain, moved up, moved down and plain again
+    for label, request in [("end", "00"), ("up", "01"), ("down", "10"), ("back", "00")]:
+        code, clipped = moved_code(13, request, margin_steps())
+        lines = {f"trim_p{k}": code > 0 and code >> k & 1 == 1 for k in range(4)}
+        lines.update({f"trim_n{k}": code < 0 and -code >> k & 1 == 1 for k in range(4)})
+        lines["clip"] = clipped == 1
+        seen = {name: measured[f"{name}_{label}"] > 0.9 for name in lines}
+        assert seen == lines, (label, log)

@@ -10,7 +10,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "ctrl.py"
-FAULT = ROOT / "tests" / "faults" / "sar_keeps_bits.patch"
+FAULTS = ROOT / "tests" / "faults"
+CONTROLLER_FAULTS = ["sar_keeps_bits.patch", "vote_last_only.patch", "margin_move_late.patch"]
+MARGIN_CASES = ["margin_plain", "margin_up", "margin_down", "margin_clip_top", "margin_clip_bottom",
+                "margin_full_scale_boundary", "margin_during_calibration", "margin_eval_restart",
+                "margin_en_restart", "margin_reset"]
 COPIED = ["rtl", "model", "benches", "tests/cases"]
 
 
@@ -53,16 +57,31 @@ def test_bench_passes(tmp_path):
     assert figure("failures", result.stdout) == 0, result.stdout
     assert figure("unknown_outputs", result.stdout) == 0, result.stdout
     assert "case pair_slip_detected: pass" in result.stdout
+    for name in MARGIN_CASES:
+        assert f"case {name}: pass" in result.stdout, result.stdout
 
 
-def test_search_fault_is_caught(tmp_path):
-    copy = copy_tree(tmp_path / "tree")
-    with FAULT.open() as patch:
-        applied = subprocess.run(["patch", "-p1"], cwd=copy, stdin=patch, capture_output=True, text=True)
+def patched_tree(target, fault):
+    copy = copy_tree(target)
+    with (FAULTS / fault).open() as patch:
+        applied = subprocess.run(["patch", "-p1", "--fuzz=0"], cwd=copy, stdin=patch, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
-    result = run_bench(copy, tmp_path / "run")
+    return copy
+
+
+@pytest.mark.parametrize("fault", CONTROLLER_FAULTS)
+def test_controller_fault_is_caught(tmp_path, fault):
+    result = run_bench(patched_tree(tmp_path / "tree", fault), tmp_path / "run")
     assert result.returncode == 0, result.stdout + result.stderr
     assert figure("failures", result.stdout) > 0, result.stdout
+
+
+# The late move leaves plain reads and the search alone, so only the margin cases may fail, and each case
+# that moves the code must.
+def test_late_margin_move_fails_the_margin_cases(tmp_path):
+    result = run_bench(patched_tree(tmp_path / "tree", "margin_move_late.patch"), tmp_path / "run")
+    failed = re.findall(r"^case (\w+): FAIL", result.stdout, re.MULTILINE)
+    assert set(failed) == set(MARGIN_CASES) - {"margin_plain"}, result.stdout
 
 
 def test_garbled_figure_exits_nonzero(tmp_path):

@@ -10,6 +10,7 @@ module ctrl_tb;
   logic [2:0] pair_host = 3'd7;
   logic [2:0] pair_late = 3'd7;
   logic [2:0] pair;
+  logic [1:0] margin = 2'b00;
   logic       decision = 1'b0;
   logic       decision_late = 1'b0;
   logic       dout;
@@ -21,6 +22,7 @@ module ctrl_tb;
   logic [7:0] sel_b;
   logic [3:0] trim_p;
   logic [3:0] trim_n;
+  logic       clip;
 
   always #50 clk = ~clk;
 
@@ -31,13 +33,15 @@ module ctrl_tb;
       .eval  (eval),
       .pair  (pair),
       .dout  (dout),
+      .margin(margin),
       .ready (ready),
       .sat   (sat),
       .trim  (trim),
       .sel_a (sel_a),
       .sel_b (sel_b),
       .trim_p(trim_p),
-      .trim_n(trim_n)
+      .trim_n(trim_n),
+      .clip  (clip)
   );
 
   // RUN OPTIONS
@@ -108,9 +112,9 @@ module ctrl_tb;
   endtask
 
   task automatic check_idle(input string where);
-    if ($isunknown({ready, sat, trim, sel_a, sel_b, trim_p, trim_n}))
+    if ($isunknown({ready, sat, trim, sel_a, sel_b, trim_p, trim_n, clip}))
       fail($sformatf("%s: unknown output bit", where));
-    else if (ready || sat || trim != 0 || trim_p != 0 || trim_n != 0)
+    else if (ready || sat || trim != 0 || trim_p != 0 || trim_n != 0 || clip)
       fail($sformatf("%s: not idle (ready %b sat %b trim %b)", where, ready, sat, trim));
     else if (sel_a != 8'd1 || sel_b != 8'd1)
       fail($sformatf("%s: muxes not on bitline 0 (%b %b)", where, sel_a, sel_b));
@@ -200,6 +204,7 @@ module ctrl_tb;
   task automatic disable_ctrl();
     after_rise();
     en = 1'b0;
+    margin = 2'b00;
     @(negedge clk);
     #1 check_idle("en low");
     after_fall();
@@ -362,6 +367,83 @@ module ctrl_tb;
     $display("READ %0d mismatches", read_errors);
   endtask
 
+  // MARGIN READS
+  function automatic integer pins_code();
+    return trim_p != 0 ? integer'(trim_p) : -integer'(trim_n);
+  endfunction
+
+  function automatic integer calibrated_code();
+    return trim[4] ? integer'(trim[3:0]) : -integer'(trim[3:0]);
+  endfunction
+
+  // Pair 0 and the request presented after R(n) and held for two cycles. The evaluation from R(n+1) is
+  // discarded, and the one from R(n+2) is taken with clip at F(n+2).
+  task automatic margin_read(input logic [1:0] request);
+    integer discarded, read;
+    logic   taken, taken_clip;
+    after_rise();
+    pair_host = 3'd0;
+    margin = request;
+    @(posedge clk);
+    discarded = pins_code();
+    @(posedge clk);
+    read = pins_code();
+    #3 pair_host = 3'd7;
+    margin = 2'b00;
+    @(negedge clk);
+    taken = dout;
+    taken_clip = clip;
+    if (read != discarded) fail($sformatf("code %0d in the discarded evaluation, %0d in the read", discarded, read));
+    if (trim_p != 0 && trim_n != 0) fail("trim_p and trim_n both on");
+    $display("MARGIN request %b code %0d clip %b read %b", request, read, taken_clip, taken);
+    @(posedge clk);
+    if (pins_code() != calibrated_code())
+      fail($sformatf("code %0d after the read, calibrated %0d", pins_code(), calibrated_code()));
+    if (clip !== 1'b0) fail("clip after the read");
+  endtask
+
+  task automatic run_margin();
+    real offset_steps;
+    if (!$value$plusargs("offset=%f", offset_steps)) offset_steps = 5.5;
+    do_reset();
+    $display("M %0d", dut.M);
+    calibrate(offset_steps);
+    margin_read(2'b01);
+    margin_read(2'b10);
+    margin_read(2'b11);
+    margin_read(2'b00);
+    disable_ctrl();
+  endtask
+
+  // A request held from before en through the search acts at the first falling edge after ready.
+  task automatic run_margin_wait();
+    integer capture_edge, ready_edge;
+    real    offset_steps;
+    if (!$value$plusargs("offset=%f", offset_steps)) offset_steps = 5.5;
+    do_reset();
+    offset = offset_steps;
+    after_fall();
+    eval = 1'b1;
+    after_rise();
+    margin = 2'b01;
+    en = 1'b1;
+    @(negedge clk);
+    #1 capture_edge = falls;
+    start_edge = capture_edge;
+    while (ready !== 1'b1 && falls < capture_edge + 80) begin
+      @(negedge clk);
+      #1;
+      if (trim_p !== (trim[4] ? trim[3:0] : 4'h0) || trim_n !== (trim[4] ? 4'h0 : trim[3:0]) || clip !== 1'b0)
+        fail($sformatf("margin request moved the search code (trim %b trim_p %b trim_n %b)", trim, trim_p, trim_n));
+    end
+    ready_edge = falls;
+    check_code(offset_steps);
+    $display("WAIT edge %0d code %0d clip %b", ready_edge - capture_edge, pins_code(), clip);
+    @(negedge clk);
+    #1 $display("WAIT edge %0d code %0d clip %b", falls - capture_edge, pins_code(), clip);
+    disable_ctrl();
+  endtask
+
   // MAIN
   initial begin
     if (!$value$plusargs("scenario=%s", scenario)) scenario = "calibrate";
@@ -383,6 +465,8 @@ module ctrl_tb;
     else if (scenario == "late_eval") run_late_eval();
     else if (scenario == "restart") run_restart();
     else if (scenario == "read") run_read();
+    else if (scenario == "margin") run_margin();
+    else if (scenario == "margin_wait") run_margin_wait();
     else fail($sformatf("unknown scenario %s", scenario));
 
     if (errors != 0) $fatal(1, "FAILED %s with %0d errors", scenario, errors);

@@ -19,6 +19,7 @@ module sar_sequence_tb;
   logic       eval = 1'b0;
   logic [2:0] pair = 3'd7;
   logic       dout = 1'b0;
+  logic [1:0] margin = 2'b00;
 
   // CONTROLLER OUTPUTS
   logic       ready;
@@ -28,6 +29,7 @@ module sar_sequence_tb;
   logic [7:0] sel_b;
   logic [3:0] trim_p;
   logic [3:0] trim_n;
+  logic       clip;
 
   always #50 clk = ~clk;
 
@@ -38,13 +40,15 @@ module sar_sequence_tb;
       .eval  (eval),
       .pair  (pair),
       .dout  (dout),
+      .margin(margin),
       .ready (ready),
       .sat   (sat),
       .trim  (trim),
       .sel_a (sel_a),
       .sel_b (sel_b),
       .trim_p(trim_p),
-      .trim_n(trim_n)
+      .trim_n(trim_n),
+      .clip  (clip)
   );
 
   // DECISIONS
