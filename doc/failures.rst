@@ -643,3 +643,23 @@ offset bench ran in 43 to 52 s in place of 75 s, but on seed 1 the single steps 
 trim by 0.09 mV at ss_cold. The tolerance stays at 1e-5. Within a clock period the time points sit at the
 edges: 105 in the 10 ns after the rising edge (integration and regeneration) and 66 in the 2 ns after the
 falling one (the latch's reset), so a longer period or a larger largest step saves nothing.
+
+Margin reads in the controller
+------------------------------
+
+The margin mode of np_ctrl met these failures on the way (logic bench and tests/test_ctrl.py, Icarus 13).
+
+- The range check of M first printed the value in its message. Icarus stops at elaboration on an ``$error``
+  with more than one argument, so the message is now a plain string.
+- The signals of the moved code were declared below the next-state block that reads them, which Icarus
+  refuses. The margin move now sits above that block.
+- With the margin block in place, the planted fault ``vote_last_only.patch`` applied only with a fuzz of 1,
+  because its last context line had changed. Both controller patches were written again against the new
+  file, and the tests apply them with no fuzz.
+- In the logic bench no read of a bitline pair could show the move. The model's adjacent pairs differ by 40
+  to 80 mV, a move of 8 steps is 7.2 mV, and a read within 5 mV of its flip point fails as too close to
+  check. The margin cases now calibrate half a step from a flip point and read with both muxes still on
+  bitline 0 after ready, where the difference is exactly zero: a plain read gives the sign, a read moved up
+  gives 0 and one moved down gives 1, at any M.
+- The first waiting scenario of the unit testbench checked the code after the move with the check that holds
+  trim_p and trim_n to trim, and failed. That check now runs at the edge that raises ready.
