@@ -106,7 +106,7 @@ def last_vote_testbench(tmp_path_factory):
     build = tmp_path_factory.mktemp("ctrl_tb_last_vote")
     (build / "rtl").mkdir()
     shutil.copy(RTL_SOURCES[0], build / "rtl")
-    result = run([tool("patch"), "-p1", "-i", VOTE_FAULT], cwd=build)
+    result = run([tool("patch"), "-p1", "--fuzz=0", "-i", VOTE_FAULT], cwd=build)
     assert result.returncode == 0, result.stdout + result.stderr
     return compile_testbench(build, build / "rtl" / "np_ctrl.sv")
 
