@@ -53,13 +53,12 @@ Rpair2 pair2_src pair2 1000
 .model to_digital adc_bridge in_low={vdd/2-0.001} in_high={vdd/2+0.001}
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 .model np_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/np_ctrl_cosim.vvp"]
-* Every read is a plain one, so margin is tied to 00 and clip is left on its digital node.
 Ain [clk rst_n en eval pair2 pair1 pair0 dout vss vss]
 + [d_clk d_rst_n d_en d_eval d_pair2 d_pair1 d_pair0 d_dout d_margin1 d_margin0] to_digital
 Actrl [d_clk d_rst_n d_en d_eval d_pair2 d_pair1 d_pair0 d_dout d_margin1 d_margin0]
 + [d_ready d_sat d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_sel_a7 d_sel_a6 d_sel_a5 d_sel_a4 d_sel_a3 d_sel_a2 d_sel_a1 d_sel_a0 d_sel_b7 d_sel_b6 d_sel_b5 d_sel_b4 d_sel_b3 d_sel_b2 d_sel_b1 d_sel_b0 d_trim_p3 d_trim_p2 d_trim_p1 d_trim_p0 d_trim_n3 d_trim_n2 d_trim_n1 d_trim_n0 d_clip] np_ctrl
-Aout [d_ready d_sat d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_sel_a7 d_sel_a6 d_sel_a5 d_sel_a4 d_sel_a3 d_sel_a2 d_sel_a1 d_sel_a0 d_sel_b7 d_sel_b6 d_sel_b5 d_sel_b4 d_sel_b3 d_sel_b2 d_sel_b1 d_sel_b0 d_trim_p3 d_trim_p2 d_trim_p1 d_trim_p0 d_trim_n3 d_trim_n2 d_trim_n1 d_trim_n0]
-+ [c_ready c_sat c_trim4 c_trim3 c_trim2 c_trim1 c_trim0 c_sel_a7 c_sel_a6 c_sel_a5 c_sel_a4 c_sel_a3 c_sel_a2 c_sel_a1 c_sel_a0 c_sel_b7 c_sel_b6 c_sel_b5 c_sel_b4 c_sel_b3 c_sel_b2 c_sel_b1 c_sel_b0 c_trim_p3 c_trim_p2 c_trim_p1 c_trim_p0 c_trim_n3 c_trim_n2 c_trim_n1 c_trim_n0] to_analog
+Aout [d_ready d_sat d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_sel_a7 d_sel_a6 d_sel_a5 d_sel_a4 d_sel_a3 d_sel_a2 d_sel_a1 d_sel_a0 d_sel_b7 d_sel_b6 d_sel_b5 d_sel_b4 d_sel_b3 d_sel_b2 d_sel_b1 d_sel_b0 d_trim_p3 d_trim_p2 d_trim_p1 d_trim_p0 d_trim_n3 d_trim_n2 d_trim_n1 d_trim_n0 d_clip]
++ [c_ready c_sat c_trim4 c_trim3 c_trim2 c_trim1 c_trim0 c_sel_a7 c_sel_a6 c_sel_a5 c_sel_a4 c_sel_a3 c_sel_a2 c_sel_a1 c_sel_a0 c_sel_b7 c_sel_b6 c_sel_b5 c_sel_b4 c_sel_b3 c_sel_b2 c_sel_b1 c_sel_b0 c_trim_p3 c_trim_p2 c_trim_p1 c_trim_p0 c_trim_n3 c_trim_n2 c_trim_n1 c_trim_n0 c_clip] to_analog
 
 * CONTROLLER OUTPUT CELLS
 Xbuf_sel_a0 c_sel_a0 vss vss vdd vdd sel_a0 sky130_fd_sc_hd__buf_1
@@ -103,9 +102,9 @@ Cdout dout vss 5f   $ controller input and wire
 
 .control
 set num_threads=1
-save v(clk) v(en) v(eval) v(dout) v(c_ready) v(c_sat) v(c_trim0) v(c_trim1) v(c_trim2) v(c_trim3) v(c_trim4) v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7)
+save v(clk) v(en) v(eval) v(dout) v(c_ready) v(c_sat) v(c_clip) v(c_trim0) v(c_trim1) v(c_trim2) v(c_trim3) v(c_trim4) v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7)
 tran 2n 13850n
 set wr_vecnames
-wrdata macro.dat v(clk) v(en) v(eval) v(dout) v(c_ready) v(c_sat) v(c_trim0) v(c_trim1) v(c_trim2) v(c_trim3) v(c_trim4) v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7)
+wrdata macro.dat v(clk) v(en) v(eval) v(dout) v(c_ready) v(c_sat) v(c_clip) v(c_trim0) v(c_trim1) v(c_trim2) v(c_trim3) v(c_trim4) v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7)
 .endc
 .end

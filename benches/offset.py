@@ -16,7 +16,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from nanoprint import draws, measure, views  # noqa: E402
+from nanoprint import draws, margin, measure, views  # noqa: E402
 from nanoprint.spice import Spice, SpiceError  # noqa: E402
 from nanoprint.sar import FULL_SCALE  # noqa: E402
 from nanoprint.trim import TrimBench, deck, environment, latch_prefix  # noqa: E402
@@ -157,6 +157,8 @@ def main():
     print(f"bitline_difference_mv = {bench.bitline_offset_mv:.3f}")
     print(f"trim_code = {sign * 16 + magnitude}")
     print(f"sat = {int(magnitude == FULL_SCALE)}")
+    # a margin read away from the code's sign clips once the code lies within M of full scale
+    print(f"margin_clips = {int(magnitude + margin.MARGIN_STEPS > FULL_SCALE)}")
     print(f"lsb_mv = {(top - bottom) / (2 * FULL_SCALE):.4f}")
     print(f"lsb_min_mv = {min(steps.values()):.4f}")
     print(f"lsb_max_mv = {max(steps.values()):.4f}")

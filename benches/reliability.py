@@ -139,6 +139,8 @@ def main():
                 start += 1 + len(every)
         full_scale = sum(flip_mv(table, offset, line)[1] == 15
                          for offset, line in zip(search_offsets, lines[INSTANCES * per_instance:]))
+        margin_clips = sum(flip_mv(table, offset, line)[1] + margin.MARGIN_STEPS > 15
+                           for offset, line in zip(search_offsets, lines[INSTANCES * per_instance:]))
         errors = {condition: [measure.read_error_rate(margins[REFERENCE], margins[condition], noise[condition],
                                                       reads) for reads in (1, MAJORITY)]
                   for condition in conditions}
@@ -169,6 +171,7 @@ def main():
     print(f"comparator_sigma_mv = {np.std(search_offsets):.3f}")
     print(f"full_scale_searches = {full_scale}")
     print(f"full_scale_pct = {100.0 * full_scale / SEARCH_INSTANCES:.3f}")
+    print(f"margin_clip_pct = {100.0 * margin_clips / SEARCH_INSTANCES:.2f}")
     return 0
 
 

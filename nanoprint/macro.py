@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from nanoprint import measure
+from nanoprint import measure, views
+from nanoprint.margin import moved as margin_code
 
 PERIOD_NS = 100.0
 RISE_NS = 50.0  # first rising edge; falling edges sit on multiples of the period
@@ -39,6 +40,12 @@ class Scenario:
     cal_windows: list
     read_start: float  # falling edge at which the first read cycle starts
     read_challenges: list = field(default_factory=lambda: [0, 1, 2, 3])
+    # margin of each read: 0 plain, 1 up, 2 down, as the two margin lines carry it
+    read_margins: list = field(default_factory=lambda: [0, 0, 0, 0])
+
+    @property
+    def margin_reads(self):
+        return any(self.read_margins)
 
     @property
     def stop_ns(self):
@@ -64,11 +71,14 @@ class Scenario:
 SCENARIOS = {
     "macro": Scenario(
         name="macro",
-        title="macro: calibration and four challenges on the transistor macro with np_ctrl in d_cosim",
+        title="macro: calibration, four challenges and the first again with both margins, on the transistor macro "
+              "with np_ctrl in d_cosim",
         rst_rise=150.0,
         en_rise=450.0,
         cal_windows=[(200.0, 4400.0, 0)],
         read_start=4400.0,
+        read_challenges=[0, 1, 2, 3, 0, 0],
+        read_margins=[0, 0, 0, 0, 1, 2],
     ),
     "macro_late": Scenario(
         name="macro_late",
@@ -132,6 +142,15 @@ def _host_lines(scenario):
     for bit in range(3):
         steps = [(time_ns, (value >> bit) & 1) for time_ns, value in pair_steps[1:]]
         source(f"pair{bit}", f"pair{bit}", steps, start_high=True)
+
+    # margin, two lines that move with pair
+    if scenario.margin_reads:
+        margin_steps = []
+        for number, margin in enumerate(scenario.read_margins):
+            margin_steps += [(scenario.pair_presented(number, 0) + HOST_DELAY_NS, margin),
+                             (scenario.pair_presented(number, 7) + HOST_DELAY_NS, 0)]
+        for bit in range(2):
+            source(f"margin{bit}", f"margin{bit}", [(time_ns, (value >> bit) & 1) for time_ns, value in margin_steps])
     return lines
 
 
@@ -172,7 +191,8 @@ def deck(scenario):
     trim_n = " ".join(f"trim_n{k}" for k in range(4))
     digital_out = ["ready", "sat"] + [f"trim{k}" for k in range(4, -1, -1)] + \
         [f"sel_a{k}" for k in range(7, -1, -1)] + [f"sel_b{k}" for k in range(7, -1, -1)] + \
-        [f"trim_p{k}" for k in range(3, -1, -1)] + [f"trim_n{k}" for k in range(3, -1, -1)]
+        [f"trim_p{k}" for k in range(3, -1, -1)] + [f"trim_n{k}" for k in range(3, -1, -1)] + ["clip"]
+    margin_nodes = "margin1 margin0" if scenario.margin_reads else "vss vss"
     driven = [f"sel_a{k}" for k in range(8)] + [f"sel_b{k}" for k in range(8)] + \
         [f"trim_p{k}" for k in range(4)] + [f"trim_n{k}" for k in range(4)]
 
@@ -201,11 +221,10 @@ def deck(scenario):
         ".model to_digital adc_bridge in_low={vdd/2-0.001} in_high={vdd/2+0.001}",
         ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n",
         ".model np_ctrl d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/rtl/np_ctrl_cosim.vvp\"]",
-        "* Every read is a plain one, so margin is tied to 00 and clip is left on its digital node.",
-        "Ain [clk rst_n en eval pair2 pair1 pair0 dout vss vss]",
+        f"Ain [clk rst_n en eval pair2 pair1 pair0 dout {margin_nodes}]",
         "+ [d_clk d_rst_n d_en d_eval d_pair2 d_pair1 d_pair0 d_dout d_margin1 d_margin0] to_digital",
         "Actrl [d_clk d_rst_n d_en d_eval d_pair2 d_pair1 d_pair0 d_dout d_margin1 d_margin0]",
-        "+ [" + " ".join(f"d_{name}" for name in digital_out) + " d_clip] np_ctrl",
+        "+ [" + " ".join(f"d_{name}" for name in digital_out) + "] np_ctrl",
         "Aout [" + " ".join(f"d_{name}" for name in digital_out) + "]",
         "+ [" + " ".join(f"c_{name}" for name in digital_out) + "] to_analog",
         "",
@@ -231,12 +250,12 @@ def deck(scenario):
         "",
         ".control",
         "set num_threads=1",
-        "save v(clk) v(en) v(eval) v(dout) v(c_ready) v(c_sat) " +
+        "save v(clk) v(en) v(eval) v(dout) v(c_ready) v(c_sat) v(c_clip) " +
         " ".join(f"v(c_trim{k})" for k in range(5)) + " " +
         " ".join(f"v(xdut.bl{k})" for k in range(8)),
         f"tran {TRAN_STEP_NS:g}n {scenario.stop_ns:g}n",
         "set wr_vecnames",
-        "wrdata macro.dat v(clk) v(en) v(eval) v(dout) v(c_ready) v(c_sat) " +
+        "wrdata macro.dat v(clk) v(en) v(eval) v(dout) v(c_ready) v(c_sat) v(c_clip) " +
         " ".join(f"v(c_trim{k})" for k in range(5)) + " " +
         " ".join(f"v(xdut.bl{k})" for k in range(8)),
         ".endc",
@@ -262,8 +281,13 @@ def _at(time, signal, when):
     return float(np.interp(when, time, signal))
 
 
-def figures(scenario, table, vdd):
-    """Figures of one run, or the reasons why none may be printed."""
+def figures(scenario, table, vdd, margin_table=None):
+    """Figures of one run, or the reasons why none may be printed.
+
+    A margin read is judged against the settled difference less the move of the flip point that the model view's
+    trim table gives between the calibrated code and the moved one (margin_table, flip points in mV by sign and
+    magnitude), with the same 5 mV band as a plain read; clip is read half a period before each decision.
+    """
     time = table["time"]
     half = vdd / 2
     problems = []
@@ -300,16 +324,32 @@ def figures(scenario, table, vdd):
     judged = 0
     largest = 0.0
     responses = []
-    for number, _ in enumerate(scenario.read_challenges):
+    margin_wrong, margin_judged, clip_errors = 0, 0, 0
+    for number, margin in enumerate(scenario.read_margins):
         settled = scenario.settled_time(number) * 1e-9
         bitlines = [_at(time, table[f"v(xdut.bl{k})"], settled) for k in range(8)]
         diffs = measure.differences(bitlines)
-        largest = max([largest] + [abs(value) for value in diffs])
         decided = [int(_at(time, table["v(dout)"], (scenario.decision_edge(number, pair) + 20.0) * 1e-9) > half)
                    for pair in range(7)]
         responses.append(decided)
-        judged += measure.judged_pairs(diffs)
-        wrong.append(measure.wrong_bits(decided, diffs))
+        if not margin:
+            largest = max([largest] + [abs(value) for value in diffs])
+            judged += measure.judged_pairs(diffs)
+            wrong.append(measure.wrong_bits(decided, diffs))
+            continue
+        if "trim_code" not in result or margin_table is None:
+            problems.append("a margin read with no calibrated code or trim table to judge it by")
+            continue
+        # the read's flip point sits the move of the view's flip point from the code away
+        code = result["trim_code"]
+        sign, magnitude, clipped = margin_code(code // 16, code % 16, 1 if margin == 1 else -1)
+        move_v = (margin_table[sign, magnitude] - margin_table[code // 16, code % 16]) * 1e-3
+        shifted = [value - move_v for value in diffs]
+        margin_judged += measure.judged_pairs(shifted)
+        margin_wrong += measure.wrong_bits(decided, shifted)
+        clip_seen = [int(_at(time, table["v(c_clip)"], (scenario.decision_edge(number, pair) - 30.0) * 1e-9) > half)
+                     for pair in range(7)]
+        clip_errors += sum(seen != int(clipped) for seen in clip_seen)
     if judged == 0:
         problems.append("no pair differs by more than 5 mV")
     result["first_wrong_bits"] = wrong[0]
@@ -317,6 +357,10 @@ def figures(scenario, table, vdd):
     result["judged_pairs"] = judged
     result["largest_difference_mv"] = largest * 1e3
     result["responses"] = ["".join(str(bit) for bit in response) for response in responses]
+    if scenario.margin_reads:
+        result["margin_wrong_bits"] = margin_wrong + clip_errors
+        result["margin_judged_pairs"] = margin_judged
+        result["clip_errors"] = clip_errors
     return result, problems
 
 
@@ -325,7 +369,10 @@ def post(name, directory):
     path = Path(directory) / "macro.dat"
     table = measure.read_table(path)
     vdd = float(_environment("SIGNOFF_VDD"))
-    result, problems = figures(scenario, table, vdd)
+    margin_table = None
+    if scenario.margin_reads:
+        margin_table = views.read_view(_environment("SIGNOFF_CORNER"))["trim"]
+    result, problems = figures(scenario, table, vdd, margin_table)
     for problem in problems:
         print(f"note: {problem}; no figure is printed")
     print(f"response bits: {' '.join(result['responses'])}")
@@ -340,6 +387,10 @@ def post(name, directory):
     print(f"cal_us = {result['cal_us']:.4f}")
     print(f"first_wrong_bits = {result['first_wrong_bits']}")
     print(f"wrong_bits = {result['wrong_bits']}")
+    if scenario.margin_reads:
+        print(f"margin_judged_pairs = {result['margin_judged_pairs']}")
+        print(f"clip_errors = {result['clip_errors']}")
+        print(f"margin_wrong_bits = {result['margin_wrong_bits']}")
     return 0
 
 

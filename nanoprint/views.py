@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nanoprint import fit
+from nanoprint import draws
 
 ROOT = Path(__file__).resolve().parent.parent
 VIEWS = ROOT / "tables" / "model"
@@ -106,8 +106,8 @@ def view_data(corner, curves_list, nominal, table, weights, netlist_text, root=R
         "conditions": [{
             "vdd": curves["vdd"], "temp": curves["temp"], "bitline": curves["bitline"], "amps": curves["amps"],
             "fit_error": curves["fit_error"], "map_error": curves["map_error"],
-            "blocks": {kind: list(curves[kind]) for kind in fit.KINDS},
-            "maps": {kind: np.asarray(curves["maps"][kind]).tolist() for kind in fit.KINDS},
+            "blocks": {kind: list(curves[kind]) for kind in draws.KINDS},
+            "maps": {kind: np.asarray(curves["maps"][kind]).tolist() for kind in draws.KINDS},
         } for curves in curves_list],
         "trim_mv": {f"{sign} {magnitude}": value for (sign, magnitude), value in sorted(table.items())},
         "offset_weights": dict(sorted(weights.items())),
@@ -131,9 +131,9 @@ def read_view(corner, folder=VIEWS):
         for entry in data["conditions"]:
             curves = {name: float(entry[name]) for name in ("vdd", "temp", "bitline", "amps", "fit_error",
                                                              "map_error")}
-            for kind in fit.KINDS:
+            for kind in draws.KINDS:
                 curves[kind] = tuple(float(value) for value in entry["blocks"][kind])
-            curves["maps"] = {kind: np.array(entry["maps"][kind], dtype=float) for kind in fit.KINDS}
+            curves["maps"] = {kind: np.array(entry["maps"][kind], dtype=float) for kind in draws.KINDS}
             found[curves["vdd"], curves["temp"]] = curves
         table = {tuple(int(part) for part in key.split()): float(value) for key, value in data["trim_mv"].items()}
         weights = {key: float(value) for key, value in data["offset_weights"].items()}

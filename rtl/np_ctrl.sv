@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module np_ctrl #(
-    parameter int M = 8  // margin move in trim steps, 1 to 15
+    parameter int M = 10  // margin move in trim steps, 1 to 15
 ) (
     input  logic       clk,
     input  logic       rst_n,

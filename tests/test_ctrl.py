@@ -321,3 +321,8 @@ def test_cosim_smoke(cosim_folder):
         lines["clip"] = clipped == 1
         seen = {name: measured[f"{name}_{label}"] > 0.9 for name in lines}
         assert seen == lines, (label, log)
+
+
+def test_margin_parameter_follows_the_budget():
+    from nanoprint import margin
+    assert margin_steps() == margin.MARGIN_STEPS

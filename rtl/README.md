@@ -24,7 +24,7 @@ np_ctrl trims the offset of the StrongARM comparator at start-up and then steers
 
 | Parameter | Default | Function |
 |---|---|---|
-| M | 8 | margin move in trim steps, 1 to 15 |
+| M | 10 | margin move in trim steps, 1 to 15; the margin budget in nanoprint/margin.py sets it |
 
 M is set in one place, the default in `rtl/np_ctrl.sv`. The d_cosim wrapper and the logic bench do not override it (the bench reads it from the instance), and the unit tests read the default from the source. A value outside 1 to 15 stops elaboration in Icarus and in Yosys.
 
