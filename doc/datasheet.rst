@@ -20,11 +20,11 @@ one bitline, so the response follows the bitlines and not the comparator.
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or the
 extracted layout. Unless a row says otherwise, the run is the ``.ci/run`` of 2026-12-25 on a clean clone of
-commit a4e7eda on an 8-core machine, with an empty HOME. The fit and noise benches judge no row and were run by
+commit 963b514 on an 8-core machine, with an empty HOME. The fit and noise benches judge no row and were run by
 ``make datasheet`` with ``signoff sim`` in that clone, which also made the plots from that CI run. "Macro" means the
 transistor macro with np_core extracted and the array, row drivers and the controller's output cells
-schematic. "Extracted core" means np_core alone from its extracted layout. "Model" means np_model with its
-parameters fitted in the same bench at that corner.
+schematic. "Extracted core" means np_core alone from its extracted layout. "Model" means np_model with the
+committed model view of that corner.
 
 Pins
 ----
@@ -392,12 +392,12 @@ lie under 5 mV (model, tt, 1.8 V, 27 C, stats bench).
 
 The bars are the transistor macro's flip share at each supply and temperature, the worst of three seeds at
 each corner, with its mean as a dot, and the crosses the mean of the stable bench's noise estimate. The
-diamonds are the model's mean over 64 instances at tt, on the statistics bench's own seeds. The model holds the
-bitlines' drift and one trim table for every condition. Its 0.70 % at tt, 1.62 V, -20 C compares with 0 to
-0.5 % for the transistor bitlines alone on the stable bench's three seeds there, and with 0.5 to 1.0 % for the
-full figure, in which the trimmed offset moves as well. On the same seeds the agreement bench sets the model's
-drift of the differences beside the transistors' (for example 0.66 against 0.57 mV and 1.0 against 0.5 % of
-sign changes at ss_cold, 1.62 V, -20 C on seed 1, `signoff sim` of commit 26eb194).
+diamonds are the model's mean on the same three seeds: the stable bench reads each sample's array and core draws
+and runs the model beside the transistors. On the 36 runs of the CI run the model's bitlines alone change sign
+on the same share of the 200 bits as the transistors' in 29 runs and within 0.5 % in the rest, and its drift of
+the differences is within 0.09 mV of theirs (0.657 against 0.568 mV at ss_cold, 1.62 V, -20 C on seed 1). With
+the comparator, whose model keeps one trim table over supply and temperature, the model's full figure is within
+1.5 % of the transistors' (0 to 2.5 % against 0 to 2.5 %).
 
 .. image:: trim_transfer.png
    :alt: flip point against trim code at three corners
@@ -466,12 +466,72 @@ a grid of 4 sigma either way, so no parameter comes from the sample that the mod
 is solved by bisection of the current that its two blocks share, and the comparator gives a bit from its
 offset and trim table.
 
-The agreement bench reads each array transistor's draw from its sample and judges the model at the corner's own
-condition and at 1.62 V, -20 C and 1.98 V, 85 C with the same draws. The statistics and reliability benches
-draw each instance's transistors from the kit's formula with fixed seeds, and its comparator from every
-front-end and latch device's formula, weighted by the device's measured move of the flip point at the corner.
-One trim table of np_core at the run's corner serves every supply and temperature, so the model's trimmed
-offset does not move with them as the transistors' does.
+The maps and block curves at 1.8 V, 27 C and at the four ends of the ranges, the extracted core's flip point at
+every trim code, and the offset weight of each front-end and latch device pair make the model's view of a
+corner. The fit bench makes it once, with the mismatch off, and it is committed with the design
+(tables/model, `make model-views`). The weights are measured on the extracted core by moving one side's fingers
+of a pair 5 mV (the loads 1 %) either way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Offset weight (model view)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Front-end pair, mV a mV
+     - 1.002
+     - 1.000
+     - 1.006
+   * - Latch pair
+     - 0.495
+     - 0.587
+     - 0.469
+   * - Cross-coupled nfets
+     - 0.096
+     - 0.122
+     - 0.088
+   * - Front-end loads, mV a unit of relative difference
+     - 100.6
+     - 105.6
+     - 100.9
+   * - Systematic offset of the drawn core
+     - 0.234 mV
+     - 0.266 mV
+     - 0.234 mV
+
+The agreement bench reads each array transistor's draw from its sample and judges the corner's view at the
+corner's own condition, at 1.62 V, -20 C, 1.98 V, 85 C and 1.8 V, 27 C with the same draws. The statistics and
+reliability benches draw each instance's transistors from the kit's formula with fixed seeds, and its
+comparator from every front-end and latch device's formula with the view's weights. On a drawn sample the same
+weights take the core's own draws: the offset bench prints the model's offset before trim beside the measured
+one on each seed. One trim table and one set of weights, those of the corner's own condition, serve every supply
+and temperature, so the model's trimmed offset does not move with them as the transistors' does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Offset before trim, model against the offset bench, 40 seeds
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Sigma of the measured offset
+     - 2.00 mV
+     - 2.07 mV
+     - 2.00 mV
+   * - Rms error of the model
+     - 0.081 mV
+     - 0.083 mV
+     - 0.055 mV
+   * - Largest error
+     - 0.248 mV
+     - 0.248 mV
+     - 0.142 mV
+
+The errors come from the CI run, extracted core. The model leaves out the trim arrays' base units and takes each
+weight as linear, which accounts for errors of this size.
 
 Reliability (model)
 -------------------
@@ -481,7 +541,8 @@ the four ends of the ranges, and 10,000 comparators through the search alone. A 
 1.8 V, 27 C is its enrolled value. A read at a condition errs with probability Phi(-m / sigma), where m is
 the bit's margin toward its enrolled value and sigma the .noise estimate of np_core at that condition (0.42
 to 0.58 mV). A majority of 5 reads errs where 3 or more do. These are model figures with an estimated noise,
-from `signoff sim` of the reliability bench (`make reliability`) on commit a4e7eda.
+from `signoff sim` of the reliability bench (`make reliability`) on commit a4e7eda, before the model view, whose
+measured load weight takes the comparator's raw offset sigma from 1.93 to about 2.0 mV.
 
 .. list-table::
    :header-rows: 1
@@ -529,6 +590,5 @@ Known limitations
 - The powered-down current exceeds the 100 nA stretch row at ff_hot, before the controller's leakage.
 - The comparator's noise estimate is above the plan's 0.3 mV budget, and a plain read errs about once in a
   hundred bits (model with the noise estimate). Screened reads are not built yet.
-- The model's comparator keeps one trim table over supply and temperature, and its offset before trim is not
-  yet set against the offset bench's on the same seeds.
+- The model's comparator keeps one trim table and one set of offset weights over supply and temperature.
 - Multi-row challenges are not supported.

@@ -292,10 +292,10 @@ cell of the next stage.
        sample's draws and judges the view at the corner's own condition, at the ends 1.62 V -20 C and 1.98 V
        85 C and at 1.8 V 27 C.
      - row agreement: 0.37 mV at tt and ss_cold, 0.24 mV at ff_hot, worst of the conditions, with 0 or 1 of
-       200 differences of the wrong sign (clean-clone CI run of 2026-12-25 on commit a4e7eda, schematic
-       array); the planted faults nblock_rows_swapped and nblock_gate_tied fail it (20 and 32 mV, and 51
-       and 55 mV with the committed view, tt, seeds 1 and 2); tests/test_views.py fails on a view older than
-       the cell's or the core's device lines.
+       200 differences of the wrong sign (clean-clone CI run of 2026-12-25 on commit 963b514, schematic
+       array); the planted faults nblock_rows_swapped and nblock_gate_tied fail it (20.1 to 32.3 mV and
+       50.3 to 55.4 mV over the corners, the same run); tests/test_views.py fails on a view older than the
+       cell's or the core's device lines.
    * - 27
      - The model's comparator draws its offset from the input pair alone, with one trim table for every
        condition, so its flips leave out the comparator's drift.
@@ -306,8 +306,9 @@ cell of the next stage.
        offset bench prints the model's offset before trim beside the measured one on each of its 40 seeds.
        The view's trim table and weights are those of the corner's own condition, so the model's residual
        does not move with supply and temperature as the transistors' does.
-     - offset bench (model_before_error_mv, every seed and corner); stats bench (comparator_sigma_mv); stable
-       bench (model_flip_pct on its own seeds)
+     - offset bench (model_before_error_mv: 0.055 to 0.083 mV rms and 0.25 mV at worst over 40 seeds at
+       each corner, against a raw sigma of 2.0 mV, CI run on commit 963b514); stats bench
+       (comparator_sigma_mv); stable bench (model_flip_pct on its own seeds)
    * - 28
      - Nothing tested the majority vote. With the vote replaced by the last decision alone, the controller
        bench read 0 failures.

@@ -635,11 +635,12 @@ on the transistors.
 CI time: a looser tolerance for the trim decks
 ----------------------------------------------
 
-CI took 67 and 77 minutes on 8 cores, against a target of 30. Half of its CPU time is the offset bench (120
-runs, 115 evaluations each, some 240 time points an evaluation, 75 s a run alone and about twice that with the
-cores shared) and a quarter the stable bench's three trim searches a run. At reltol 1e-4 in place of 1e-5 the
-offset bench ran in 43 to 52 s in place of 75 s, but on seed 1 the single steps moved by up to 0.035 mV
-(ff_hot), the pair-change and memory figures by 0.04 mV against their 0.1 mV rows, and the flip point before
-trim by 0.09 mV at ss_cold. The tolerance stays at 1e-5. Within a clock period the time points sit at the
-edges: 105 in the 10 ns after the rising edge (integration and regeneration) and 66 in the 2 ns after the
-falling one (the latch's reset), so a longer period or a larger largest step saves nothing.
+CI took 67 and 77 minutes on 8 cores, against a target of 30, and 46 minutes on commit 963b514. Half of its
+CPU time is the offset bench (120 runs, 115 evaluations each, some 240 time points an evaluation, 75 s a run
+alone and about twice that with the cores shared) and a quarter the stable bench's three trim searches a run.
+At reltol 1e-4 in place of 1e-5 the offset bench ran in 43 to 52 s in place of 75 s, but on seed 1 the single
+steps moved by up to 0.035 mV (ff_hot), the pair-change and memory figures by 0.04 mV against their 0.1 mV
+rows, and the flip point before trim by 0.09 mV at ss_cold. The tolerance stays at 1e-5. Within a clock period
+the time points sit at the edges: 105 in the 10 ns after the rising edge (integration and regeneration) and 66
+in the 2 ns after the falling one (the latch's reset), so a longer period or a larger largest step saves
+nothing.

@@ -26,7 +26,7 @@ np_core is drawn by `layout/np_core.py` (`make layout`): Magic's generators draw
 
 ## Results
 
-The figures come from the `.ci/run` run of 2026-12-25 on a clean clone of commit a4e7eda on this machine, with an empty HOME, unless a row says otherwise. It ended SIGNOFF OPEN on the core's configuration, whose two failing rows stand on `signoff/pending`, and SIGNOFF FAIL on the macro's, whose spec rows all passed but whose planted fault nblock_gate_tied no longer fails a row: with the model on the kit's draws the faulty cell stops the agreement bench, which signoff counts as an error. That fault now stands on `signoff/pending` as a listed miss, beside the second model fault, which is caught. In the rows of np_core's configuration (marked extracted core) the whole core is its extracted layout. In the other rows (marked macro) np_core is extracted and the array, the row drivers and the controller's output cells are schematic. Rows marked unmet are on `signoff/pending` with their reason. A second clean-clone run on commit b8c988e, after the fault's pending row, ended SIGNOFF OPEN on both configurations (77 minutes 6 seconds, 593 minutes of CPU); its figures were not read into this table.
+The figures come from the `.ci/run` run of 2026-12-25 on a clean clone of commit 963b514 on this machine, with an empty HOME, unless a row says otherwise. It ended SIGNOFF PASS on the macro's configuration, with every planted fault caught, and SIGNOFF OPEN on the core's, whose two failing rows stand on `signoff/pending`. It took 45 minutes 53 seconds on 8 cores and 332 minutes of CPU, over the 30 minutes aimed at; half of the CPU time is the offset bench's 120 runs (design failures notes, CI time: a looser tolerance for the trim decks). In the rows of np_core's configuration (marked extracted core) the whole core is its extracted layout. In the other rows (marked macro) np_core is extracted and the array, the row drivers and the controller's output cells are schematic. Rows marked unmet are on `signoff/pending` with their reason.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
@@ -53,9 +53,9 @@ The figures come from the `.ci/run` run of 2026-12-25 on a clean clone of commit
 | pair_change (own) | 0.1 mV | 0.05 mV | ss_cold, 40 seeds | extracted core | met |
 | response_late (own) | 0 bits | 0 bits | every corner, 2 seeds | macro | met |
 | startup_late (own) | 8 us | 3.80 us | every corner, 2 seeds | macro | met |
-| uniformity | 45 to 55 % | 49.9 % | every corner, 64 instances | model | met |
-| uniqueness | 45 to 55 % | 49.9 % | every corner, 64 instances | model | met |
-| agreement | 1.5 mV | 0.37 mV | ss_cold, 1.62 V, -20 C, 2 seeds | model against macro | met |
+| uniformity | 45 to 55 % | 49.96 % | every corner, 64 instances | model | met |
+| uniqueness | 45 to 55 % | 49.84 % | every corner, 64 instances | model | met |
+| agreement | 1.5 mV | 0.37 mV | ss_cold, 1.62 V, -20 C, 2 seeds | model view against macro | met |
 | logic_bench | 0 checks | 0 | 24 cases | np_ctrl around the model | met |
 | logic_reset | 0 bits | 0 | reset test | np_ctrl, Icarus | met |
 | flow_routed | 0 markers | 0 | after detailed routing | np_ctrl, OpenROAD flow | met |
@@ -72,6 +72,8 @@ np_cell was resized for the bit-flip rate at the ends of the supply and temperat
 A read holds its pair for two cycles. At the first rising edge after a pair change the difference the latch compares is still up to 2.7 mV from its settled value at ss_cold (referred to the front end's input), and at the second at most 0.011 mV (settle_pairs bench). The offset bench's read after a pair change from an earlier pair at its bitlines' real levels moves the flip point by at most 0.05 mV, read in bisection steps of 0.02 mV. The worst raw offset of 40 seeds is 4.9 to 5.1 mV at the three corners, after the latch's cross-coupled nfets went from 1 x 0.15 to 2 x 0.5 um on an offset budget that counts every front-end and latch device (`make sizing`). The resized latch was looked at in its waveforms at ss_cold on seed 2 of the offset deck (extracted core, driven by hand on 2026-12-25) through the controller's search, reads at 0.1 mV either side of the trimmed flip point and a pair change from bitline 2 and back, with the clock running: the latch decides and its outputs return to vdd in every period, the integrating nodes reset within the low phase, and the front end's output is back at its level before the next rising edge after the kick of each falling edge and of each select's edge.
 
 The comparator's input noise, an estimate from .noise, is 0.37 to 0.41 mV for the core and 0.46 to 0.52 mV with the two bitlines over the three corners (noise bench, extracted core, `signoff sim` by `make datasheet` in the clean clone of commit a4e7eda), above the plan's budget of 0.3 mV. It is on the pending list too. With it the model gives a bit error rate of a plain read of 1.15 % at 1.8 V, 27 C and up to 1.59 % at the ends of the ranges, and 0.6 to 1.3 % for a majority of 5 reads, over 64 instances and every challenge at each corner; no search of 10,000 ends at full scale (`make reliability` on commit a4e7eda, model figures with an estimated noise). doc/datasheet.rst has the figures with their plots, the cell's drift and weights, the controller's current from the flow's power report, and the model's flip share against the transistors'.
+
+The model is judged as delivered: its committed view of each corner against the transistors. The agreement figure is 0.22 to 0.37 mV over the corners and their conditions, with 0 or 1 of 200 differences of the wrong sign, and the two planted circuit faults take it to 50 to 55 mV (nBlock gate tied) and 20 to 32 mV (row lines swapped). On the offset bench's 40 seeds at each corner the model's offset before trim, from each sample's own draws of the extracted core, meets the measured one to 0.055 to 0.083 mV rms and 0.25 mV at worst, against a sigma of 2.0 mV. On the stable bench's own seeds the model's bitlines change sign on the same share of bits as the transistors' in 29 of 36 runs and within 0.5 % in the rest.
 
 The crossings of the ranges were run once outside CI, before the changes above, and are recorded in doc/crossings.rst. No block stopped working there.
 
@@ -109,7 +111,7 @@ The project needs `signoff`, the group's sign-off tool, which judges every row o
 
 The model (`model/np_model.sv`) runs in Icarus. Each block carries the kit's delvto draws of its diode and its switch, and a map fitted at each supply and temperature on one np_cell with the mismatch off turns them into the block's threshold, current-factor and series shifts. These maps, the block curves, the core's trim table and the offset weight of each front-end and latch device pair, measured on the extracted core, make the model's view of a corner: `make model-views` runs the fit bench at every corner (outside CI, about 4 minutes on 3 cores) and writes the generated files `tables/model/<corner>.json`, and a test fails when np_cell's or np_core's device lines have changed since. `benches/agree.py` reads each array transistor's draw from its sample and judges the corner's view against the transistors at the corner's own condition, at 1.62 V -20 C, 1.98 V 85 C and 1.8 V 27 C. The offset bench prints the model's offset before trim beside the measured one on each seed, from the core's own draws, and the stable bench runs the model on its own sample beside the transistors. `benches/stats.py` draws 64 instances for the statistics rows, each with its array and its comparator drawn from the kit's formulas, and `make reliability` runs `benches/reliability.py` at every corner (outside CI, about 12 minutes on 3 cores) for the model's bit error rates with the .noise estimate and the share of searches that end at full scale over 10,000 comparators. Two planted circuit faults guard the model: one ties the nBlock diode's gate to its source, and one swaps the nBlock row lines of two cells in np_column, which the transistors do not notice; the agreement figure catches both. `benches/ctrl.py` runs the controller's bench around the model and its reset test, and `flow/run.sh` takes np_ctrl through the stock OpenROAD flow for sky130hd into the run folder.
 
-`.ci/run` took 67 minutes 12 seconds on the 8 cores of this machine (517 minutes of CPU) on a clean clone of commit a4e7eda. Part of the rise is new work: the stable bench's three .noise runs, the agreement bench's three conditions and a fifth planted fault. The resized cell is not the cause: the offset bench at tt, two seeds, took 182 s alone with it and 196 s with the earlier cell (signoff sim of 2026-12-25, one core each). The rest of the rise was not traced. Before that it took 47 minutes 46 seconds (365 minutes of CPU) on a clean clone of commit 6b304d3 and 45 minutes 16 seconds (351 minutes of CPU) on commit 84a409e, against 54 minutes 6 seconds (418 minutes of CPU) on commit 427ad0e, 69 minutes (439 minutes of CPU, with another job on 4 of the cores for a while) on commit 3a0da2c, and 27 minutes 27 seconds (195 minutes of CPU) on commit cf23295, before the reads as in use. That is still over the plan's 30 minutes. The reads as in use cost it: the three-column deck's whole columns make each evaluation of the offset and stable benches 1.8 times as long (their 45 idle cells carry half of the deck's transistors), each trim search takes 35 evaluations, the offset bench reads two pair changes, and the macro benches read two cycles a bit. Two savings bought part of it back: a 4 ns largest step in the trim benches, and first strides sized to each guess so that an offset run takes 115 to 124 evaluations in place of 127 to 130 while its steps are read four times as finely. Looser solver tolerances (trtol 20 or reltol 3e-5) would save another quarter of the time but move the flip points twice as far from a fine reference, and were not taken while the largest trim step stands at its limit (design failures notes, CI time with the reads as in use). `make check` runs the two configurations side by side; an offset run takes 1.2 to 1.5 minutes alone, and the benches' limit of 30 minutes leaves room for the cores being shared.
+`.ci/run` took 45 minutes 53 seconds on the 8 cores of this machine (332 minutes of CPU) on a clean clone of commit 963b514. The model's fits and the statistics bench's trim table left CI for the committed model views there, which by the logs of the run on commit b8c988e saves about 30 minutes of CPU; the rest of the drop was not traced, and other jobs shared the machine during some of the earlier runs. It took 67 minutes 12 seconds (517 minutes of CPU) on commit a4e7eda and 77 minutes 6 seconds (593 minutes of CPU) on commit b8c988e, with the stable bench's three .noise runs, the agreement bench's three conditions and a fifth planted fault, and before that 47 minutes 46 seconds (365 minutes of CPU) on a clean clone of commit 6b304d3 and 45 minutes 16 seconds (351 minutes of CPU) on commit 84a409e, against 54 minutes 6 seconds (418 minutes of CPU) on commit 427ad0e, 69 minutes (439 minutes of CPU, with another job on 4 of the cores for a while) on commit 3a0da2c, and 27 minutes 27 seconds (195 minutes of CPU) on commit cf23295, before the reads as in use. That is still over the plan's 30 minutes. The reads as in use cost it: the three-column deck's whole columns make each evaluation of the offset and stable benches 1.8 times as long (their 45 idle cells carry half of the deck's transistors), each trim search takes 35 evaluations, the offset bench reads two pair changes, and the macro benches read two cycles a bit. Two savings bought part of it back: a 4 ns largest step in the trim benches, and first strides sized to each guess so that an offset run takes 115 to 124 evaluations in place of 127 to 130 while its steps are read four times as finely. Looser solver tolerances (trtol 20 or reltol 3e-5) would save another quarter of the time but move the flip points twice as far from a fine reference, and reltol 1e-4 would save a third but moved the pair-change and memory figures by 0.04 mV; neither was taken while the largest trim step stands at its limit (design failures notes, CI time with the reads as in use, and CI time: a looser tolerance for the trim decks). `make check` runs the two configurations side by side; an offset run takes 1.2 to 1.5 minutes alone, and the benches' limit of 30 minutes leaves room for the cores being shared.
 
 ## Layout of the repository
 
