@@ -72,6 +72,13 @@ Pins
    * - trim[4:0]
      - out
      - sign and magnitude of the trim code
+   * - margin[1:0]
+     - in
+     - changes after a rising edge with pair; 01 reads with the code moved M = 10 steps up, 10 down, 00 and
+       11 plain
+   * - clip
+     - out
+     - the moved code would have left -15 to 15 and was held at full scale; valid with the margin read's dout
 
 Operating conditions
 --------------------
@@ -533,16 +540,72 @@ and temperature, so the model's trimmed offset does not move with them as the tr
 The errors come from the CI run, extracted core. The model leaves out the trim arrays' base units and takes each
 weight as linear, which accounts for errors of this size.
 
+Screened reads
+--------------
+
+The calibrated comparator can tell how far a bit lies from its flip point. A read with margin 01 moves the trim
+code M = 10 steps up for that read, and margin 10 moves it down, so the flip point moves by about M steps. A die
+enrols once, at its own process, 1.8 V and 27 C, and the host keeps helper data:
+
+1. Calibrate (en high until ready).
+2. For each challenge, read every pair plain, then with margin 01, then with margin 10, keeping clip with each
+   margin read.
+3. Keep bit k where the read toward the other sign agrees with the plain read and did not clip: the 01 read for
+   a 1, the 10 read for a 0. The 7 mask bits of each challenge go into the host's non-volatile memory.
+4. At use, read plain (or take a majority of reads) and drop the masked bits.
+
+The margin is budgeted in millivolts: one step of residual move between two trims (1.0 mV), 3 sigma of a kept
+bit's drift at the cell drift row's 0.7 mV, and 4 sigma of the use-time read's noise at 0.52 mV, 5.18 mV in
+all. M comes from the smallest single step, 0.558 mV, and np_ctrl's parameter follows nanoprint/margin.py. At
+a step of 1.0 mV and the cell's difference sigma of 12.2 mV the budget masks about 59 % of the bits, where the
+plan's 20 mV would have masked about 38 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Screened reads
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Margin up and down, mV (stable bench, transistors)
+     - MARGIN_TT
+     - MARGIN_SS
+     - MARGIN_FF
+   * - Share kept, three seeds (stable bench, transistors)
+     - KEPT_TT
+     - KEPT_SS
+     - KEPT_FF
+   * - Kept bits that differ, 12 runs a corner (stable bench)
+     - FLIPS_TT
+     - FLIPS_SS
+     - FLIPS_FF
+   * - Margin reads that disagree with the settled difference, 2 seeds (macro bench)
+     - MREADS_TT
+     - MREADS_SS
+     - MREADS_FF
+   * - Share kept, 64 instances, every challenge (model)
+     - 57.6 %
+     - 53.1 %
+     - 61.2 %
+   * - Dies whose code plus M passes full scale, of 10,000 (model)
+     - 2.4 %
+     - 1.5 %
+     - 4.0 %
+
+The transistor figures come from the CI run. The share kept misses the own row's 80 %, and the pending list
+holds it with its three attempts (design failures notes, Screened reads: the share kept).
+
 Reliability (model)
 -------------------
 
 The reliability bench runs 64 model instances over all 256 challenges (114,688 bits) at 1.8 V, 27 C and at
 the four ends of the ranges, and 10,000 comparators through the search alone. A bit's noiseless value at
-1.8 V, 27 C is its enrolled value. A read at a condition errs with probability Phi(-m / sigma), where m is
-the bit's margin toward its enrolled value and sigma the .noise estimate of np_core at that condition (0.42
-to 0.58 mV). A majority of 5 reads errs where 3 or more do. These are model figures with an estimated noise,
-from `signoff sim` of the reliability bench (`make reliability`) on commit a4e7eda, before the model view, whose
-measured load weight takes the comparator's raw offset sigma from 1.93 to about 2.0 mV.
+1.8 V, 27 C is its enrolled value, and a screened read keeps it as the enrolment above does, from noiseless
+margin reads. A read at a condition errs with probability Phi(-m / sigma), where m is the bit's margin toward
+its enrolled value and sigma the .noise estimate of np_core at that condition (0.42 to 0.58 mV). A majority of 5
+reads errs where 3 or more do. These are model figures with an estimated noise, from `signoff sim` of the
+reliability bench (`make reliability`) on commit 585a4d9.
 
 .. list-table::
    :header-rows: 1
@@ -557,17 +620,21 @@ measured load weight takes the comparator's raw offset sigma from 1.93 to about 
      - 1.17 %
      - 1.15 %
    * - Majority of 5 reads at 1.8 V, 27 C
-     - 0.61 %
-     - 0.63 %
      - 0.62 %
+     - 0.63 %
+     - 0.61 %
    * - One read, worst end of the ranges
-     - 1.52 % (1.62 V, 85 C)
-     - 1.59 % (1.62 V, -20 C)
+     - 1.53 % (1.62 V, 85 C)
+     - 1.57 % (1.62 V, -20 C)
      - 1.53 % (1.98 V, 85 C)
    * - Majority of 5 reads, worst end
      - 1.06 % (1.98 V, 85 C)
-     - 1.31 % (1.62 V, -20 C)
-     - 1.10 % (1.98 V, 85 C)
+     - 1.27 % (1.62 V, -20 C)
+     - 1.11 % (1.98 V, 85 C)
+   * - Screened, one read, worst condition
+     - 2e-35
+     - 5e-39
+     - 7e-30
    * - Searches ending at full scale, of 10,000
      - 0
      - 0
@@ -575,8 +642,12 @@ measured load weight takes the comparator's raw offset sigma from 1.93 to about 
 
 A plain read errs about once in a hundred bits, and a majority of reads gains less than a factor of 2, because
 the bits that err lie within a noise sigma or a drift of their flip point, where every read is close to a coin
-toss. The comparator's raw offset has a sigma of 1.93 to 1.97 mV against a trim range of about 11 mV, so no
-search of 10,000 ends at full scale.
+toss. Screening removes exactly those bits. The screened rates are far under the aim of 1e-6 and only say that
+no kept bit comes near its flip point in the model: the Gaussian tail of the noise estimate sets them, and
+effects the model leaves out (the trimmed offset's move with supply and temperature, noise beyond its
+estimate, ageing) would set a real rate. With M = 6 the model keeps 70 to 76 % at a screened rate of at most
+2e-13 (the same bench on a trial copy with M = 6). The comparator's raw offset has a sigma of 2.02 to 2.12 mV
+against a trim range of about 11 mV, so no search of 10,000 ends at full scale.
 
 Known limitations
 -----------------
@@ -589,6 +660,7 @@ Known limitations
   ss_cold.
 - The powered-down current exceeds the 100 nA stretch row at ff_hot, before the controller's leakage.
 - The comparator's noise estimate is above the plan's 0.3 mV budget, and a plain read errs about once in a
-  hundred bits (model with the noise estimate). Screened reads are not built yet.
+  hundred bits (model with the noise estimate). Screened reads keep 53 to 61 % of the bits (model), under
+  the own row's 80 %, because the margin budget is large against the difference sigma.
 - The model's comparator keeps one trim table and one set of offset weights over supply and temperature.
 - Multi-row challenges are not supported.

@@ -350,7 +350,7 @@ Review of the plan beyond the specification
 
 The plan's later stages (cell drift, a model on the kit's draws, noise in the flip figure, screened reads,
 the drawn array with a header switch) were read by one reviewer with no part in them, with no simulation.
-Cases 32 and 37 are built, as their rows say; the others wait for their stages.
+Cases 32 to 35 and 37 are built, as their rows say; case 36 waits for its stage.
 
 .. list-table::
    :header-rows: 1
@@ -379,19 +379,25 @@ Cases 32 and 37 are built, as their rows say; the others wait for their stages.
      - high
      - The moved code is held for one discarded evaluation before the margin read, and the returned code for
        one before the next plain read.
-     - not built yet, stage 6
+     - np_ctrl moves the code with the pair, so every read keeps its two-cycle shape and the evaluation after
+       each move is discarded; the logic bench checks the code in each evaluation, with the planted fault
+       margin_move_late; the macro bench reads challenge 0 with both margins on the transistors (own row
+       margin_reads), and the stable bench enrols with the first evaluation after each move discarded
    * - 34
      - A margin of 3 steps does not cover its own budget of residual move, drift and noise, and a step count
        is no fixed margin while steps run 0.59 to 1.01 mV.
      - high
      - The budget in millivolts, M from the smallest step and the masked share at the largest.
-     - not built yet, stage 6
+     - nanoprint/margin.py: 5.18 mV, M = 10, about 59 % masked at a 1.0 mV step and the cell's 12.2 mV;
+       np_ctrl's parameter follows it (tests/test_ctrl.py); own rows kept_flips and kept_share
    * - 35
      - Masking every bit whose margin read clipped masks a whole die once the code plus the margin passes
        full scale.
      - medium
      - Only the read that tests a bit masks it when it clipped, and the range holds the worst code plus M.
-     - not built yet, stage 6
+     - nanoprint/margin.py keeps a bit unless the read that tests it clipped; the logic bench's clip cases at
+       both ends; the offset bench counts each die whose code plus M passes full scale (margin_clips) and
+       the reliability bench the share of 10,000 searches
    * - 36
      - A header switch cannot bring the powered-down current with the controller under 100 nA, since the
        controller leaks 182 nA, and with the footers' driver behind the header the footers would float.

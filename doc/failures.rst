@@ -664,3 +664,30 @@ The margin mode of np_ctrl met these failures on the way (logic bench and tests/
   gives 0 and one moved down gives 1, at any M.
 - The first waiting scenario of the unit testbench checked the code after the move with the check that holds
   trim_p and trim_n to trim, and failed. That check now runs at the edge that raises ready.
+
+Screened reads: the share kept
+------------------------------
+
+The margin budget asks 5.18 mV: one step of residual move (1.0 mV, the largest step's limit), 3 sigma of a
+kept bit's drift at the cell drift row's 0.7 mV, and 4 sigma of a use-time read's noise at the .noise
+estimate with the bitlines (0.52 mV). At the smallest step of 0.558 mV that is M = 10 steps. The plan put the
+masked share at about 20 %, with a difference sigma of 20 mV; the cell's 12.2 mV masks far more. Three
+attempts, each the stable bench at ss_cold (the largest drift), three seeds and the four ends of the ranges,
+enrolled at the same process at 1.8 V and 27 C (`signoff sim`):
+
+=====  ==========================================  ===============  ================
+M      Margin taken from                           Share kept       Kept bits that
+                                                                    differ
+=====  ==========================================  ===============  ================
+10     the budget, single reads                    54.5 to 57.5 %   0 of 12 runs
+6      the budget's terms added as root sum square 68.5 to 73.5 %   0 of 12 runs
+4      a margin under every noise and drift term   76.5 to 81.5 %   0 of 12 runs
+=====  ==========================================  ===============  ================
+
+None keeps 80 % at every seed, and the two smaller margins do not cover their own budget, so a kept bit's
+read may still turn with noise. M stays at 10, the budget's, and the share kept stands on the pending list. A
+difference sigma of 20 mV would keep about 70 % at M = 10 and 80 % at M = 6.
+The model puts the worst screened error rate of a single read at 7e-30 with M = 10 and 2e-13 with M = 6, and
+keeps 53 to 61 % and 70 to 76 % (reliability bench, 64 instances, every challenge and corner), so the budget's
+straight sum of worst terms is conservative; M stays at the budget's until the drift and noise of kept bits are
+known from more than the model.

@@ -75,6 +75,8 @@ The comparator's input noise, an estimate from .noise, is 0.37 to 0.41 mV for th
 
 The model is judged as delivered: its committed view of each corner against the transistors. The agreement figure is 0.22 to 0.37 mV over the corners and their conditions, with 0 or 1 of 200 differences of the wrong sign, and the two planted circuit faults take it to 50 to 55 mV (nBlock gate tied) and 20 to 32 mV (row lines swapped). On the offset bench's 40 seeds at each corner the model's offset before trim, from each sample's own draws of the extracted core, meets the measured one to 0.055 to 0.083 mV rms and 0.25 mV at worst, against a sigma of 2.0 mV. On the stable bench's own seeds the model's bitlines change sign on the same share of bits as the transistors' in 29 of 36 runs and within 0.5 % in the rest.
 
+Screened reads use the calibrated comparator to measure a bit's margin. np_ctrl's margin[1:0] moves the trim code M = 10 steps up or down for one read, with clip raised where it would leave the range. A die enrols once at 1.8 V and 27 C, keeps each bit whose read toward the other sign agrees, and the host stores 7 mask bits a challenge as helper data. The macro bench reads challenge 0 with both margins on the transistors (own row margin_reads), and the stable bench enrols each die and counts its kept bits at every condition (own rows kept_flips and kept_share). The budget's margin of 5.18 mV masks about half the bits against the cell's 12.2 mV difference sigma, so the share kept misses its 80 % and stands on the pending list; the model puts the error rate of a kept bit far under 1e-6 (doc/datasheet.rst, Screened reads).
+
 The crossings of the ranges were run once outside CI, before the changes above, and are recorded in doc/crossings.rst. No block stopped working there.
 
 ## Ports
@@ -91,6 +93,8 @@ The crossings of the ranges were run once outside CI, before the changes above, 
 | dout | out | 1 when BL[k] is above BL[k+1] after the trimmed offset, held while clk is low |
 | ready, sat | out | calibration done; the search ended at full scale |
 | trim[4:0] | out | sign and magnitude of the trim code |
+| margin[1:0] | in | changes on a rising edge with pair; 01 reads with the code moved M steps up, 10 down, 00 and 11 plain |
+| clip | out | the moved code would have left -15 to 15 and was held at full scale |
 
 With eval already high, ready rises on the 38th falling edge after the one that captures en (3.8 us at 10 MHz). A read holds each pair for two cycles and takes dout at the second falling edge, because after a pair change the bitlines and the front end need more than the 48 ns before the next evaluation at ss_cold. A response of seven bits takes 14 cycles, starting two cycles after eval rises.
 
