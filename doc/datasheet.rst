@@ -20,8 +20,9 @@ one bitline, so the response follows the bitlines and not the comparator.
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or the
 extracted layout. Unless a row says otherwise, the run is the ``.ci/run`` of 2026-12-25 on a clean clone of
-commit 963b514 on an 8-core machine, with an empty HOME. The fit and noise benches judge no row and were run by
-``make datasheet`` with ``signoff sim`` in that clone, which also made the plots from that CI run. "Macro" means the
+commit 963b514 on an 8-core machine, with an empty HOME; the controller, the screened reads and the rows they
+add come from the one on commit b9801b1. The fit and noise benches judge no row and were run by
+``make datasheet`` with ``signoff sim`` in the clone of commit 963b514, which also made the plots from its CI run. "Macro" means the
 transistor macro with np_core extracted and the array, row drivers and the controller's output cells
 schematic. "Extracted core" means np_core alone from its extracted layout. "Model" means np_model with the
 committed model view of that corner.
@@ -160,6 +161,24 @@ figure over every corner and seed that the row is run at.
      - ss_cold, 1.62 V, -20 C
      - macro
      - met
+   * - Kept bits differing from the die's enrolment at its own process (own)
+     - 0
+     - 0
+     - every corner and condition, 3 seeds
+     - macro
+     - met
+   * - Share of bits kept by the enrolment (own)
+     - at least 80 %
+     - 54.5 %
+     - ss_cold, 3 seeds
+     - macro
+     - unmet
+   * - Margin reads that disagree with the settled difference less the flip point's move (own)
+     - 0
+     - 0
+     - every corner, 2 seeds
+     - macro
+     - met
    * - Bitline difference settling, 150 ns after the challenge
      - 1 mV
      - 0.21 mV
@@ -250,7 +269,7 @@ figure over every corner and seed that the row is run at.
      - every corner, 64 instances
      - model
      - met
-   * - Model against transistors, adjacent difference, three conditions a corner
+   * - Model against transistors, adjacent difference, four conditions a corner
      - 1.5 mV
      - 0.37 mV
      - ss_cold, 1.62 V, -20 C, 2 seeds
@@ -271,12 +290,12 @@ the flow's default switching activity. It is an estimate and is not simulated wi
      - Sum
    * - Evaluating, tt
      - 52.1 uA
-     - 18.9 uA switching, 0.18 uA leakage
-     - 71.2 uA
+     - 19.9 uA switching, 0.22 uA leakage
+     - 72.2 uA
    * - Powered down, 85 C
      - 136 nA (ff_hot)
-     - 182 nA leakage (tt, 100 C)
-     - about 320 nA
+     - 221 nA leakage (tt, 100 C)
+     - about 360 nA
 
 The comparator's input noise is an estimate from .noise at the front end's bias, with the latch in reset and
 both inputs on live bitlines, because ngspice has no periodic noise analysis and its devices are silent in a
@@ -342,7 +361,7 @@ Timing
      - 14.5 ns worst
      - extracted core, ss_cold
    * - Controller slack after routing, 5 % derate, slow / fast Liberty
-     - 0.828 ns / 0.217 ns
+     - 0.828 ns / 0.212 ns
      - flow
 
 A read after a pair change waits one evaluation. Both muxes move at the falling edge, and the bitlines and
@@ -355,10 +374,11 @@ at 52 uA from 1.8 V each bit costs about 19 pJ of the analog part in place of 9 
 Controller
 ----------
 
-np_ctrl is the only logic. It passes its self-checking bench around np_model with no failed check over 24
-cases, and its reset test leaves no output bit unknown. Through the kit's stock OpenROAD flow for sky130hd it
-routes with no violation in 221 cells on a die of 76.3 x 76.3 um, with a worst slack of 0.828 ns at the slow
-Liberty (ss, 1.60 V, -40 C) and 0.217 ns at the fast one (ff, 1.95 V, -40 C), both hold paths and both with a
+np_ctrl is the only logic. It passes its self-checking bench around np_model with no failed check over 34
+cases, 10 of them margin reads (up, down, clip at both ends, a request during calibration, restarts and
+reset), and its reset test leaves no output bit unknown. Through the kit's stock OpenROAD flow for sky130hd it
+routes with no violation in 291 cells on a die of 83.4 x 83.4 um, with a worst slack of 0.828 ns at the slow
+Liberty (ss, 1.60 V, -40 C) and 0.212 ns at the fast one (ff, 1.95 V, -40 C), both hold paths and both with a
 5 % derate.
 
 Area
@@ -375,7 +395,7 @@ Area
      - 119.4 x 148.5 um
      - drawn, ``make layout``
    * - np_ctrl
-     - 76.3 x 76.3 um die
+     - 83.4 x 83.4 um die
      - flow
    * - Array and row drivers
      - not drawn
@@ -569,21 +589,21 @@ plan's 20 mV would have masked about 38 %.
      - ss_cold
      - ff_hot
    * - Margin up and down, mV (stable bench, transistors)
-     - MARGIN_TT
-     - MARGIN_SS
-     - MARGIN_FF
+     - 6.7 to 7.9
+     - 7.5 to 8.9
+     - 5.8 to 6.8
    * - Share kept, three seeds (stable bench, transistors)
-     - KEPT_TT
-     - KEPT_SS
-     - KEPT_FF
+     - 59.0 to 61.5 %
+     - 54.5 to 57.5 %
+     - 63.5 to 68.0 %
    * - Kept bits that differ, 12 runs a corner (stable bench)
-     - FLIPS_TT
-     - FLIPS_SS
-     - FLIPS_FF
+     - 0
+     - 0
+     - 0
    * - Margin reads that disagree with the settled difference, 2 seeds (macro bench)
-     - MREADS_TT
-     - MREADS_SS
-     - MREADS_FF
+     - 0 of 21 judged pairs
+     - 0 of 22
+     - 0 of 20
    * - Share kept, 64 instances, every challenge (model)
      - 57.6 %
      - 53.1 %
@@ -593,7 +613,7 @@ plan's 20 mV would have masked about 38 %.
      - 1.5 %
      - 4.0 %
 
-The transistor figures come from the CI run. The share kept misses the own row's 80 %, and the pending list
+The transistor figures come from the CI run on commit b9801b1. The share kept misses the own row's 80 %, and the pending list
 holds it with its three attempts (design failures notes, Screened reads: the share kept).
 
 Reliability (model)

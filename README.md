@@ -26,7 +26,7 @@ np_core is drawn by `layout/np_core.py` (`make layout`): Magic's generators draw
 
 ## Results
 
-The figures come from the `.ci/run` run of 2026-12-25 on a clean clone of commit 963b514 on this machine, with an empty HOME, unless a row says otherwise. It ended SIGNOFF PASS on the macro's configuration, with every planted fault caught, and SIGNOFF OPEN on the core's, whose two failing rows stand on `signoff/pending`. It took 45 minutes 53 seconds on 8 cores and 332 minutes of CPU, over the 30 minutes aimed at; half of the CPU time is the offset bench's 120 runs (design failures notes, CI time: a looser tolerance for the trim decks). In the rows of np_core's configuration (marked extracted core) the whole core is its extracted layout. In the other rows (marked macro) np_core is extracted and the array, the row drivers and the controller's output cells are schematic. Rows marked unmet are on `signoff/pending` with their reason.
+The figures come from the `.ci/run` run of 2026-12-25 on a clean clone of commit 963b514 on this machine, with an empty HOME, unless a row says otherwise. It ended SIGNOFF PASS on the macro's configuration, with every planted fault caught, and SIGNOFF OPEN on the core's, whose two failing rows stand on `signoff/pending`. The rows of the screened reads and the controller's rows come from the clean-clone run on commit b9801b1, which added them: SIGNOFF OPEN on the macro's configuration, open only on kept_share, and on the core's as before, with the other figures unchanged, in 50 minutes 40 seconds (391 minutes of CPU). It took 45 minutes 53 seconds on 8 cores and 332 minutes of CPU, over the 30 minutes aimed at; half of the CPU time is the offset bench's 120 runs (design failures notes, CI time: a looser tolerance for the trim decks). In the rows of np_core's configuration (marked extracted core) the whole core is its extracted layout. In the other rows (marked macro) np_core is extracted and the array, the row drivers and the controller's output cells are schematic. Rows marked unmet are on `signoff/pending` with their reason.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
@@ -37,6 +37,9 @@ The figures come from the `.ci/run` run of 2026-12-25 on a clean clone of commit
 | stable_response | 10 % | 2.5 % | ss_cold, -20 C, 1.98 V | macro | met |
 | stable_response_stretch | 5 % | 2.5 % | ss_cold, -20 C, 1.98 V | macro | met |
 | cell_drift (own) | 0.7 mV | 0.568 mV | ss_cold, -20 C, 1.62 V, 3 seeds | macro | met |
+| kept_flips (own) | 0 bits | 0 bits | every corner and condition, 3 seeds | macro | met |
+| kept_share (own) | at least 80 % | 54.5 % | ss_cold, 3 seeds | macro | unmet |
+| margin_reads (own) | 0 bits | 0 bits | every corner, 2 seeds | macro | met |
 | settling | 1 mV | 0.21 mV | ss_cold, 2 seeds | macro | met |
 | pair_settling (own) | 0.1 mV | 0.0105 mV | ss_cold, 2 seeds | macro | met |
 | power | 100 uA | 52.1 uA | tt | macro | met |
@@ -56,16 +59,17 @@ The figures come from the `.ci/run` run of 2026-12-25 on a clean clone of commit
 | uniformity | 45 to 55 % | 49.96 % | every corner, 64 instances | model | met |
 | uniqueness | 45 to 55 % | 49.84 % | every corner, 64 instances | model | met |
 | agreement | 1.5 mV | 0.37 mV | ss_cold, 1.62 V, -20 C, 2 seeds | model view against macro | met |
-| logic_bench | 0 checks | 0 | 24 cases | np_ctrl around the model | met |
+| logic_bench | 0 checks | 0 | 34 cases | np_ctrl around the model | met |
 | logic_reset | 0 bits | 0 | reset test | np_ctrl, Icarus | met |
 | flow_routed | 0 markers | 0 | after detailed routing | np_ctrl, OpenROAD flow | met |
 | flow_slack_slow | at least 0 ns | 0.828 ns | slow Liberty, 5 % derate | np_ctrl, OpenROAD flow | met |
-| flow_slack_fast | at least 0 ns | 0.217 ns | fast Liberty, 5 % derate | np_ctrl, OpenROAD flow | met |
+| flow_slack_fast | at least 0 ns | 0.212 ns | fast Liberty, 5 % derate | np_ctrl, OpenROAD flow | met |
 
-Every locked row is met at every corner, and so is the stable stretch row. Two own rows and one stretch row are not:
+Every locked row is met at every corner, and so is the stable stretch row. Three own rows and one stretch row are not:
 
 - The smallest single trim step is 0.558 mV at ff_hot, against at least 0.6 mV; 22 of the 40 ff_hot seeds and one tt seed (0.594 mV) read under 0.6 mV, against 15 and one before np_cell was resized, which moved the bitlines that feed the front end. The largest is 1.0025 mV, the first step of a sign at ss_cold on seed 33, against at most 1.0 mV; the other 119 runs read at most 1.0 mV. The mean step at ss_cold is about 1.25 times the one at ff_hot, because the front end's gain follows the supply and the MIM units follow the cap corner, and the first step of a sign is about 1.2 times its last (design failures notes, Trim step window at the two ends of the corners). The steps are read to 0.005 mV.
 - The powered-down current reaches 136 nA at ff_hot and 85 C, drawn by the array and the row drivers.
+- The enrolment keeps 54.5 to 68 % of the bits, against at least 80 %: the margin budget of 5.18 mV (M = 10 steps) is large against the cell's difference sigma of 12.2 mV. No kept bit differs from its enrolment at any corner or condition (design failures notes, Screened reads: the share kept).
 
 np_cell was resized for the bit-flip rate at the ends of the supply and temperature ranges. Its pBlock diode is 1.68 x 0.2 um and its nBlock diode 0.42 x 0.5 um, chosen on the cell drift table (`make drift`) for the least drift against tt per difference sigma. The stable bench reads a drift of the 200 adjacent differences of at most 0.568 mV (own row cell_drift, 0.7 mV), and the stable response at most 2.5 % against typical, where the earlier cell read 4.5 %. The difference sigma fell from about 20 mV to 12.2 mV, under the plan's 20 mV, and the bitlines alone still flip up to 2.0 % against the same process, over the plan's 1 %; both stand on the pending list (design failures notes, Cell drift: the resize). With the .noise estimate of np_core at both ends (0.42 to 0.59 mV rms), the stable bench puts the share of reads that differ from the reference read at 1.3 to 3.0 %, an estimate beside the noiseless figure.
 
@@ -115,7 +119,7 @@ The project needs `signoff`, the group's sign-off tool, which judges every row o
 
 The model (`model/np_model.sv`) runs in Icarus. Each block carries the kit's delvto draws of its diode and its switch, and a map fitted at each supply and temperature on one np_cell with the mismatch off turns them into the block's threshold, current-factor and series shifts. These maps, the block curves, the core's trim table and the offset weight of each front-end and latch device pair, measured on the extracted core, make the model's view of a corner: `make model-views` runs the fit bench at every corner (outside CI, about 4 minutes on 3 cores) and writes the generated files `tables/model/<corner>.json`, and a test fails when np_cell's or np_core's device lines have changed since. `benches/agree.py` reads each array transistor's draw from its sample and judges the corner's view against the transistors at the corner's own condition, at 1.62 V -20 C, 1.98 V 85 C and 1.8 V 27 C. The offset bench prints the model's offset before trim beside the measured one on each seed, from the core's own draws, and the stable bench runs the model on its own sample beside the transistors. `benches/stats.py` draws 64 instances for the statistics rows, each with its array and its comparator drawn from the kit's formulas, and `make reliability` runs `benches/reliability.py` at every corner (outside CI, about 12 minutes on 3 cores) for the model's bit error rates with the .noise estimate and the share of searches that end at full scale over 10,000 comparators. Two planted circuit faults guard the model: one ties the nBlock diode's gate to its source, and one swaps the nBlock row lines of two cells in np_column, which the transistors do not notice; the agreement figure catches both. `benches/ctrl.py` runs the controller's bench around the model and its reset test, and `flow/run.sh` takes np_ctrl through the stock OpenROAD flow for sky130hd into the run folder.
 
-`.ci/run` took 45 minutes 53 seconds on the 8 cores of this machine (332 minutes of CPU) on a clean clone of commit 963b514. The model's fits and the statistics bench's trim table left CI for the committed model views there, which by the logs of the run on commit b8c988e saves about 30 minutes of CPU; the rest of the drop was not traced, and other jobs shared the machine during some of the earlier runs. It took 67 minutes 12 seconds (517 minutes of CPU) on commit a4e7eda and 77 minutes 6 seconds (593 minutes of CPU) on commit b8c988e, with the stable bench's three .noise runs, the agreement bench's three conditions and a fifth planted fault, and before that 47 minutes 46 seconds (365 minutes of CPU) on a clean clone of commit 6b304d3 and 45 minutes 16 seconds (351 minutes of CPU) on commit 84a409e, against 54 minutes 6 seconds (418 minutes of CPU) on commit 427ad0e, 69 minutes (439 minutes of CPU, with another job on 4 of the cores for a while) on commit 3a0da2c, and 27 minutes 27 seconds (195 minutes of CPU) on commit cf23295, before the reads as in use. That is still over the plan's 30 minutes. The reads as in use cost it: the three-column deck's whole columns make each evaluation of the offset and stable benches 1.8 times as long (their 45 idle cells carry half of the deck's transistors), each trim search takes 35 evaluations, the offset bench reads two pair changes, and the macro benches read two cycles a bit. Two savings bought part of it back: a 4 ns largest step in the trim benches, and first strides sized to each guess so that an offset run takes 115 to 124 evaluations in place of 127 to 130 while its steps are read four times as finely. Looser solver tolerances (trtol 20 or reltol 3e-5) would save another quarter of the time but move the flip points twice as far from a fine reference, and reltol 1e-4 would save a third but moved the pair-change and memory figures by 0.04 mV; neither was taken while the largest trim step stands at its limit (design failures notes, CI time with the reads as in use, and CI time: a looser tolerance for the trim decks). `make check` runs the two configurations side by side; an offset run takes 1.2 to 1.5 minutes alone, and the benches' limit of 30 minutes leaves room for the cores being shared.
+`.ci/run` took 50 minutes 40 seconds on the 8 cores of this machine (391 minutes of CPU) on a clean clone of commit b9801b1, with the margin reads in the macro bench and the enrolment in the stable bench, and 45 minutes 53 seconds (332 minutes of CPU) on commit 963b514. The model's fits and the statistics bench's trim table left CI for the committed model views there, which by the logs of the run on commit b8c988e saves about 30 minutes of CPU; the rest of the drop was not traced, and other jobs shared the machine during some of the earlier runs. It took 67 minutes 12 seconds (517 minutes of CPU) on commit a4e7eda and 77 minutes 6 seconds (593 minutes of CPU) on commit b8c988e, with the stable bench's three .noise runs, the agreement bench's three conditions and a fifth planted fault, and before that 47 minutes 46 seconds (365 minutes of CPU) on a clean clone of commit 6b304d3 and 45 minutes 16 seconds (351 minutes of CPU) on commit 84a409e, against 54 minutes 6 seconds (418 minutes of CPU) on commit 427ad0e, 69 minutes (439 minutes of CPU, with another job on 4 of the cores for a while) on commit 3a0da2c, and 27 minutes 27 seconds (195 minutes of CPU) on commit cf23295, before the reads as in use. That is still over the plan's 30 minutes. The reads as in use cost it: the three-column deck's whole columns make each evaluation of the offset and stable benches 1.8 times as long (their 45 idle cells carry half of the deck's transistors), each trim search takes 35 evaluations, the offset bench reads two pair changes, and the macro benches read two cycles a bit. Two savings bought part of it back: a 4 ns largest step in the trim benches, and first strides sized to each guess so that an offset run takes 115 to 124 evaluations in place of 127 to 130 while its steps are read four times as finely. Looser solver tolerances (trtol 20 or reltol 3e-5) would save another quarter of the time but move the flip points twice as far from a fine reference, and reltol 1e-4 would save a third but moved the pair-change and memory figures by 0.04 mV; neither was taken while the largest trim step stands at its limit (design failures notes, CI time with the reads as in use, and CI time: a looser tolerance for the trim decks). `make check` runs the two configurations side by side; an offset run takes 1.2 to 1.5 minutes alone, and the benches' limit of 30 minutes leaves room for the cores being shared.
 
 ## Layout of the repository
 
