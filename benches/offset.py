@@ -120,8 +120,7 @@ def main():
             bench = TrimBench(spice, vdd, bitline_count=3, latch=latch_prefix(netlist))
             bench.set_challenge(0)
             # the model's offset before trim, from the draws that the operating point of set_challenge read in
-            model_mv, shares = draws.core_offset_mv(spice, devices, loads, view["weights"])
-            model_mv += view["trim"][0, 0]
+            model_mv, shares = views.core_offset_mv(view, spice, devices, loads)
             sign, magnitude = bench.search()
             after = bench.flip_point(0.0, AFTER_STRIDE_MV, AFTER_RESOLUTION_MV)
             bench.set_code(0, 0)

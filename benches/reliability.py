@@ -52,14 +52,14 @@ def flip_mv(table, offset_mv, code_line):
     if len(fields) != 3 or fields[0] != "code":
         raise fit.FitError(f"unreadable code line '{code_line}'")
     sign, magnitude = int(fields[1]), int(fields[2])
-    return offset_mv + (0.0 if magnitude == 0 else table[sign, magnitude] - table[0, 0]), magnitude
+    return offset_mv + views.trim_point(table, sign, magnitude) - table[0, 0], magnitude
 
 
 def moved_mv(table, offset_mv, code_line, direction):
     """Flip point of a margin read from the calibrated code of a 'code SIGN MAGNITUDE' line, and its clip."""
     fields = code_line.split()
     sign, magnitude, clipped = margin.moved(int(fields[1]), int(fields[2]), direction)
-    return offset_mv + (0.0 if magnitude == 0 else table[sign, magnitude] - table[0, 0]), clipped
+    return offset_mv + views.trim_point(table, sign, magnitude) - table[0, 0], clipped
 
 
 def main():
@@ -137,10 +137,10 @@ def main():
                     kept += margin.kept(plain, [int(value > up_mv) for value in differences_mv],
                                         [int(value > down_mv) for value in differences_mv], up_clipped, down_clipped)
                 start += 1 + len(every)
-        full_scale = sum(flip_mv(table, offset, line)[1] == 15
-                         for offset, line in zip(search_offsets, lines[INSTANCES * per_instance:]))
-        margin_clips = sum(flip_mv(table, offset, line)[1] + margin.MARGIN_STEPS > 15
-                           for offset, line in zip(search_offsets, lines[INSTANCES * per_instance:]))
+        magnitudes = [flip_mv(table, offset, line)[1]
+                      for offset, line in zip(search_offsets, lines[INSTANCES * per_instance:])]
+        full_scale = sum(magnitude == 15 for magnitude in magnitudes)
+        margin_clips = sum(magnitude + margin.MARGIN_STEPS > 15 for magnitude in magnitudes)
         errors = {condition: [measure.read_error_rate(margins[REFERENCE], margins[condition], noise[condition],
                                                       reads) for reads in (1, MAJORITY)]
                   for condition in conditions}

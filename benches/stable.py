@@ -86,9 +86,9 @@ def kept_bits(rows, flip_mv, points):
 def core_model_offset_mv(spice, netlist, view):
     """The model's raw offset of the sample's core: the view's systematic offset and its weights on the draws."""
     spice.analysis("op")
-    offset_mv = draws.core_offset_mv(spice, *draws.core_devices(Path(netlist).read_text()), view["weights"])[0]
+    offset_mv = views.core_offset_mv(view, spice, *draws.core_devices(Path(netlist).read_text()))[0]
     spice.command("destroy all")
-    return offset_mv + view["trim"][0, 0]
+    return offset_mv
 
 
 def model_reads(folder, sample, runs):

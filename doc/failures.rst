@@ -691,3 +691,14 @@ The model puts the worst screened error rate of a single read at 7e-30 with M = 
 keeps 53 to 61 % and 70 to 76 % (reliability bench, 64 instances, every challenge and corner), so the budget's
 straight sum of worst terms is conservative; M stays at the budget's until the drift and noise of kept bits are
 known from more than the model.
+
+Screened reads: code 16 in the margin judgement
+-----------------------------------------------
+
+Reading the change again found that the macro bench's margin judgement looked the calibrated code up in the
+view's trim table by sign and magnitude. The table keeps code 0 once, as sign 0, so a die calibrated to sign 1
+and magnitude 0 (code 16), or a moved code landing on 0 with sign 1, would have stopped the post step with a
+missing key and given no figure. No seed of the CI run calibrated to code 16. The flip point of a code is now
+taken in one place (views.trim_point), which the macro and reliability benches share, and a unit test covers
+both signs of magnitude 0. The post step, run again on the six macro runs of the clean-clone CI run on commit
+b9801b1, gave the same figures.

@@ -256,6 +256,21 @@ def _chain(segments, output):
     return found
 
 
+def device_path(prefix, name, kind):
+    """ngspice's path of an extracted transistor's model instance, for @path[...] and alter."""
+    return f"m.{prefix}{name.lower()}.msky130_fd_pr__{kind}"
+
+
+def segment_path(prefix, name, part):
+    """ngspice's path of the head or body resistor of one extracted poly segment."""
+    return f"r.{prefix}{name.lower()}.x0.{part}"
+
+
+def load_difference(totals):
+    """Relative difference of the side +1 load from the side -1 load, against their mean."""
+    return (totals[1] - totals[-1]) / (0.5 * (totals[1] + totals[-1]))
+
+
 def core_offset_mv(spice, devices, loads, weights, prefix="xcore."):
     """The model's raw offset of a drawn np_core sample from its own draws, in mV at the front end's input, with
     each key's share.
@@ -271,11 +286,11 @@ def core_offset_mv(spice, devices, loads, weights, prefix="xcore."):
         for side in (1, -1):
             used = [(name, kind, width) for name, kind, s, width in fingers if s == side]
             total = sum(width for _, _, width in used)
-            means[side] = sum(width * spice.value(f"@m.{prefix}{name.lower()}.msky130_fd_pr__{kind}[delvto]")
+            means[side] = sum(width * spice.value(f"@{device_path(prefix, name, kind)}[delvto]")
                               for name, kind, width in used) / total
         shares[key] = weights[key] * (means[1] - means[-1]) * 1e3
-    resistance = {side: sum(spice.value(f"@r.{prefix}{name.lower()}.x0.{part}[resistance]")
+    resistance = {side: sum(spice.value(f"@{segment_path(prefix, name, part)}[resistance]")
                             for name in chain for part in ("rhead", "rbody"))
                   for side, chain in loads.items()}
-    shares["fe_loads"] = weights["fe_loads"] * (resistance[1] - resistance[-1]) / (0.5 * (resistance[1] + resistance[-1]))
+    shares["fe_loads"] = weights["fe_loads"] * load_difference(resistance)
     return sum(shares.values()), shares

@@ -426,17 +426,15 @@ def trim_table(bench, resolution_mv=TRIM_RESOLUTION_MV):
     return table
 
 
-def core_trim_table(folder, header_path, netlist, vdd, corner=None):
-    """The trim table of the sample's np_core on three columns under challenge 0, and with a corner the offset
-    weights of its devices there, as offset_weights measures them on the same deck."""
+def core_trim_table(folder, header_path, netlist, vdd, corner):
+    """The trim table of the sample's np_core on three columns under challenge 0, and the offset weights of its
+    devices at the corner, as offset_weights measures them on the same deck."""
     core_path = Path(folder) / "trim_core.sp"
     core_path.write_text(deck("fit: np_core on three columns, flip point at every code", header_path, netlist,
                               whole_array=False))
     with Spice(core_path, folder, "trim_core.log") as spice:
         bench = TrimBench(spice, vdd, bitline_count=3, latch=latch_prefix(netlist))
         table = trim_table(bench)
-        if corner is None:
-            return table
         return table, offset_weights(bench, *draws.core_devices(Path(netlist).read_text()), corner)
 
 
@@ -455,33 +453,33 @@ def offset_weights(bench, devices, loads, corner, prefix="xcore."):
     base = bench.flip_point(0.0, 1.0, WEIGHT_RESOLUTION_MV)
     weights = {}
     for key, fingers in sorted(devices.items()):
-        moved = [(f"m.{prefix}{name.lower()}.msky130_fd_pr__{kind}", kind) for name, kind, side, _ in fingers
-                 if side == 1]
-        nominal = {path: spice.value(f"@{path}[delvto]") for path, _ in moved}
+        moved = [draws.device_path(prefix, name, kind) for name, kind, side, _ in fingers if side == 1]
+        nominal = {path: spice.value(f"@{path}[delvto]") for path in moved}
         guess = sizing.OFFSET_WEIGHTS[key][corner]
         points = []
         for move in (OFFSET_MOVE_V, -OFFSET_MOVE_V):
-            bench.alter_devices([f"alter {path} delvto={nominal[path] + move:.12g}" for path, _ in moved])
+            bench.alter_devices([f"alter {path} delvto={nominal[path] + move:.12g}" for path in moved])
             points.append(bench.flip_point(base + guess * move * 1e3, WEIGHT_HALF_WIDTH_MV, WEIGHT_RESOLUTION_MV))
-        bench.alter_devices([f"alter {path} delvto={nominal[path]:.12g}" for path, _ in moved])
+        bench.alter_devices([f"alter {path} delvto={nominal[path]:.12g}" for path in moved])
         weights[key] = (points[0] - points[1]) / (2 * OFFSET_MOVE_V * 1e3)
-    body = {name: spice.value(f"@r.{prefix}{name.lower()}.x0.rbody[resistance]") for chain in loads.values()
-            for name in chain}
-    head = {name: spice.value(f"@r.{prefix}{name.lower()}.x0.rhead[resistance]") for chain in loads.values()
-            for name in chain}
+    segments = [name for chain in loads.values() for name in chain]
+    body = {name: spice.value(f"@{draws.segment_path(prefix, name, 'rbody')}[resistance]") for name in segments}
+    head = {name: spice.value(f"@{draws.segment_path(prefix, name, 'rhead')}[resistance]") for name in segments}
+
+    def scale_loads(factor):
+        bench.alter_devices([f"alter @{draws.segment_path(prefix, name, 'rbody')}[resistance]="
+                             f"{body[name] * factor:.12g}" for name in loads[1]])
+
     points, relatives = [], []
     for move in (LOAD_MOVE, -LOAD_MOVE):
-        scale = {name: (1 + move if name in loads[1] else 1.0) for name in body}
-        bench.alter_devices([f"alter @r.{prefix}{name.lower()}.x0.rbody[resistance]={body[name] * scale[name]:.12g}"
-                             for name in loads[1]])
-        totals = {side: sum(head[name] + body[name] * scale[name] for name in chain) for side, chain in loads.items()}
-        relatives.append((totals[1] - totals[-1]) / (0.5 * (totals[1] + totals[-1])))
+        scale_loads(1 + move)
+        totals = {side: sum(head[name] + body[name] * (1 + move if side == 1 else 1.0) for name in chain)
+                  for side, chain in loads.items()}
+        relatives.append(draws.load_difference(totals))
         points.append(bench.flip_point(base, WEIGHT_HALF_WIDTH_MV * 8, WEIGHT_RESOLUTION_MV))
-    bench.alter_devices([f"alter @r.{prefix}{name.lower()}.x0.rbody[resistance]={body[name]:.12g}"
-                         for name in loads[1]])
+    scale_loads(1.0)
     weights["fe_loads"] = (points[0] - points[1]) / (relatives[0] - relatives[1])
     return weights
-
 
 
 def write_comparator(path, table, offset_mv):

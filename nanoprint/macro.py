@@ -343,7 +343,8 @@ def figures(scenario, table, vdd, margin_table=None):
         # the read's flip point sits the move of the view's flip point from the code away
         code = result["trim_code"]
         sign, magnitude, clipped = margin_code(code // 16, code % 16, 1 if margin == 1 else -1)
-        move_v = (margin_table[sign, magnitude] - margin_table[code // 16, code % 16]) * 1e-3
+        move_v = (views.trim_point(margin_table, sign, magnitude)
+                  - views.trim_point(margin_table, code // 16, code % 16)) * 1e-3
         shifted = [value - move_v for value in diffs]
         margin_judged += measure.judged_pairs(shifted)
         margin_wrong += measure.wrong_bits(decided, shifted)

@@ -151,6 +151,18 @@ def curves_at(found, condition):
     raise ViewError(f"the model view has no curves at {condition[0]:g} V, {condition[1]:g} C")
 
 
+def trim_point(table, sign, magnitude):
+    """Flip point of a code in a trim table, mV; magnitude 0 is code 0 whatever the sign."""
+    return table[0, 0] if magnitude == 0 else table[sign, magnitude]
+
+
+def core_offset_mv(view, spice, devices, loads):
+    """The model's offset before trim of a drawn core sample: the view's systematic offset and its weights on the
+    sample's draws, with each pair's share. The caller has run an operating point."""
+    random_mv, shares = draws.core_offset_mv(spice, devices, loads, view["weights"])
+    return view["trim"][0, 0] + random_mv, shares
+
+
 def stale(data, root=ROOT):
     """Parts of a view whose sources have changed since it was made."""
     return [part for part in SOURCES if data.get("sources", {}).get(part) != source_hash(part, root)]

@@ -80,3 +80,10 @@ def test_a_netlist_without_the_cell_is_an_error():
     with pytest.raises(views.ViewError, match="no subcircuit np_core"):
         views.netlist_hashes(NETLIST.split(".subckt np_core")[0])
 
+
+
+def test_trim_point_takes_code_zero_for_either_sign():
+    table = {(0, 0): 0.2, (1, 1): 1.0, (0, 1): -0.6}
+    assert views.trim_point(table, 1, 0) == views.trim_point(table, 0, 0) == 0.2
+    assert views.trim_point(table, 1, 1) == 1.0
+    assert views.trim_point(table, 0, 1) == -0.6
